@@ -1,0 +1,181 @@
+Servo loop gain and base-line impedance in a reduced loop
+
+* Ramp the supplies, with the mode line on VDD
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vcc vcc 0 {vcc}
+vcoll coll 0 {vcc}
+vmode mode 0 dc {vdd} pwl(0 0 10u {vdd})
+
+* Bring the PTAT bias up late in the ramp, as the reference starts near VDD = 2 V
+.func late() {(temper+273.15)/300.15*min(1, max(0, (v(vdd)-2)/0.3))}
+bamp vdd iamp i=10u*late()
+bfollower vdd ifollower i=10u*late()
+bfeed vdd x i=1m*late()
+
+* Break the loop at the follower gate for injection
+vamp vdd vddamp 0
+xamp vddamp 0 x vcc out iamp servo_amp
+vinject gate out dc 0 ac 0
+iinject 0 gate dc 0 ac 0
+vfollower vdd vddfollower 0
+xfollower vddfollower 0 gate bl ifollower follower
+iprobe 0 bl dc 0 ac 0
+
+* Build the replica, tied to VCC through R_X
+xrx x vcc 0 rppd w=4u l=4.35u m=1 b=0
+xsr bl vdd tr 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xbr tr br 0 rppd w=0.5u l=116.8u m=1 b=0
+xqr1 x br 0 0 npn13G2 Nx=1
+xqr2 x br 0 0 npn13G2 Nx=1
+xqr3 x br 0 0 npn13G2 Nx=1
+xqr4 x br 0 0 npn13G2 Nx=1
+xqr5 x br 0 0 npn13G2 Nx=1
+xqr6 x br 0 0 npn13G2 Nx=1
+xqr7 x br 0 0 npn13G2 Nx=1
+xqr8 x br 0 0 npn13G2 Nx=1
+
+* Hang ten units on the base line, units 2 to 9 on the mode line
+.subckt unit bl coll enable
+xs bl enable t 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xb t b 0 rppd w=0.5u l=116.8u m=1 b=0
+xq1 coll b 0 0 npn13G2 Nx=1
+xq2 coll b 0 0 npn13G2 Nx=1
+xq3 coll b 0 0 npn13G2 Nx=1
+xq4 coll b 0 0 npn13G2 Nx=1
+xq5 coll b 0 0 npn13G2 Nx=1
+xq6 coll b 0 0 npn13G2 Nx=1
+xq7 coll b 0 0 npn13G2 Nx=1
+xq8 coll b 0 0 npn13G2 Nx=1
+.ends
+xu0 bl coll vdd unit
+xu1 bl coll vdd unit
+xu2 bl coll mode unit
+xu3 bl coll mode unit
+xu4 bl coll mode unit
+xu5 bl coll mode unit
+xu6 bl coll mode unit
+xu7 bl coll mode unit
+xu8 bl coll mode unit
+xu9 bl coll mode unit
+
+.options method=gear reltol=1e-4
+.control
+save v(x) v(vcc) v(out) v(gate) v(bl) i(vcoll) i(vamp) i(vfollower) i(vinject)
++ @n.xamp.xmn6.nsg13_hv_nmos[gm] @c.xamp.xc1.c1[capacitance]
+
+* Reach the operating point from a supply ramp
+tran 20n 30u
+let last = length(v(x))-1
+let xend = v(x)[last]
+let gateend = v(gate)[last]
+echo "x_tran = $&xend"
+echo "gate_tran = $&gateend"
+
+* Check that the AC operating point is the one the ramp reached
+op
+let offset = (v(x)-v(vcc))*1000
+let unit = -i(vcoll)*100
+let ampsupply = i(vamp)*1e6
+let followersupply = i(vfollower)*1000
+set gm2 = $&@n.xamp.xmn6.nsg13_hv_nmos[gm]
+set cc = $&@c.xamp.xc1.c1[capacitance]
+echo "x_op = $&v(x)"
+echo "gate_op = $&v(gate)"
+echo "bl_op = $&v(bl)"
+echo "offset_mv = $&offset"
+echo "unit_ma_high = $&unit"
+echo "amp_supply_ua = $&ampsupply"
+echo "follower_ma = $&followersupply"
+
+* Measure the high-mode loop gain by voltage and current injection
+alter @vinject[acmag]=1
+alter @iinject[acmag]=0
+ac dec 50 1k 300Meg
+let tv = -v(out)/v(gate)
+let amp = db(v(out)/v(x))
+meas ac unity when amp=0
+set voltageplot = $curplot
+alter @vinject[acmag]=0
+alter @iinject[acmag]=1
+ac dec 50 1k 300Meg
+let ti = i(vinject)/(1-i(vinject))
+let tv = {$voltageplot}.tv
+let loop = (tv*ti-1)/(tv+ti+2)
+let loopdb = db(loop)
+let phase = 180/pi*cph(loop)
+let sens = 1/mag(1+loop)
+meas ac crossover_high when loopdb=0
+meas ac phase_high find phase at=crossover_high
+let margin = 180+phase_high
+meas ac peak_high max sens
+alter @iinject[acmag]=0
+
+* Take the gain margin over every frequency past -180 degrees
+let beyond = phase lt -180
+let worst = vecmax(loopdb*beyond-1000*(1-beyond))
+let gainmargin = -worst
+echo "crossover_high_hz = $&crossover_high"
+echo "margin_high_deg = $&margin"
+echo "gain_margin_high_db = $&gainmargin"
+echo "sens_peak_high = $&peak_high"
+
+* Derive gm1 from the op-amp unity-gain frequency and the Miller capacitor
+let unity = {$voltageplot}.unity
+let gm1 = 2*pi*unity*$cc
+let ratio = $gm2/gm1
+let gm1 = gm1*1e6
+let gm2 = $gm2*1e6
+echo "amp_unity_hz = $&unity"
+echo "gm1_us = $&gm1"
+echo "gm2_us = $&gm2"
+echo "gm2_over_gm1 = $&ratio"
+
+* Drive current into the base line with the loop closed
+alter @iprobe[acmag]=1
+ac dec 50 1k 5Meg
+let z = mag(v(bl))
+meas ac zmax max z
+meas ac z5m find z at=4.99e6
+echo "zbl_max_ohm = $&zmax"
+echo "zbl_5mhz_ohm = $&z5m"
+alter @iprobe[acmag]=0
+
+* Switch to low mode
+alter vmode dc=0
+op
+let unit = -i(vcoll)*500
+echo "unit_ma_low = $&unit"
+
+* Measure the low-mode loop gain by voltage and current injection
+alter @vinject[acmag]=1
+alter @iinject[acmag]=0
+ac dec 50 1k 300Meg
+let tv = -v(out)/v(gate)
+let amp = db(v(out)/v(x))
+meas ac unity when amp=0
+set voltageplot = $curplot
+alter @vinject[acmag]=0
+alter @iinject[acmag]=1
+ac dec 50 1k 300Meg
+let ti = i(vinject)/(1-i(vinject))
+let tv = {$voltageplot}.tv
+let loop = (tv*ti-1)/(tv+ti+2)
+let loopdb = db(loop)
+let phase = 180/pi*cph(loop)
+let sens = 1/mag(1+loop)
+meas ac crossover_low when loopdb=0
+meas ac phase_low find phase at=crossover_low
+let margin = 180+phase_low
+meas ac peak_low max sens
+alter @iinject[acmag]=0
+
+* Take the gain margin over every frequency past -180 degrees
+let beyond = phase lt -180
+let worst = vecmax(loopdb*beyond-1000*(1-beyond))
+let gainmargin = -worst
+echo "crossover_low_hz = $&crossover_low"
+echo "margin_low_deg = $&margin"
+echo "gain_margin_low_db = $&gainmargin"
+echo "sens_peak_low = $&peak_low"
+.endc
+.end

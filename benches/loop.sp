@@ -1,0 +1,93 @@
+* sikbias servo loop gain, high and low mode
+
+.include ../design/sikbias.spice
+
+.param mode_on=1 vac=1 iac=0
+
+* Supplies
+vdd vdd 0 {vdd}
+vcc vcc 0 {vcc}
+
+* Mode and trim code 16
+vmode mode_drive 0 {mode_on*vdd}
+rmode mode_drive mode 1k
+vtrim trim_high 0 {vdd}
+rtrim4 trim_high trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+
+* Collector choke and next stage
+vcoll vcc choke 0
+lchoke choke choke_r 10n
+rchoke choke_r coll 8.2
+cblock coll next 10p
+rnext next 0 50
+
+* RF input terminated through a block
+cin rfin rf_term 10p
+rin rf_term 0 50
+
+* Sense pin held at 1.0 V
+vsense isense 0 1.0
+
+* Loop broken between the op-amp output and the follower gate
+vinj gate opout dc 0 ac {vac}
+iinj 0 gate dc 0 ac {iac}
+
+xdut vdd 0 vcc rfin mode trim0 trim1 trim2 trim3 trim4 isense
++ coll coll coll coll coll coll coll coll coll coll xr xr opout gate bl base0 sikbias_units
+
+btemp tk 0 v=temper+273.15
+
+.control
+foreach mode 1 0
+
+* Check the reference at this operating point
+  alterparam mode_on = $mode
+  alterparam vac = 1
+  alterparam iac = 0
+  reset
+  op
+  let iref_error = (i(vsense)/10/(10u*v(tk)/300.15) - 1)*100
+  echo "iref_error_pct = $&iref_error"
+
+* Voltage injection
+  ac dec 40 1k 1g
+  set voltage_plot = $curplot
+  let loop_voltage = -v(opout)/v(gate)
+
+* Current injection
+  alterparam vac = 0
+  alterparam iac = 1
+  reset
+  ac dec 40 1k 1g
+  let loop_current = i(vinj)/(1 - i(vinj))
+  let loop_voltage = {$voltage_plot}.loop_voltage
+
+* Combined loop gain
+  let loop = (loop_voltage*loop_current - 1)/(loop_voltage + loop_current + 2)
+  let loop_mag = mag(loop)
+  let loop_phase = cph(loop)*180/pi
+  meas ac crossover when loop_mag=1 fall=1
+  meas ac phase_cross find loop_phase at=crossover
+  let margin = 180 + phase_cross
+  let loop_dc = loop_mag[0]
+  let sensitivity = vecmax(1/mag(1 + loop))
+  let crossover_mhz = crossover/1e6
+  let loop_db = db(loop)
+  if $mode = 1
+    wrdata loop_high.dat loop_db loop_phase
+  else
+    wrdata loop_low.dat loop_db loop_phase
+  end
+
+  echo "mode_high = $mode"
+  echo "loop_dc_gain = $&loop_dc"
+  echo "crossover_mhz = $&crossover_mhz"
+  echo "pm_deg = $&margin"
+  echo "sensitivity_peak = $&sensitivity"
+end
+.endc
+.end

@@ -1,0 +1,69 @@
+* sikbias top level
+
+* Inner level with a pin for each collector and the loop break
+.subckt sikbias_units VDD VSS VCC RFIN MODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISENSE
++ C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CR XR OPOUT GATE BL BASE0
+
+* Reference and trim
+xcore VDD VSS RE IREF ptat_core
+xtrim VDD VSS RE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ptat_trim
+
+* Distribution
+xmirror VDD VSS IREF ISENSE X IAMP IFOL bias_mirror
+
+* Servo loop
+xamp VDD VSS X VCC OPOUT IAMP servo_amp
+xfollower VDD VSS GATE BL IFOL follower
+xload VDD VSS MODE X VCC XR replica_load
+
+* Array, replica and ballast
+xarray C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CR
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 TR
++ BASE0 B1 B2 B3 B4 B5 B6 B7 B8 B9 BR VSS array_core
+
+* Unit switches, units 0 and 1 and the replica held on
+xswitch0 VDD VSS VDD BL T0 BASE0 unit_switch
+xswitch1 VDD VSS VDD BL T1 B1 unit_switch
+xswitch2 VDD VSS MODE BL T2 B2 unit_switch
+xswitch3 VDD VSS MODE BL T3 B3 unit_switch
+xswitch4 VDD VSS MODE BL T4 B4 unit_switch
+xswitch5 VDD VSS MODE BL T5 B5 unit_switch
+xswitch6 VDD VSS MODE BL T6 B6 unit_switch
+xswitch7 VDD VSS MODE BL T7 B7 unit_switch
+xswitch8 VDD VSS MODE BL T8 B8 unit_switch
+xswitch9 VDD VSS MODE BL T9 B9 unit_switch
+xswitchr VDD VSS VDD BL TR BR unit_switch
+
+* RF coupling to each unit base
+xcouple0 RFIN BASE0 rf_couple
+xcouple1 RFIN B1 rf_couple
+xcouple2 RFIN B2 rf_couple
+xcouple3 RFIN B3 rf_couple
+xcouple4 RFIN B4 rf_couple
+xcouple5 RFIN B5 rf_couple
+xcouple6 RFIN B6 rf_couple
+xcouple7 RFIN B7 rf_couple
+xcouple8 RFIN B8 rf_couple
+xcouple9 RFIN B9 rf_couple
+
+* Wire-load estimates
+* The base line runs past all eleven switches, about 400 um of Metal2
+cwire_bl BL VSS 80f
+* X runs from the replica to the mirror, the op-amp and R_X, about 200 um
+cwire_x X VSS 40f
+* Sense line to the pad, about 300 um
+cwire_sense ISENSE VSS 60f
+* Follower gate, op-amp output and pre-charge, about 100 um
+cwire_gate GATE VSS 20f
+cwire_opout OPOUT VSS 20f
+* Mode line to eight switch drivers, about 500 um
+cwire_mode MODE VSS 100f
+.ends sikbias_units
+
+* Product level
+.subckt sikbias VDD VSS VCC COLL RFIN MODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISENSE
+xunits VDD VSS VCC RFIN MODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISENSE
++ COLL COLL COLL COLL COLL COLL COLL COLL COLL COLL XR XR GATE GATE BL BASE0 sikbias_units
+* Collector bus over the array, about 300 um of top metal
+cwire_coll COLL VSS 150f
+.ends sikbias

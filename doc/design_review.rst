@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. Each reviewer had only the
+specification, the plan, the limits and the kit notes, and worked concrete cases
+through the plan by hand. A further review ran reduced ngspice decks of the servo
+loop. A second reading of the plan later added two cases (17 and 18). The plan was
+fixed for every case below, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 9 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Servo loop at tt. The replica adds about 25 dB after the op-amp, so the
+       op-amp's unity-gain frequency falls far below the loop crossover and the
+       Miller right-half-plane zero lands below it. The loop oscillates.
+     - serious
+     - Degenerated input pair for gm2/gm1 of 30 or more at every corner, and a
+       nulling resistor above 1/gm2 at the weakest corner.
+     - ``loop`` in both modes at every corner; mode steps in ``macro``
+   * - 2
+     - 10 us supply ramp at the slow corner. The reference starts near VDD = 2 V
+       and a plain op-amp slews too slowly to bring the follower gate to 2.4 V
+       within 5 us.
+     - serious
+     - Slew rate of 0.5 V/us or more at the slow corner, and a pre-charge of the
+       follower gate during start-up.
+     - ``settle_ramp`` at every corner
+   * - 3
+     - Base-line impedance at tt. The closed loop peaks at 1.34 to 1.5 times the
+       follower's own impedance near crossover, inside the 5 MHz band, so 40 mS of
+       follower gm gives more than 30 ohm.
+     - serious
+     - Follower open-loop impedance of 20 ohm or less at the weakest corner, and
+       the loop bench prints the peak of 1/|1+T|.
+     - ``baseline_z`` with a dense sweep; ``loop`` sensitivity peak
+   * - 4
+     - Trimmed mean with mismatch. The trim reads a copy of IREF and can't see the
+       replica's own area draw, so a unit sigma of 3% leaves one part in five
+       outside 4% after trim.
+     - serious
+     - Unit sigma held to 1% (several instances a unit and a base ballast).
+     - ``unit_sigma``; ``mean_against_sense`` (mismatch bench)
+   * - 5
+     - Trim ladder at the middle code. A series ladder is linear in R while IREF
+       goes as 1/R, so codes 15 and 16 miss the target by 5 to 7%. A 1 : 8 pair of
+       single devices gives IREF a 5% sigma that the trim range can't cover.
+     - serious
+     - Ladder centred on R0 with code 16 on target (or parallel conductance legs),
+       and a 4 : 32 pair.
+     - ``function_typical``; the code sweep in ``trim`` at every corner
+   * - 6
+     - VCC absent or late while VDD is up. The loop rails, the base line rises near
+       1.9 V, and every unit takes 15 mA or more when VCC arrives.
+     - serious
+     - Gate clamp a few hundred millivolts above the working gate voltage.
+     - Sequencing bench, not built yet (listed as pending)
+   * - 7
+     - Mode change from high to low at the fast corner. The clamps stop 9.5 mA in
+       under a nanosecond and the 10 nH choke lifts COLL above VCE 1.6 V.
+     - serious
+     - Slowed switch edges so that no collector current changes in under 20 ns,
+       and COLL loaded with its next stage in every bench.
+     - ``vce_mode_edges`` (macro)
+   * - 8
+     - AC benches. ngspice linearises at the operating point, which can be the
+       reference's zero-current state, and the figure is then void.
+     - serious
+     - Start-up leg that acts at DC. Every AC deck prints IREF from its own
+       operating point and fails outside 25% of target.
+     - ``loop_reference``, ``zbl_reference``
+   * - 9
+     - CI time. A 1 ms start-up ramp and faults aimed at the matching row would
+       take CI past its 30-minute aim.
+     - serious for CI
+     - Each ramp is its own transient with a bounded step count, and faults aim at
+       short rows.
+     - Bench times in the design notes
+   * - 10
+     - Start-up at the fast corner with a 1 us ramp. With 1 kOhm from X to VCC, X
+       reaches 2.3 V before the loop acts and the replica exceeds VCE 1.6 V.
+     - serious
+     - R_X near 300 ohm, with the op-amp offset held to 1 mV.
+     - ``x_startup`` (startup)
+   * - 11
+     - Trim switches. A 10 um switch is 140 ohm, larger than the smallest ladder
+       segment, so one code step becomes 5.5%.
+     - serious
+     - Switches of 15 ohm or less at the ground end, or parallel legs with a
+       switch each.
+     - Largest step printed by ``trim`` at every corner
+   * - 12
+     - Benches can't reach unit currents or the loop break, because the
+       collectors join inside the array and the tool probes only labelled nets.
+     - serious
+     - One collector pin a unit, and an inner level ``sikbias_units`` with the
+       loop break and each collector as pins.
+     - ``mismatch`` and ``loop`` built on ``sikbias_units``
+   * - 13
+     - Replica against units. The units pass a series switch that the replica
+       lacks, so they sit 0.3 to 0.45% below it.
+     - minor
+     - The replica gets the same switch, held on, and the same clamp, held off.
+     - ``trim_27c``, ``mode_match``
+   * - 14
+     - Choke resistance. The 8.2 ohm of the choke drops 82 mV in high mode and
+       moves the units 0.5 to 1.25% from the replica.
+     - minor
+     - Budgeted in the mean-current budget. The replica target moves to a
+       filtered copy of COLL if the budget is exceeded.
+     - ``trim_27c`` at the fast corner, ``mode_match``
+   * - 15
+     - Baseband impedance at the unit bases is kilohms through the ballast, not
+       the near-zero termination of the reference paper (Section III-C).
+     - minor
+     - Matching comes first. The impedance at a unit base is reported beside the
+       base-line figure.
+     - ``zbl`` prints ``z_base_max_kohm``
+   * - 16
+     - Device figures. Beta of npn13G2 is 611 at 1 mA and 27 C, not near 1000, so
+       the ballast values and the replica gm in the plan were off.
+     - minor
+     - Plan corrected from a DC sweep of one device.
+     - None beyond the benches above
+   * - 17
+     - VCC present while VDD is at zero. R_X ties X to VCC, and X is the drain of
+       the IFEED PMOS whose n-well sits on VDD, so 1.7 to 4 mA flows from VCC into
+       the unpowered VDD rail (a latch-up hazard).
+     - serious
+     - R_X passes through an NMOS switch whose gate is VDD, open while VDD is
+       down. Its on-resistance is part of R_X.
+     - ``vcc_idle`` (startup, VCC up 1.5 us before VDD)
+   * - 18
+     - Op-amp offset from first-stage mismatch. With I_tail/gm1 of 1 V, a 1%
+       mismatch in the load mirror or the degeneration gives 5 mV of offset, or
+       1.7% of unit current, which the trim can't see.
+     - serious
+     - I_tail/gm1 near 0.35 V, and the 1 mV sigma applied to the whole first stage.
+     - ``mean_against_sense`` (three sigma of the mean unit current against the
+       sense current over 30 mismatch samples)

@@ -1,0 +1,107 @@
+#!/usr/bin/env tclsh
+# Production trim at 27 C
+
+source [file join [file dirname [info script]] trim_lib.tcl]
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "trim: $name is not set"
+        exit 1
+    }
+    return $::env($name)
+}
+
+# Run one deck in the bench folder and return its results
+proc simulate {name text} {
+    set folder [need SIGNOFF_DIR]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    puts "trim: running $name"
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "trim: ngspice failed on $name: $message"
+    }
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
+    if {[regexp -line {^.*(Error|error:|Fatal|[Tt]imestep too small).*$} $output line]} {
+        error "trim: ngspice reported on $name: $line"
+    }
+    return [trim::parseResults $output]
+}
+
+# Run the macro at one code and condition
+proc measure {name headerText temp vdd code} {
+    set text [trim::deck "sikbias trim $name" [trim::header $headerText $temp $vdd] \
+        $::netlist $::topLevel [trim::staticSources $code] [trim::measureControl]]
+    return [simulate $name $text]
+}
+
+proc main {} {
+    set headerFile [need SIGNOFF_HEADER]
+    set ::netlist [need SIGNOFF_NETLIST]
+    set temp [need SIGNOFF_TEMP]
+    set vdd [need SIGNOFF_VDD]
+    set ::topLevel [file normalize design/sikbias.spice]
+    foreach file [list $headerFile $::netlist $::topLevel] {
+        if {![file readable $file]} {error "trim: cannot read $file"}
+    }
+    set channel [open $headerFile]
+    set headerText [read $channel]
+    close $channel
+
+    # Sweep the sense current over every code at 27 C and 3.3 V
+    set sweep [simulate sweep [trim::deck "sikbias trim sweep" [trim::header $headerText 27 3.3] \
+        $::netlist $::topLevel [trim::sweepSources] [trim::sweepControl]]]
+    set currents [trim::senseByCode $sweep]
+    set code 0
+    foreach current $currents {
+        puts [format "isense_code%02d_ua = %.4f" $code [expr {$current * 1e6}]]
+        incr code
+    }
+    puts [format "largest_step_pct = %.3f" [expr {100 * [trim::largestStep $currents $trim::senseTarget]}]]
+
+    # Pick the code and verify it in a fresh start-up
+    set code [trim::pickCode $currents $trim::senseTarget]
+    set check [measure verify $headerText 27 3.3 $code]
+    set verified [trim::require $check isense]
+    trim::verify [lindex $currents $code] $verified $trim::senseTarget 0.005
+    puts "code = $code"
+    puts [format "isense_ua = %.4f" [expr {$verified * 1e6}]]
+
+    # Units after trim at 27 C and this supply
+    if {$vdd == 3.3} {
+        set at27 $check
+    } else {
+        set at27 [measure trimmed_27c $headerText 27 $vdd $code]
+    }
+    set mean27 [trim::require $at27 unit]
+    puts [format "mean_ma = %.5f" [expr {$mean27 * 1e3}]]
+
+    # Units at the middle code before trim
+    if {$code == $trim::middle} {
+        set untrimmed $mean27
+    } else {
+        set untrimmed [trim::require [measure untrimmed $headerText 27 $vdd $trim::middle] unit]
+    }
+    puts [format "untrimmed_error_pct = %.3f" [expr {($untrimmed / 1e-3 - 1) * 100}]]
+
+    # Units at this temperature against the PTAT target
+    if {$temp == 27} {
+        set atTemp $at27
+    } else {
+        set atTemp [measure trimmed_hot_cold $headerText $temp $vdd $code]
+    }
+    set mean [trim::require $atTemp unit]
+    set kelvin [trim::require $atTemp kelvin]
+    set ratio [expr {$kelvin / 300.15}]
+    puts [format "mean_error_pct = %.3f" [expr {($mean / (1e-3 * $ratio) - 1) * 100}]]
+    puts [format "tracking_pct = %.3f" [expr {($mean / $mean27 / $ratio - 1) * 100}]]
+}
+
+if {[catch main message]} {
+    puts stderr $message
+    exit 1
+}
