@@ -17,19 +17,8 @@ rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
-* Collector choke and next stage
-vcoll vcc choke 0
-lchoke choke choke_r 10n
-rchoke choke_r coll 8.2
-cblock coll next 10p
-rnext next 0 50
-
-* RF input terminated through a block
-cin rfin rf_term 10p
-rin rf_term 0 50
-
-* Sense pin held at 1.0 V
-vsense isense 0 1.0
+* Choke, next stage, RF termination and sense pin
+.include loads.spice
 
 xdut vdd 0 vcc rfin mode trim0 trim1 trim2 trim3 trim4 isense
 + coll coll coll coll coll coll coll coll coll coll xr xr gate gate bl base0 sikbias_units

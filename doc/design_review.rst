@@ -7,6 +7,13 @@ through the plan by hand. A further review ran reduced ngspice decks of the serv
 loop. A second reading of the plan later added two cases (17 and 18). The plan was
 fixed for every case below, and no limit was eased.
 
+The first circuits changed the plan in two places, and both changes went through
+the same kind of review, by a reviewer who had only the specification, the plan and
+a description of the changes and who ran reduced decks on the kit models. The
+isolation of the mirror outputs (case 17) showed no fault: X feeds 0.13 nA at most
+into an unpowered PMOS drain, and both isolation devices leave the PMOS cascodes at
+least 1.6 V. The copy of the choke's drop (case 14) showed one minor fault, case 19.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 9 27 22
@@ -112,9 +119,11 @@ fixed for every case below, and no limit was eased.
      - Choke resistance. The 8.2 ohm of the choke drops 82 mV in high mode and
        moves the units 0.5 to 1.25% from the replica.
      - minor
-     - Budgeted in the mean-current budget. The replica target moves to a
-       filtered copy of COLL if the budget is exceeded.
-     - ``trim_27c`` at the fast corner, ``mode_match``
+     - The replica's collector passes through a copy of each unit's share of the
+       choke drop (82 ohm in high mode, 16.4 ohm in low mode), so it runs at the
+       units' VCE. A filtered copy of COLL as the target was not used, because a
+       300 ohm DC path to COLL loads the driver output at RF.
+     - ``function_typical``, ``trim_27c`` at the fast corner, ``mode_match``
    * - 15
      - Baseband impedance at the unit bases is kilohms through the ballast, not
        the near-zero termination of the reference paper (Section III-C).
@@ -133,14 +142,27 @@ fixed for every case below, and no limit was eased.
        the IFEED PMOS whose n-well sits on VDD, so 1.7 to 4 mA flows from VCC into
        the unpowered VDD rail (a latch-up hazard).
      - serious
-     - R_X passes through an NMOS switch whose gate is VDD, open while VDD is
-       down. Its on-resistance is part of R_X.
-     - ``vcc_idle`` (startup, VCC up 1.5 us before VDD)
+     - An NMOS with its gate on VDD in series with each of the IFEED and ISENSE
+       outputs, open while VDD is down. A switch in series with R_X was tried
+       first and let X reach 2.25 V on a 10 us ramp.
+     - ``vcc_idle`` (startup, VCC up 1.5 us before VDD); ``x_startup``
    * - 18
      - Op-amp offset from first-stage mismatch. With I_tail/gm1 of 1 V, a 1%
        mismatch in the load mirror or the degeneration gives 5 mV of offset, or
        1.7% of unit current, which the trim can't see.
      - serious
-     - I_tail/gm1 near 0.35 V, and the 1 mV sigma applied to the whole first stage.
+     - I_tail/gm1 of 0.40 V, and the whole first stage sized for 1 mV sigma
+       (0.70 mV over 20 seeds in the block bench).
      - ``mean_against_sense`` (three sigma of the mean unit current against the
        sense current over 30 mismatch samples)
+   * - 19
+     - A choke with less DC resistance than the 8.2 ohm of the series model, for
+       example a parallel-loss choke of the same Q. The copy of the choke drop
+       then holds the replica up to 82 mV below the units, and the units run up
+       to 2.3% high in high mode at the fast corner, 1.7% apart between modes.
+     - minor (no row fails with the specified choke)
+     - None yet. The copy assumes the 8.2 ohm of the specified choke, which the
+       datasheet must state. A filtered copy of COLL as the op-amp's reference
+       alone is no fix, because R_X would then carry (VCC - COLL)/R_X, about a
+       quarter of the unit current.
+     - Listed in the pending list as ``choke_resistance``

@@ -35,7 +35,7 @@ proc simulate {name text} {
 # Run the macro at one code and condition
 proc measure {name headerText temp vdd code} {
     set text [trim::deck "sikbias trim $name" [trim::header $headerText $temp $vdd] \
-        $::netlist $::topLevel [trim::staticSources $code] [trim::measureControl]]
+        $::netlist $::topLevel $::loads [trim::staticSources $code] [trim::measureControl]]
     return [simulate $name $text]
 }
 
@@ -45,7 +45,8 @@ proc main {} {
     set temp [need SIGNOFF_TEMP]
     set vdd [need SIGNOFF_VDD]
     set ::topLevel [file normalize design/sikbias.spice]
-    foreach file [list $headerFile $::netlist $::topLevel] {
+    set ::loads [file normalize benches/loads.spice]
+    foreach file [list $headerFile $::netlist $::topLevel $::loads] {
         if {![file readable $file]} {error "trim: cannot read $file"}
     }
     set channel [open $headerFile]
@@ -54,7 +55,7 @@ proc main {} {
 
     # Sweep the sense current over every code at 27 C and 3.3 V
     set sweep [simulate sweep [trim::deck "sikbias trim sweep" [trim::header $headerText 27 3.3] \
-        $::netlist $::topLevel [trim::sweepSources] [trim::sweepControl]]]
+        $::netlist $::topLevel $::loads [trim::sweepSources] [trim::sweepControl]]]
     set currents [trim::senseByCode $sweep]
     set code 0
     foreach current $currents {

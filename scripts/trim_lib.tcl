@@ -110,20 +110,6 @@ vcc vcc 0 pwl(0 0 0.5u {vcc})
 vmode mode_drive 0 pwl(0 0 2u {vdd})
 rmode mode_drive mode 1k
 
-* Collector choke and next stage
-vcoll vcc choke 0
-lchoke choke choke_r 10n
-rchoke choke_r coll 8.2
-cblock coll next 10p
-rnext next 0 50
-
-* RF input terminated through a block
-cin rfin rf_term 10p
-rin rf_term 0 50
-
-* Sense pin held at 1.0 V
-vsense isense 0 1.0
-
 xdut vdd 0 vcc coll rfin mode trim0 trim1 trim2 trim3 trim4 isense sikbias
 
 btemp tk 0 v=temper+273.15
@@ -195,7 +181,7 @@ echo "result kelvin = $&kelvin"
 }
 
 # Whole deck text
-proc trim::deck {title header netlist topLevel sources control} {
-    return [join [list "* $title" $header ".include $netlist" ".include $topLevel" \
+proc trim::deck {title header netlist topLevel loads sources control} {
+    return [join [list "* $title" $header ".include $netlist" ".include $topLevel" ".include $loads" \
         [trim::fixture] $sources $control ".end"] \n]
 }

@@ -54,6 +54,8 @@ The project adds rows of its own, from the same run:
 | IREF at the AC benches' operating point | within 25% | +11.1% | fast | loop, zbl |
 | Mean unit current against 10 x ISENSE, mean and three sigma of 30 samples | within 3.2% | -2.74% to +2.61% | tt | mismatch |
 
+The replica's collector passes through a copy of each on-unit's share of the choke's DC drop, so the replica runs at the units' collector voltage. The copy assumes the choke of the specification as the benches model it, 10 nH with 8.2 ohm in series (Q = 15 at 1.95 GHz). A choke with less DC resistance leaves the units up to 2.3% high in high mode at the fast corner (design review, case 19).
+
 Without trim the unit current sits -9.3% (slow), +0.03% (tt) and +11.2% (fast) from 1.00 mA at 27 C (`trim`). The trim chose codes 22, 16 and 9.
 
 ![Start-up and mode steps at tt](doc/plots/macro_tt.png)
