@@ -67,7 +67,9 @@ least 1.6 V. The copy of the choke's drop (case 14) showed one minor fault, case
        1.9 V, and every unit takes 15 mA or more when VCC arrives.
      - serious
      - Gate clamp a few hundred millivolts above the working gate voltage.
-     - Sequencing bench, not built yet (listed as pending)
+     - ``sequence``: VDD first, VCC at 50 us in 1 us, removed at 80 us and back
+       in 10 us, with the peak unit current, the peak VCC current and the
+       recovery as rows
    * - 7
      - Mode change from high to low at the fast corner. The clamps stop 9.5 mA in
        under a nanosecond and the 10 nH choke lifts COLL above VCE 1.6 V.

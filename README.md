@@ -22,7 +22,7 @@ A delta-Vbe reference sets IREF. A cascoded mirror feeds 100 x IREF into a repli
 
 ## Results
 
-Every figure below is from the schematics with estimated wire loads, made by `signoff run signoff/sikbias.toml` (all benches, corners tt, slow and fast). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). Each row gives the worst value over the corners, the corner where it occurs and the bench that made it.
+Every figure below is from the schematics with estimated wire loads, made by `signoff run signoff/sikbias.toml` (all benches, corners tt, slow and fast), except the three sequencing rows, which come from `signoff sim signoff/sikbias.toml sequence --corner CORNER` at each corner. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). Each row gives the worst value over the corners, the corner where it occurs and the bench that made it.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
@@ -50,6 +50,9 @@ The project adds rows of its own, from the same run:
 | Peak COLL through both mode edges | at most 1.6 V | 1.20 V | slow | macro |
 | Peak X through every start-up ramp | at most 1.6 V | 1.56 V | fast | startup |
 | VCC current while VDD is at zero | under 1 uA | 0.13 uA | fast | startup |
+| Largest unit current, VCC late, removed and restored | at most 2 mA | 1.51 mA | fast | sequence |
+| Largest VCC current in the same sequence | at most 25 mA | 15.3 mA | fast | sequence |
+| Unit current after VCC returns | within 25% | +10.7% | fast | sequence |
 | Code chosen by the trim | 1 to 30 | 9 to 22 | fast, slow | trim |
 | IREF at the AC benches' operating point | within 25% | +11.1% | fast | loop, zbl |
 | Mean unit current against 10 x ISENSE, mean and three sigma of 30 samples | within 3.2% | -2.74% to +2.61% | tt | mismatch |

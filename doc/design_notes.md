@@ -44,6 +44,8 @@ These notes keep every design failure met on the way, as symptom, cause and fix,
 
 **Relational operators in control scripts.** `<` and `>` in a `let` line are taken as file redirection by ngspice, which silently lost a value. The decks use `lt` and `gt`.
 
+**VCC late, removed and restored.** The sequencing bench (`sequence`) holds VCC at zero for 50 us after VDD, then removes it and brings it back. With VCC at zero, X sits at 0.3 V (IFEED into R_X) and the op-amp output rests at 5 mV, because its input pair is outside its common-mode range with INN at 0 V. The loop so rails low, the units start from zero when VCC arrives, and the gate clamp is not exercised in this sequence. The largest unit current was 1.05, 0.73 and 1.51 mA and the largest VCC current 10.5, 7.3 and 15.3 mA at tt, slow and fast (`signoff sim signoff/sikbias.toml sequence --corner CORNER`). At the slow corner the run first stopped at 7.5 us with "timestep too small" in the replica's self-heating model while its collector sat at 0 V. A vntol of 10 uV in this bench lets it through, as did an abstol of 1e-10 or a largest step of 10 ns.
+
 ## Open findings
 
 **On-unit dip at the high-to-low edge.** When units 2 to 9 turn off, their clamps pull eight bases down by about 0.8 V. The eight 0.5 pF coupling capacitors move RFIN, which has no DC path of its own (the bench terminates it in 50 ohm through a 10 pF block), and RFIN in turn pulls the bases of units 0 and 1 down through their own coupling capacitors. Their collector current falls to 3% of its value for about 30 ns at 20.13 us and recovers through the 68 kOhm ballast within 0.1 us (`macro_wave.dat` of `signoff sim signoff/sikbias.toml macro --corner tt`). The low-to-high edge shows the mirror image, a short overshoot. The settling rows are met (0.34 us at tt), and no row of the specification covers the dip. A DC return on RFIN or slower clamp edges would shrink it; neither is built yet, and the finding stands in the pending list.
@@ -60,5 +62,6 @@ Wall time of each bench at each corner in the first whole run (`signoff run sign
 | mismatch (30 samples, summed) | 252 s | 249 s | 244 s |
 | loop | 16 s | 19 s | 21 s |
 | zbl | 10 s | 10 s | 13 s |
+| sequence (single runs with `signoff sim`, three at once, added after the whole run) | 25 s | 20 s | 25 s |
 
 The spec check took 259 s and the planted fault 25 s of wall time. The whole run needs about 36 minutes of CPU, so a 2-core machine would take about 18 minutes.
