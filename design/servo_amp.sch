@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Servo op-amp} -1200 -1100 0 0 0.5 0.5 {}
 C {iopin.sym} -1200 -980 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1200 -960 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1200 -940 0 0 {name=p3 lab=INP}
