@@ -19,16 +19,7 @@ rtrim0 0 trim0 1k
 .include loads.spice
 
 * Unit collectors through ammeters
-vc0 coll c0 0
-vc1 coll c1 0
-vc2 coll c2 0
-vc3 coll c3 0
-vc4 coll c4 0
-vc5 coll c5 0
-vc6 coll c6 0
-vc7 coll c7 0
-vc8 coll c8 0
-vc9 coll c9 0
+.include ammeters.spice
 
 xdut vdd 0 vcc rfin mode trim0 trim1 trim2 trim3 trim4 isense
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 xr xr gate gate bl base0 sikbias_units
