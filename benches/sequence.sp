@@ -33,7 +33,6 @@ save i(vc0) i(vc1) i(vc2) i(vc3) i(vc4) i(vc5) i(vc6) i(vc7) i(vc8) i(vc9) i(vcc
 tran 20n 130u 0 50n
 
 * Largest unit and VCC currents once VCC arrives
-let units = vector(10)
 let unit_peak = 0
 foreach unit 0 1 2 3 4 5 6 7 8 9
   meas tran peak_now max i(vc$unit) from=50u to=130u
