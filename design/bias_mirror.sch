@@ -108,7 +108,7 @@ C {lab_pin.sym} 620 -130 0 1 {name=l65 lab=PSEN}
 C {lab_pin.sym} 580 -100 0 0 {name=l66 lab=PC}
 C {lab_pin.sym} 620 -70 0 1 {name=l67 lab=SENSE_D}
 C {lab_pin.sym} 620 -100 0 1 {name=l68 lab=VDD}
-T {IFEED, 40 units} 1600 -420 0 0 0.25 0.25 {}
+T {IFEED, 80 units, for the two-unit replica} 1600 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -300 0 0 {name=MFEED_1 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 1580 -300 0 0 {name=l70 lab=PG}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 3420 -930 0 1 {name=l225 lab=VDD}
 C {lab_pin.sym} 3380 -900 0 0 {name=l226 lab=PG}
 C {lab_pin.sym} 3420 -870 0 1 {name=l227 lab=PFEED}
 C {lab_pin.sym} 3420 -900 0 1 {name=l228 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=MCFEED l=2u w=40u ng=1 m=40 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=MCFEED l=2u w=40u ng=1 m=80 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 1 {name=l229 lab=PFEED}
 C {lab_pin.sym} 1580 -100 0 0 {name=l230 lab=PC}
 C {lab_pin.sym} 1620 -70 0 1 {name=l231 lab=FEED_D}
@@ -345,9 +345,209 @@ C {lab_pin.sym} 4980 0 0 0 {name=liso2 lab=VDD}
 C {lab_pin.sym} 5020 30 0 1 {name=liso3 lab=ISENSE}
 C {lab_pin.sym} 5020 0 0 1 {name=liso4 lab=VSS}
 T {100 uA at the pin's 1.5 V with 3.0 V on the gate} 5060 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5300 0 0 0 {name=MISOFEED l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 0 0 0 {name=MISOFEED l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5320 -30 0 1 {name=liso5 lab=FEED_D}
 C {lab_pin.sym} 5280 0 0 0 {name=liso6 lab=VDD}
 C {lab_pin.sym} 5320 30 0 1 {name=liso7 lab=IFEED}
 C {lab_pin.sym} 5320 0 0 1 {name=liso8 lab=VSS}
-T {1 mA with X up to 1.6 V and 3.0 V on the gate; it also holds X below VDD - Vgs early in the ramp} 5360 -60 0 0 0.2 0.2 {}
+T {2 mA with X up to 1.6 V and 3.0 V on the gate; it also holds X below VDD - Vgs early in the ramp} 5360 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -1100 0 0 {name=MFEED_41 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -1130 0 1 {name=l300 lab=VDD}
+C {lab_pin.sym} 1580 -1100 0 0 {name=l301 lab=PG}
+C {lab_pin.sym} 1620 -1070 0 1 {name=l302 lab=PFEED}
+C {lab_pin.sym} 1620 -1100 0 1 {name=l303 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -1100 0 0 {name=MFEED_42 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -1130 0 1 {name=l304 lab=VDD}
+C {lab_pin.sym} 1780 -1100 0 0 {name=l305 lab=PG}
+C {lab_pin.sym} 1820 -1070 0 1 {name=l306 lab=PFEED}
+C {lab_pin.sym} 1820 -1100 0 1 {name=l307 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -1100 0 0 {name=MFEED_43 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -1130 0 1 {name=l308 lab=VDD}
+C {lab_pin.sym} 1980 -1100 0 0 {name=l309 lab=PG}
+C {lab_pin.sym} 2020 -1070 0 1 {name=l310 lab=PFEED}
+C {lab_pin.sym} 2020 -1100 0 1 {name=l311 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -1100 0 0 {name=MFEED_44 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -1130 0 1 {name=l312 lab=VDD}
+C {lab_pin.sym} 2180 -1100 0 0 {name=l313 lab=PG}
+C {lab_pin.sym} 2220 -1070 0 1 {name=l314 lab=PFEED}
+C {lab_pin.sym} 2220 -1100 0 1 {name=l315 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -1100 0 0 {name=MFEED_45 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -1130 0 1 {name=l316 lab=VDD}
+C {lab_pin.sym} 2380 -1100 0 0 {name=l317 lab=PG}
+C {lab_pin.sym} 2420 -1070 0 1 {name=l318 lab=PFEED}
+C {lab_pin.sym} 2420 -1100 0 1 {name=l319 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -1100 0 0 {name=MFEED_46 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -1130 0 1 {name=l320 lab=VDD}
+C {lab_pin.sym} 2580 -1100 0 0 {name=l321 lab=PG}
+C {lab_pin.sym} 2620 -1070 0 1 {name=l322 lab=PFEED}
+C {lab_pin.sym} 2620 -1100 0 1 {name=l323 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -1100 0 0 {name=MFEED_47 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -1130 0 1 {name=l324 lab=VDD}
+C {lab_pin.sym} 2780 -1100 0 0 {name=l325 lab=PG}
+C {lab_pin.sym} 2820 -1070 0 1 {name=l326 lab=PFEED}
+C {lab_pin.sym} 2820 -1100 0 1 {name=l327 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -1100 0 0 {name=MFEED_48 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -1130 0 1 {name=l328 lab=VDD}
+C {lab_pin.sym} 2980 -1100 0 0 {name=l329 lab=PG}
+C {lab_pin.sym} 3020 -1070 0 1 {name=l330 lab=PFEED}
+C {lab_pin.sym} 3020 -1100 0 1 {name=l331 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -1100 0 0 {name=MFEED_49 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -1130 0 1 {name=l332 lab=VDD}
+C {lab_pin.sym} 3180 -1100 0 0 {name=l333 lab=PG}
+C {lab_pin.sym} 3220 -1070 0 1 {name=l334 lab=PFEED}
+C {lab_pin.sym} 3220 -1100 0 1 {name=l335 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -1100 0 0 {name=MFEED_50 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 -1130 0 1 {name=l336 lab=VDD}
+C {lab_pin.sym} 3380 -1100 0 0 {name=l337 lab=PG}
+C {lab_pin.sym} 3420 -1070 0 1 {name=l338 lab=PFEED}
+C {lab_pin.sym} 3420 -1100 0 1 {name=l339 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -1300 0 0 {name=MFEED_51 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -1330 0 1 {name=l340 lab=VDD}
+C {lab_pin.sym} 1580 -1300 0 0 {name=l341 lab=PG}
+C {lab_pin.sym} 1620 -1270 0 1 {name=l342 lab=PFEED}
+C {lab_pin.sym} 1620 -1300 0 1 {name=l343 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -1300 0 0 {name=MFEED_52 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -1330 0 1 {name=l344 lab=VDD}
+C {lab_pin.sym} 1780 -1300 0 0 {name=l345 lab=PG}
+C {lab_pin.sym} 1820 -1270 0 1 {name=l346 lab=PFEED}
+C {lab_pin.sym} 1820 -1300 0 1 {name=l347 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -1300 0 0 {name=MFEED_53 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -1330 0 1 {name=l348 lab=VDD}
+C {lab_pin.sym} 1980 -1300 0 0 {name=l349 lab=PG}
+C {lab_pin.sym} 2020 -1270 0 1 {name=l350 lab=PFEED}
+C {lab_pin.sym} 2020 -1300 0 1 {name=l351 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -1300 0 0 {name=MFEED_54 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -1330 0 1 {name=l352 lab=VDD}
+C {lab_pin.sym} 2180 -1300 0 0 {name=l353 lab=PG}
+C {lab_pin.sym} 2220 -1270 0 1 {name=l354 lab=PFEED}
+C {lab_pin.sym} 2220 -1300 0 1 {name=l355 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -1300 0 0 {name=MFEED_55 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -1330 0 1 {name=l356 lab=VDD}
+C {lab_pin.sym} 2380 -1300 0 0 {name=l357 lab=PG}
+C {lab_pin.sym} 2420 -1270 0 1 {name=l358 lab=PFEED}
+C {lab_pin.sym} 2420 -1300 0 1 {name=l359 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -1300 0 0 {name=MFEED_56 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -1330 0 1 {name=l360 lab=VDD}
+C {lab_pin.sym} 2580 -1300 0 0 {name=l361 lab=PG}
+C {lab_pin.sym} 2620 -1270 0 1 {name=l362 lab=PFEED}
+C {lab_pin.sym} 2620 -1300 0 1 {name=l363 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -1300 0 0 {name=MFEED_57 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -1330 0 1 {name=l364 lab=VDD}
+C {lab_pin.sym} 2780 -1300 0 0 {name=l365 lab=PG}
+C {lab_pin.sym} 2820 -1270 0 1 {name=l366 lab=PFEED}
+C {lab_pin.sym} 2820 -1300 0 1 {name=l367 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -1300 0 0 {name=MFEED_58 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -1330 0 1 {name=l368 lab=VDD}
+C {lab_pin.sym} 2980 -1300 0 0 {name=l369 lab=PG}
+C {lab_pin.sym} 3020 -1270 0 1 {name=l370 lab=PFEED}
+C {lab_pin.sym} 3020 -1300 0 1 {name=l371 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -1300 0 0 {name=MFEED_59 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -1330 0 1 {name=l372 lab=VDD}
+C {lab_pin.sym} 3180 -1300 0 0 {name=l373 lab=PG}
+C {lab_pin.sym} 3220 -1270 0 1 {name=l374 lab=PFEED}
+C {lab_pin.sym} 3220 -1300 0 1 {name=l375 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -1300 0 0 {name=MFEED_60 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 -1330 0 1 {name=l376 lab=VDD}
+C {lab_pin.sym} 3380 -1300 0 0 {name=l377 lab=PG}
+C {lab_pin.sym} 3420 -1270 0 1 {name=l378 lab=PFEED}
+C {lab_pin.sym} 3420 -1300 0 1 {name=l379 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -1500 0 0 {name=MFEED_61 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -1530 0 1 {name=l380 lab=VDD}
+C {lab_pin.sym} 1580 -1500 0 0 {name=l381 lab=PG}
+C {lab_pin.sym} 1620 -1470 0 1 {name=l382 lab=PFEED}
+C {lab_pin.sym} 1620 -1500 0 1 {name=l383 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -1500 0 0 {name=MFEED_62 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -1530 0 1 {name=l384 lab=VDD}
+C {lab_pin.sym} 1780 -1500 0 0 {name=l385 lab=PG}
+C {lab_pin.sym} 1820 -1470 0 1 {name=l386 lab=PFEED}
+C {lab_pin.sym} 1820 -1500 0 1 {name=l387 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -1500 0 0 {name=MFEED_63 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -1530 0 1 {name=l388 lab=VDD}
+C {lab_pin.sym} 1980 -1500 0 0 {name=l389 lab=PG}
+C {lab_pin.sym} 2020 -1470 0 1 {name=l390 lab=PFEED}
+C {lab_pin.sym} 2020 -1500 0 1 {name=l391 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -1500 0 0 {name=MFEED_64 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -1530 0 1 {name=l392 lab=VDD}
+C {lab_pin.sym} 2180 -1500 0 0 {name=l393 lab=PG}
+C {lab_pin.sym} 2220 -1470 0 1 {name=l394 lab=PFEED}
+C {lab_pin.sym} 2220 -1500 0 1 {name=l395 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -1500 0 0 {name=MFEED_65 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -1530 0 1 {name=l396 lab=VDD}
+C {lab_pin.sym} 2380 -1500 0 0 {name=l397 lab=PG}
+C {lab_pin.sym} 2420 -1470 0 1 {name=l398 lab=PFEED}
+C {lab_pin.sym} 2420 -1500 0 1 {name=l399 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -1500 0 0 {name=MFEED_66 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -1530 0 1 {name=l400 lab=VDD}
+C {lab_pin.sym} 2580 -1500 0 0 {name=l401 lab=PG}
+C {lab_pin.sym} 2620 -1470 0 1 {name=l402 lab=PFEED}
+C {lab_pin.sym} 2620 -1500 0 1 {name=l403 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -1500 0 0 {name=MFEED_67 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -1530 0 1 {name=l404 lab=VDD}
+C {lab_pin.sym} 2780 -1500 0 0 {name=l405 lab=PG}
+C {lab_pin.sym} 2820 -1470 0 1 {name=l406 lab=PFEED}
+C {lab_pin.sym} 2820 -1500 0 1 {name=l407 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -1500 0 0 {name=MFEED_68 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -1530 0 1 {name=l408 lab=VDD}
+C {lab_pin.sym} 2980 -1500 0 0 {name=l409 lab=PG}
+C {lab_pin.sym} 3020 -1470 0 1 {name=l410 lab=PFEED}
+C {lab_pin.sym} 3020 -1500 0 1 {name=l411 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -1500 0 0 {name=MFEED_69 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -1530 0 1 {name=l412 lab=VDD}
+C {lab_pin.sym} 3180 -1500 0 0 {name=l413 lab=PG}
+C {lab_pin.sym} 3220 -1470 0 1 {name=l414 lab=PFEED}
+C {lab_pin.sym} 3220 -1500 0 1 {name=l415 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -1500 0 0 {name=MFEED_70 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 -1530 0 1 {name=l416 lab=VDD}
+C {lab_pin.sym} 3380 -1500 0 0 {name=l417 lab=PG}
+C {lab_pin.sym} 3420 -1470 0 1 {name=l418 lab=PFEED}
+C {lab_pin.sym} 3420 -1500 0 1 {name=l419 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -1700 0 0 {name=MFEED_71 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -1730 0 1 {name=l420 lab=VDD}
+C {lab_pin.sym} 1580 -1700 0 0 {name=l421 lab=PG}
+C {lab_pin.sym} 1620 -1670 0 1 {name=l422 lab=PFEED}
+C {lab_pin.sym} 1620 -1700 0 1 {name=l423 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -1700 0 0 {name=MFEED_72 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -1730 0 1 {name=l424 lab=VDD}
+C {lab_pin.sym} 1780 -1700 0 0 {name=l425 lab=PG}
+C {lab_pin.sym} 1820 -1670 0 1 {name=l426 lab=PFEED}
+C {lab_pin.sym} 1820 -1700 0 1 {name=l427 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -1700 0 0 {name=MFEED_73 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -1730 0 1 {name=l428 lab=VDD}
+C {lab_pin.sym} 1980 -1700 0 0 {name=l429 lab=PG}
+C {lab_pin.sym} 2020 -1670 0 1 {name=l430 lab=PFEED}
+C {lab_pin.sym} 2020 -1700 0 1 {name=l431 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -1700 0 0 {name=MFEED_74 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -1730 0 1 {name=l432 lab=VDD}
+C {lab_pin.sym} 2180 -1700 0 0 {name=l433 lab=PG}
+C {lab_pin.sym} 2220 -1670 0 1 {name=l434 lab=PFEED}
+C {lab_pin.sym} 2220 -1700 0 1 {name=l435 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -1700 0 0 {name=MFEED_75 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -1730 0 1 {name=l436 lab=VDD}
+C {lab_pin.sym} 2380 -1700 0 0 {name=l437 lab=PG}
+C {lab_pin.sym} 2420 -1670 0 1 {name=l438 lab=PFEED}
+C {lab_pin.sym} 2420 -1700 0 1 {name=l439 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -1700 0 0 {name=MFEED_76 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -1730 0 1 {name=l440 lab=VDD}
+C {lab_pin.sym} 2580 -1700 0 0 {name=l441 lab=PG}
+C {lab_pin.sym} 2620 -1670 0 1 {name=l442 lab=PFEED}
+C {lab_pin.sym} 2620 -1700 0 1 {name=l443 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -1700 0 0 {name=MFEED_77 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -1730 0 1 {name=l444 lab=VDD}
+C {lab_pin.sym} 2780 -1700 0 0 {name=l445 lab=PG}
+C {lab_pin.sym} 2820 -1670 0 1 {name=l446 lab=PFEED}
+C {lab_pin.sym} 2820 -1700 0 1 {name=l447 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -1700 0 0 {name=MFEED_78 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -1730 0 1 {name=l448 lab=VDD}
+C {lab_pin.sym} 2980 -1700 0 0 {name=l449 lab=PG}
+C {lab_pin.sym} 3020 -1670 0 1 {name=l450 lab=PFEED}
+C {lab_pin.sym} 3020 -1700 0 1 {name=l451 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -1700 0 0 {name=MFEED_79 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -1730 0 1 {name=l452 lab=VDD}
+C {lab_pin.sym} 3180 -1700 0 0 {name=l453 lab=PG}
+C {lab_pin.sym} 3220 -1670 0 1 {name=l454 lab=PFEED}
+C {lab_pin.sym} 3220 -1700 0 1 {name=l455 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -1700 0 0 {name=MFEED_80 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 -1730 0 1 {name=l456 lab=VDD}
+C {lab_pin.sym} 3380 -1700 0 0 {name=l457 lab=PG}
+C {lab_pin.sym} 3420 -1670 0 1 {name=l458 lab=PFEED}
+C {lab_pin.sym} 3420 -1700 0 1 {name=l459 lab=VDD}

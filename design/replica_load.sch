@@ -12,20 +12,20 @@ C {iopin.sym} -200 -200 0 0 {name=p4 lab=X}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=VCC}
 C {iopin.sym} -200 -160 0 0 {name=p6 lab=XR}
 T {R_X} -20 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RX w=4e-6 l=4.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RX w=8e-6 l=4.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=X}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VCC}
-T {300 ohm: replica stage gain near 3, X at most 0.3 V above VCC before the loop acts} 40 -60 0 0 0.2 0.2 {}
+T {150 ohm at the replica's 2 mA: replica stage gain near 3, X at most 0.3 V above VCC before the loop acts} 40 -60 0 0 0.2 0.2 {}
 T {Choke drop copy} 280 -100 0 0 0.3 0.3 {}
 T {The replica's collector takes the drop that the choke's 8.2 ohm gives every unit that is on, 82 mV in high mode and 16 mV in low mode, so it runs at the units' VCE} 280 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RLOW w=20e-6 l=1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RLOW w=40e-6 l=1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=X}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=SPLIT}
-T {16.4 ohm, two units on} 340 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RHIGH w=10e-6 l=2.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {8.2 ohm, two units on, at the replica's 2 mA} 340 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RHIGH w=20e-6 l=2.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l5 lab=SPLIT}
 C {lab_pin.sym} 600 30 0 0 {name=l6 lab=XR}
-T {65.6 ohm more, ten units on} 640 10 0 0 0.2 0.2 {}
+T {32.8 ohm more, ten units on} 640 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MLOW l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l7 lab=SPLIT}
 C {lab_pin.sym} 880 0 0 0 {name=l8 lab=LOW}
