@@ -49,3 +49,18 @@ plots: netlist
 	signoff sim signoff/sikbias.toml macro --corner tt
 	signoff sim signoff/sikbias.toml loop --corner tt
 	tclsh scripts/plots.tcl
+
+# Runs outside CI, recorded in the design notes
+.PHONY: crossings mismatch-beta trim-mismatch
+
+# Each block's shortest bench at the crossings of the corners
+crossings: netlist
+	tclsh scripts/crossings.tcl
+
+# Mismatch bench with a base-current draw, 30 samples at tt and slow
+mismatch-beta: netlist
+	tclsh scripts/mismatch_beta.tcl tt slow
+
+# Whole trim with 30 mismatch samples at slow and fast
+trim-mismatch: netlist
+	signoff sim signoff/sikbias.toml trim --corner slow,fast --samples 30 --out build/trim_mismatch

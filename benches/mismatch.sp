@@ -1,4 +1,4 @@
-* sikbias unit matching, high mode, one mismatch sample a run
+* sikbias unit matching, one mismatch sample a run
 
 .include ../design/sikbias.spice
 
@@ -6,10 +6,13 @@
 vdd vdd 0 pwl(0 0 2u {vdd})
 vcc vcc 0 pwl(0 0 0.5u {vcc})
 
-* Mode high and trim code 16, both following VDD
-vmode mode_drive 0 pwl(0 0 2u {vdd})
+* Mode high until 8 us, then low
+vmode mode_drive 0 pwl(0 0 2u {vdd} 8u {vdd} 8.01u 0)
 rmode mode_drive mode 1k
-rtrim4 mode_drive trim4 1k
+
+* Trim code 16, following VDD
+vtrim trim_drive 0 pwl(0 0 2u {vdd})
+rtrim4 trim_drive trim4 1k
 rtrim3 0 trim3 1k
 rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
@@ -28,7 +31,7 @@ xdut vdd 0 vcc rfin mode trim0 trim1 trim2 trim3 trim4 isense
 .options method=gear reltol=1e-4
 .control
 save i(vc0) i(vc1) i(vc2) i(vc3) i(vc4) i(vc5) i(vc6) i(vc7) i(vc8) i(vc9) i(vcr) i(vsense)
-tran 10n 8u
+tran 10n 11u
 
 * Average each unit over the last microsecond
 let units = vector(10)
@@ -46,10 +49,17 @@ let sigma_pct = sigma/unit_avg*100
 let replica_pct = (replica/unit_avg - 1)*100
 let tracking_pct = (unit_avg/(10*sense) - 1)*100
 
+* Two units that stay on, against the sense current in low mode
+meas tran low0 avg i(vc0) from=10u to=11u
+meas tran low1 avg i(vc1) from=10u to=11u
+meas tran sense_low avg i(vsense) from=10u to=11u
+let low_pct = ((low0 + low1)/2/(10*sense_low) - 1)*100
+
 let unit_ma = unit_avg*1000
 echo "unit_mean_ma = $&unit_ma"
 echo "unit_sigma_pct = $&sigma_pct"
 echo "replica_offset_pct = $&replica_pct"
 echo "mean_vs_sense_pct = $&tracking_pct"
+echo "mean_vs_sense_low_pct = $&low_pct"
 .endc
 .end

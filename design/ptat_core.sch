@@ -270,3 +270,9 @@ C {lab_pin.sym} 980 200 0 0 {name=l192 lab=N3}
 C {lab_pin.sym} 1020 230 0 1 {name=l193 lab=VSS}
 C {lab_pin.sym} 1020 200 0 1 {name=l194 lab=VSS}
 T {lifts N3 one Vbe, so MST is off at 0 V gate drive} 940 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -100 0 0 {name=MSC l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -130 0 1 {name=l195 lab=START}
+C {lab_pin.sym} 1380 -100 0 0 {name=l196 lab=START}
+C {lab_pin.sym} 1420 -70 0 1 {name=l197 lab=N3}
+C {lab_pin.sym} 1420 -100 0 1 {name=l198 lab=VSS}
+T {Holds START one Vgs above N3, so MST mirrors four times the pull-up current. Without it START reaches 3 V when the core starts late in a fast ramp at -40 C, and IREF overshoots 41%.} 1340 -55 0 0 0.2 0.2 {}

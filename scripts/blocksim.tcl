@@ -15,6 +15,8 @@ set corners {
     tt   {mos_tt res_typ cap_typ hbt_typ dio_tt 3.3 27}
     slow {mos_ss res_wcs cap_wcs hbt_wcs dio_ss 3.0 -40}
     fast {mos_ff res_bcs cap_bcs hbt_bcs dio_ff 3.6 85}
+    ss_bcs {mos_ss res_bcs cap_bcs hbt_bcs dio_ss 3.0 27}
+    ff_wcs {mos_ff res_wcs cap_wcs hbt_wcs dio_ff 3.6 27}
 }
 
 if {[llength $argv] < 1 || [llength $argv] > 4} {

@@ -35,7 +35,7 @@ proc simulate {name text} {
 # Run the macro at one code and condition
 proc measure {name headerText temp vdd code} {
     set text [trim::deck "sikbias trim $name" [trim::header $headerText $temp $vdd] \
-        $::netlist $::topLevel $::loads [trim::staticSources $code] [trim::measureControl]]
+        $::netlist $::topLevel $::loads $trim::stepMode [trim::staticSources $code] [trim::measureControl]]
     return [simulate $name $text]
 }
 
@@ -55,7 +55,7 @@ proc main {} {
 
     # Sweep the sense current over every code at 27 C and 3.3 V
     set sweep [simulate sweep [trim::deck "sikbias trim sweep" [trim::header $headerText 27 3.3] \
-        $::netlist $::topLevel $::loads [trim::sweepSources] [trim::sweepControl]]]
+        $::netlist $::topLevel $::loads $trim::highMode [trim::sweepSources] [trim::sweepControl]]]
     set currents [trim::senseByCode $sweep]
     set code 0
     foreach current $currents {
@@ -80,6 +80,7 @@ proc main {} {
     }
     set mean27 [trim::require $at27 unit]
     puts [format "mean_ma = %.5f" [expr {$mean27 * 1e3}]]
+    puts [format "mean_low_ma = %.5f" [expr {[trim::require $at27 unit_low] * 1e3}]]
 
     # Units at the middle code before trim
     if {$code == $trim::middle} {

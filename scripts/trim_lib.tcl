@@ -6,6 +6,10 @@ namespace eval trim {
     variable senseTarget 100e-6
     variable stepTime 1.5e-6
     variable startTime 8e-6
+
+    # Mode pin waves: high through a sweep, high then low in a run at one code
+    variable highMode {0 0 2u {vdd}}
+    variable stepMode {0 0 2u {vdd} 10u {vdd} 10.01u 0}
 }
 
 # Read the result lines that a trim deck echoes
@@ -100,21 +104,21 @@ proc trim::header {headerText temp vdd} {
 }
 
 # Bench around the macro, shared by every trim deck
-proc trim::fixture {} {
-    return {
+proc trim::fixture {modeWave} {
+    return "
 * Supplies from zero
 vdd vdd 0 pwl(0 0 2u {vdd})
 vcc vcc 0 pwl(0 0 0.5u {vcc})
 
-* Mode high, following VDD
-vmode mode_drive 0 pwl(0 0 2u {vdd})
+* Mode pin
+vmode mode_drive 0 pwl($modeWave)
 rmode mode_drive mode 1k
 
 xdut vdd 0 vcc coll rfin mode trim0 trim1 trim2 trim3 trim4 isense sikbias
 
 btemp tk 0 v=temper+273.15
 .options method=gear reltol=1e-4
-}
+"
 }
 
 # Trim inputs stepping through every code, one code a step
@@ -165,23 +169,26 @@ proc trim::sweepControl {} {
     return [join $lines \n]
 }
 
-# Control section of a run at one code
+# Control section of a run at one code, high mode then low mode
 proc trim::measureControl {} {
     return {.control
 save i(vsense) i(vcoll) v(tk)
-tran 10n 10u
+tran 10n 15u
 meas tran sense avg i(vsense) from=9u to=10u
 meas tran collector avg i(vcoll) from=9u to=10u
+meas tran collector_low avg i(vcoll) from=14u to=15u
 let unit = collector/10
+let unit_low = collector_low/2
 let kelvin = v(tk)[0]
 echo "result isense = $&sense"
 echo "result unit = $&unit"
+echo "result unit_low = $&unit_low"
 echo "result kelvin = $&kelvin"
 .endc}
 }
 
 # Whole deck text
-proc trim::deck {title header netlist topLevel loads sources control} {
+proc trim::deck {title header netlist topLevel loads modeWave sources control} {
     return [join [list "* $title" $header ".include $netlist" ".include $topLevel" ".include $loads" \
-        [trim::fixture] $sources $control ".end"] \n]
+        [trim::fixture $modeWave] $sources $control ".end"] \n]
 }

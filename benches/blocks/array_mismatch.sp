@@ -65,7 +65,7 @@ reset
 echo "array_mismatch: settling at $base_line V"
 tran 5n 4u uic
 
-* Average the ten unit currents and the replica
+* Average the ten unit currents and the replica, two units in parallel
 let current = vector(10)
 meas tran unit0 avg i(vc0) from=3.5u to=4u
 let current[0] = unit0
@@ -91,7 +91,7 @@ meas tran replica avg i(vcr) from=3.5u to=4u
 let mean_unit = mean(current)
 let spread = sqrt(mean((current - mean_unit)^2)*10/9)
 let sigma_percent = 100*spread/mean_unit
-let replica_percent = 100*(replica - mean_unit)/mean_unit
+let replica_percent = 100*(replica/2 - mean_unit)/mean_unit
 
 * Report each unit and the spread
 let index = 0

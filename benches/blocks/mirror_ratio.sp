@@ -63,7 +63,7 @@ print supply reference sense feed ratio amp fol > sweep.txt
 let last = length(ratio) - 1
 let ratio_3v0 = ratio[0]
 let ratio_3v6 = ratio[last]
-let ratio_error_pct = 100 * vecmax(abs(ratio / 10 - 1))
+let ratio_error_pct = 100 * vecmax(abs(ratio / 20 - 1))
 let iref_3v0_ua = reference[0]
 let iref_3v6_ua = reference[last]
 let iref_supply_pct = 100 * (reference[last] / reference[0] - 1)
