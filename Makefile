@@ -7,8 +7,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist run test test-scripts signoff block plots clean
+.PHONY: all netlist layout layout-plot run test test-scripts signoff block plots clean
 
 all: netlist
 
@@ -22,6 +25,21 @@ build/netlist/%.spice: design/%.sch | build/netlist
 build/netlist:
 	mkdir -p $@
 
+# Drawn array core: Magic, then EXTBlock over the rppd bars in KLayout
+# Magic waits for input after a Tcl error under -noconsole, so it runs under a timeout.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/array_core_magic.gds build/layout/array_core.gds
+	cd build/layout && timeout 300 magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/array_core.tcl </dev/null >magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	@grep '^array_core:' build/layout/magic.log
+	@test -s build/layout/array_core_magic.gds || (echo "Magic wrote no GDS, see build/layout/magic.log" && exit 1)
+	$(PYTHON_EXE) layout/extblock.py build/layout/array_core_magic.gds build/layout/array_core.gds
+
+# Picture of the drawn core for the documents
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/array_core.gds $(LAYERS) doc/plots/array_core.png
+
 # Whole macro at one corner
 run: netlist
 	signoff sim signoff/sikbias.toml macro --corner $(CORNER)
@@ -33,7 +51,7 @@ block: netlist
 test-scripts:
 	tclsh tests/run.tcl
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
