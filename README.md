@@ -88,7 +88,7 @@ The trim runs at 27 C and 3.3 V and reads only ISENSE. `scripts/trim.tcl` steps 
 
 ## Using it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Tcl, GNU make and `signoff`, the sign-off tool that this project relies on. Only a verdict of SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, a Python with the klayout module (`PYTHON_EXE`), Tcl, GNU make and `signoff`, the sign-off tool that this project relies on. Only a verdict of SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -96,6 +96,8 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Tcl, GNU make and
 | `make test` | the script tests (`tclsh tests/run.tcl`), then `signoff run` on each configuration in `signoff/` |
 | `make block BENCH=benches/blocks/NAME.sp CORNER=tt` | one block bench outside sign-off (`MISMATCH=N` draws mismatch sample N) |
 | `make plots` | the plots above |
+| `make layout` | draws array_core with Magic and KLayout into `build/layout/array_core.gds` |
+| `make layout-plot` | the picture of the drawn core, `doc/plots/array_core.png` |
 
 CI runs `.ci/run`, which calls `make test`. A whole run takes about 5 minutes on 8 cores.
 
@@ -107,6 +109,7 @@ CI runs `.ci/run`, which calls `make test`. A whole run takes about 5 minutes on
 | `design/sikbias.spice` | the top level, `sikbias_units` (a pin for each collector and the loop break) and the product `sikbias` |
 | `benches/` | the sign-off benches, and `benches/blocks/` for the blocks alone |
 | `scripts/` | trim procedure, block runner, plots |
+| `layout/` | the array_core layout script, its EXTBlock step and its plot |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | script tests, their cases and the planted faults |
 | `doc/` | design review, design notes and plots |
