@@ -64,6 +64,4 @@ cwire_mode MODE VSS 100f
 .subckt sikbias VDD VSS VCC COLL RFIN MODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISENSE
 xunits VDD VSS VCC RFIN MODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISENSE
 + COLL COLL COLL COLL COLL COLL COLL COLL COLL COLL XR XR GATE GATE BL BASE0 sikbias_units
-* Collector bus over the array, about 300 um of top metal
-cwire_coll COLL VSS 150f
 .ends sikbias
