@@ -1,9 +1,13 @@
 * Bench loads around the macro
 
-* Collector choke and next stage
+* Choke DC resistance, 8.2 ohm unless a row sets it
+.param rchoke = 8.2
+
+* Collector choke, 10 nH with Q = 15 at 1.95 GHz, and next stage
 vcoll vcc choke 0
-lchoke choke choke_r 10n
-rchoke choke_r coll 8.2
+lchoke choke choke_dc 10n
+rchoke_loss choke choke_dc 1.84k
+rchoke_dc choke_dc coll {rchoke}
 cblock coll next 10p
 rnext next 0 50
 

@@ -26,7 +26,7 @@ vinj gate opout dc 0 ac {vac}
 iinj 0 gate dc 0 ac {iac}
 
 xdut vdd 0 vcc rfin mode trim0 trim1 trim2 trim3 trim4 isense
-+ coll coll coll coll coll coll coll coll coll coll xr xr opout gate bl base0 sikbias_units
++ coll coll coll coll coll coll coll coll coll coll xr xr opout gate bl base0 coll sikbias_units
 
 btemp tk 0 v=temper+273.15
 

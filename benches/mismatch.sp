@@ -23,7 +23,7 @@ rtrim0 0 trim0 1k
 vcr xr cr 0
 
 xdut vdd 0 vcc rfin mode trim0 trim1 trim2 trim3 trim4 isense
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cr xr gate gate bl base0 sikbias_units
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cr xr gate gate bl base0 coll sikbias_units
 
 .options method=gear reltol=1e-4
 .control

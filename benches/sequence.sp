@@ -22,7 +22,7 @@ rtrim0 0 trim0 1k
 .include ammeters.spice
 
 xdut vdd 0 vcc rfin mode trim0 trim1 trim2 trim3 trim4 isense
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 xr xr gate gate bl base0 sikbias_units
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 xr xr gate gate bl base0 coll sikbias_units
 
 btemp tk 0 v=temper+273.15
 

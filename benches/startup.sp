@@ -21,13 +21,13 @@ rtrim0 0 trim0 1k
 .include loads.spice
 
 xdut vdd 0 vcc rfin mode trim0 trim1 trim2 trim3 trim4 isense
-+ coll coll coll coll coll coll coll coll coll coll xr xr gate gate bl base0 sikbias_units
++ coll coll coll coll coll coll coll coll coll coll xr xr gate gate bl base0 coll sikbias_units
 
 btemp tk 0 v=temper+273.15
 
 .options method=gear reltol=1e-4
 .control
-save i(vcoll) i(vcc) v(xdut.x) v(tk)
+save i(vcoll) i(vcc) v(xr) v(tk)
 let ramps = vector(3)
 let ramps[0] = 1u
 let ramps[1] = 10u
@@ -54,7 +54,7 @@ while index < 3
   let error = (coll_end/10/target - 1)*100
 
 * Replica collector through the ramp
-  let x_peak = vecmax(v(xdut.x))
+  let x_peak = vecmax(v(xr))
 
   echo "ramp_us = $&ramp_now"
   echo "unit_error_pct = $&error"

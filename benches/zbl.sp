@@ -25,7 +25,7 @@ ibl 0 bl dc 0 ac {bl_ac}
 ibase 0 base0 dc 0 ac {base_ac}
 
 xdut vdd 0 vcc rfin mode trim0 trim1 trim2 trim3 trim4 isense
-+ coll coll coll coll coll coll coll coll coll coll xr xr gate gate bl base0 sikbias_units
++ coll coll coll coll coll coll coll coll coll coll xr xr gate gate bl base0 coll sikbias_units
 
 btemp tk 0 v=temper+273.15
 

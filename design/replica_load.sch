@@ -7,39 +7,82 @@ E {}
 T {replica collector load} -200 -340 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -260 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -240 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -200 -220 0 0 {name=p3 lab=MODE}
-C {iopin.sym} -200 -200 0 0 {name=p4 lab=X}
-C {iopin.sym} -200 -180 0 0 {name=p5 lab=VCC}
-C {iopin.sym} -200 -160 0 0 {name=p6 lab=XR}
+C {iopin.sym} -200 -220 0 0 {name=p3 lab=IBIAS}
+C {ipin.sym} -200 -200 0 0 {name=p4 lab=SENSE}
+C {iopin.sym} -200 -180 0 0 {name=p5 lab=X}
+C {iopin.sym} -200 -160 0 0 {name=p6 lab=XREF}
 T {R_X} -20 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RX w=8e-6 l=4.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=X}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VCC}
-T {150 ohm at the replica's 2 mA: replica stage gain near 3, X at most 0.3 V above VCC before the loop acts} 40 -60 0 0 0.2 0.2 {}
-T {Choke drop copy} 280 -100 0 0 0.3 0.3 {}
-T {The replica's collector takes the drop that the choke's 8.2 ohm gives every unit that is on, 82 mV in high mode and 16 mV in low mode, so it runs at the units' VCE} 280 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RLOW w=40e-6 l=1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=X}
-C {lab_pin.sym} 300 30 0 0 {name=l4 lab=SPLIT}
-T {8.2 ohm, two units on, at the replica's 2 mA} 340 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RHIGH w=20e-6 l=2.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -30 0 0 {name=l5 lab=SPLIT}
-C {lab_pin.sym} 600 30 0 0 {name=l6 lab=XR}
-T {32.8 ohm more, ten units on} 640 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MLOW l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l7 lab=SPLIT}
-C {lab_pin.sym} 880 0 0 0 {name=l8 lab=LOW}
-C {lab_pin.sym} 920 30 0 1 {name=l9 lab=XR}
-C {lab_pin.sym} 920 0 0 1 {name=l10 lab=VSS}
-T {Shorts RHIGH in low mode; a few ohm, 0.1% of unit current} 960 -60 0 0 0.2 0.2 {}
-T {Mode inverter} 1180 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -100 0 0 {name=MPINV l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -130 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 1180 -100 0 0 {name=l12 lab=MODE}
-C {lab_pin.sym} 1220 -70 0 1 {name=l13 lab=LOW}
-C {lab_pin.sym} 1220 -100 0 1 {name=l14 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MNINV l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 70 0 1 {name=l15 lab=LOW}
-C {lab_pin.sym} 1180 100 0 0 {name=l16 lab=MODE}
-C {lab_pin.sym} 1220 130 0 1 {name=l17 lab=VSS}
-C {lab_pin.sym} 1220 100 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=XREF}
+T {150 ohm at the replica's 2 mA: replica stage gain near 3, X at most 0.3 V above XREF before the loop acts} 40 -60 0 0 0.2 0.2 {}
+T {Collector low-pass} 280 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RF w=0.5e-6 l=385e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=SENSE}
+C {lab_pin.sym} 300 30 0 0 {name=l4 lab=FILTERED}
+T {200 kOhm, 0.9% of the choke's 1.84 kOhm loss at 1.95 GHz; it carries no DC current} 340 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CF w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 1 {name=l5 lab=FILTERED}
+C {lab_pin.sym} 600 30 0 1 {name=l6 lab=VSS}
+T {2 pF, 0.4 us, well inside the mode settling} 640 10 0 0 0.2 0.2 {}
+T {Buffer bias} -20 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MN1 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l7 lab=BIASP}
+C {lab_pin.sym} -20 300 0 0 {name=l8 lab=IBIAS}
+C {lab_pin.sym} 20 330 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 20 300 0 1 {name=l10 lab=VSS}
+T {2.5 uA, gate on the op-amp's bias diode} 60 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 300 0 0 {name=MP1 w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 270 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 280 300 0 0 {name=l12 lab=BIASP}
+C {lab_pin.sym} 320 330 0 1 {name=l13 lab=BIASP}
+C {lab_pin.sym} 320 300 0 1 {name=l14 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=MP2 w=2u l=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 580 300 0 0 {name=l16 lab=BIASP}
+C {lab_pin.sym} 620 330 0 1 {name=l17 lab=TAIL}
+C {lab_pin.sym} 620 300 0 1 {name=l18 lab=VDD}
+T {5 uA tail} 660 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 300 0 0 {name=MP3 w=2u l=4u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 880 300 0 0 {name=l20 lab=BIASP}
+C {lab_pin.sym} 920 330 0 1 {name=l21 lab=XREF}
+C {lab_pin.sym} 920 300 0 1 {name=l22 lab=VDD}
+T {20 uA pull-up, sources the R_X current of an op-amp offset up to 3 mV} 960 250 0 0 0.2 0.2 {}
+T {Buffer input stage} -20 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MP4 w=10u l=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l23 lab=TAIL}
+C {lab_pin.sym} -20 600 0 0 {name=l24 lab=FILTERED}
+C {lab_pin.sym} 20 630 0 1 {name=l25 lab=FIRST}
+C {lab_pin.sym} 20 600 0 1 {name=l26 lab=TAIL}
+T {Offset moves only the replica's VCE, about 0.02% a millivolt} 60 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MP5 w=10u l=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 570 0 1 {name=l27 lab=TAIL}
+C {lab_pin.sym} 280 600 0 0 {name=l28 lab=XREF}
+C {lab_pin.sym} 320 630 0 1 {name=l29 lab=MIRROR}
+C {lab_pin.sym} 320 600 0 1 {name=l30 lab=TAIL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MN2 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l31 lab=MIRROR}
+C {lab_pin.sym} 580 600 0 0 {name=l32 lab=MIRROR}
+C {lab_pin.sym} 620 630 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 620 600 0 1 {name=l34 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MN3 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 570 0 1 {name=l35 lab=FIRST}
+C {lab_pin.sym} 880 600 0 0 {name=l36 lab=MIRROR}
+C {lab_pin.sym} 920 630 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 920 600 0 1 {name=l38 lab=VSS}
+T {Buffer output stage} -20 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MN4 w=10u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=l39 lab=XREF}
+C {lab_pin.sym} -20 900 0 0 {name=l40 lab=FIRST}
+C {lab_pin.sym} 20 930 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 20 900 0 1 {name=l42 lab=VSS}
+T {Sinks all of IFEED through R_X while the replica is still off} 60 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=RZ w=1u l=38.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 870 0 0 {name=l43 lab=FIRST}
+C {lab_pin.sym} 300 930 0 0 {name=l44 lab=ZERO}
+T {10 kOhm, above 1/gm of MN4 at 5 uA} 340 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=CC w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 600 870 0 1 {name=l45 lab=XREF}
+C {lab_pin.sym} 600 930 0 1 {name=l46 lab=ZERO}
+T {1 pF, buffer unity gain near 10 MHz} 640 910 0 0 0.2 0.2 {}

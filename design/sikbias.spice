@@ -1,8 +1,8 @@
 * sikbias top level
 
-* Inner level with a pin for each collector and the loop break
+* Inner level with a pin for each collector, the loop break and the collector sense
 .subckt sikbias_units VDD VSS VCC RFIN MODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISENSE
-+ C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CR XR OPOUT GATE BL BASE0
++ C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CR X OPOUT GATE BL BASE0 COLLSENSE
 
 * Reference and trim
 xcore VDD VSS RE IREF ptat_core
@@ -12,9 +12,11 @@ xtrim VDD VSS RE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ptat_trim
 xmirror VDD VSS IREF ISENSE X IAMP IFOL bias_mirror
 
 * Servo loop
-xamp VDD VSS X VCC OPOUT IAMP servo_amp
+xamp VDD VSS X XREF OPOUT IAMP servo_amp
 xfollower VDD VSS GATE BL IFOL follower
-xload VDD VSS MODE X VCC XR replica_load
+
+* Replica target, the DC level of the collectors
+xload VDD VSS IAMP COLLSENSE X XREF replica_load
 
 * Array, replica and ballast
 xarray C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CR
@@ -51,6 +53,10 @@ xcouple9 RFIN B9 rf_couple
 cwire_bl BL VSS 80f
 * X runs from the replica to the mirror, the op-amp and R_X, about 200 um
 cwire_x X VSS 40f
+* Buffered collector level beside R_X and the op-amp, about 100 um
+cwire_xref XREF VSS 20f
+* Collector sense from the collector bus to the low-pass, about 200 um
+cwire_collsense COLLSENSE VSS 40f
 * Sense line to the pad, about 300 um
 cwire_sense ISENSE VSS 60f
 * Follower gate, op-amp output and pre-charge, about 100 um
@@ -63,7 +69,7 @@ cwire_mode MODE VSS 100f
 * Product level
 .subckt sikbias VDD VSS VCC COLL RFIN MODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISENSE
 xunits VDD VSS VCC RFIN MODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISENSE
-+ COLL COLL COLL COLL COLL COLL COLL COLL COLL COLL XR XR GATE GATE BL BASE0 sikbias_units
++ COLL COLL COLL COLL COLL COLL COLL COLL COLL COLL X X GATE GATE BL BASE0 COLL sikbias_units
 * Collector bus over the array, about 300 um of top metal
 cwire_coll COLL VSS 150f
 .ends sikbias
