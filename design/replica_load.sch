@@ -11,6 +11,8 @@ C {iopin.sym} -200 -220 0 0 {name=p3 lab=IBIAS}
 C {ipin.sym} -200 -200 0 0 {name=p4 lab=SENSE}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=X}
 C {iopin.sym} -200 -160 0 0 {name=p6 lab=XREF}
+C {ipin.sym} -200 -140 0 0 {name=p7 lab=FEEDBACK}
+T {FEEDBACK is the buffer's inverting input, tied to XREF one level up so that a bench can break the buffer loop} -200 -120 0 0 0.2 0.2 {}
 T {R_X} -20 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RX w=8e-6 l=4.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=X}
@@ -50,15 +52,15 @@ C {lab_pin.sym} 920 330 0 1 {name=l21 lab=XREF}
 C {lab_pin.sym} 920 300 0 1 {name=l22 lab=VDD}
 T {20 uA pull-up, sources the R_X current of an op-amp offset up to 3 mV} 960 250 0 0 0.2 0.2 {}
 T {Buffer input stage} -20 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MP4 w=10u l=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MP4 w=20u l=1u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l23 lab=TAIL}
 C {lab_pin.sym} -20 600 0 0 {name=l24 lab=FILTERED}
 C {lab_pin.sym} 20 630 0 1 {name=l25 lab=FIRST}
 C {lab_pin.sym} 20 600 0 1 {name=l26 lab=TAIL}
 T {Offset moves only the replica's VCE, about 0.02% a millivolt} 60 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MP5 w=10u l=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MP5 w=20u l=1u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l27 lab=TAIL}
-C {lab_pin.sym} 280 600 0 0 {name=l28 lab=XREF}
+C {lab_pin.sym} 280 600 0 0 {name=l28 lab=FEEDBACK}
 C {lab_pin.sym} 320 630 0 1 {name=l29 lab=MIRROR}
 C {lab_pin.sym} 320 600 0 1 {name=l30 lab=TAIL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MN2 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -81,8 +83,8 @@ T {Sinks all of IFEED through R_X while the replica is still off} 60 850 0 0 0.2
 C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=RZ w=1u l=38.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 870 0 0 {name=l43 lab=FIRST}
 C {lab_pin.sym} 300 930 0 0 {name=l44 lab=ZERO}
-T {10 kOhm, above 1/gm of MN4 at 5 uA} 340 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=CC w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+T {10 kOhm, above 1/gm of MN4 at its 20 uA} 340 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=CC w=14.1u l=14.1u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 600 870 0 1 {name=l45 lab=XREF}
 C {lab_pin.sym} 600 930 0 1 {name=l46 lab=ZERO}
-T {1 pF, buffer unity gain near 10 MHz} 640 910 0 0 0.2 0.2 {}
+T {0.3 pF, buffer unity gain near 30 MHz, so XREF stays low-ohmic at the servo crossover} 640 910 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ xamp VDD VSS X XREF OPOUT IAMP servo_amp
 xfollower VDD VSS GATE BL IFOL follower
 
 * Replica target, the DC level of the collectors
-xload VDD VSS IAMP COLLSENSE X XREF replica_load
+xload VDD VSS IAMP COLLSENSE X XREF XREF replica_load
 
 * Array, replica and ballast
 xarray C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CR
