@@ -30,6 +30,9 @@ xdut vdd 0 vcc rfin mode trim0 trim1 trim2 trim3 trim4 isense
 
 btemp tk 0 v=temper+273.15
 
+* Start the operating point with X and XREF near the collectors, because without it gmin and source stepping fail in low mode at the fast corner
+.nodeset v(xr)=1.19 v(xdut.xref)=1.19
+
 .control
 foreach mode 1 0
 

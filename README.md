@@ -9,8 +9,9 @@ A delta-Vbe reference sets IREF. A cascoded mirror feeds 100 x IREF into a repli
                                                           |  |  '--x100--> IFEED 1.00 mA --> X
                                                           |  '--> servo_amp bias
                                                           '--> follower bias
- VCC 1.2 V --R_X 300 ohm-- X --choke-drop copy-- replica collector
- VCC ------------------------(-) servo_amp (+)---------- X
+ COLL --200 kOhm--+--2 pF-- VSS
+                  '--buffer--> XREF --R_X 150 ohm-- X = replica collector
+ XREF ----------------------(-) servo_amp (+)---------- X
                                       |
                                       v  gate
                                   follower --> BL (base line)
@@ -57,7 +58,7 @@ The project adds rows of its own, from the same run:
 | IREF at the AC benches' operating point | within 25% | +11.1% | fast | loop, zbl |
 | Mean unit current against 10 x ISENSE, mean and three sigma of 30 samples | within 3.2% | -2.74% to +2.61% | tt | mismatch |
 
-The replica's collector passes through a copy of each on-unit's share of the choke's DC drop, so the replica runs at the units' collector voltage. The copy assumes the choke of the specification as the benches model it, 10 nH with 8.2 ohm in series (Q = 15 at 1.95 GHz). A choke with less DC resistance leaves the units up to 2.3% high in high mode at the fast corner (design review, case 19).
+The replica's target is the DC level of COLL. A 200 kOhm and 2 pF low-pass takes it from the collectors without DC current, and a buffer copies it onto XREF, the far end of R_X and the op-amp's reference. The op-amp senses the drop across R_X, so the buffer's output impedance stays out of the servo loop. The benches model the choke as 10 nH with its DC resistance as the deck parameter `rchoke` (8.2 ohm unless a row sets it, and 0.2 ohm in the choke rows) and 1.84 kOhm in parallel for Q = 15 at 1.95 GHz. The macro bench runs both resistances and reports the shift of the unit current between them in each mode (`choke_shift_pct`).
 
 Without trim the unit current sits -9.3% (slow), +0.03% (tt) and +11.2% (fast) from 1.00 mA at 27 C (`trim`). The trim chose codes 22, 16 and 9.
 
