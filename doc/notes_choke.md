@@ -41,7 +41,7 @@ Unit current at code 16 and mode match, `signoff sim signoff/sikbias.toml macro 
 | Corner | Choke | High mode before | Low mode before | Mode match before | High mode after | Low mode after | Mode match after |
 |---|---|---|---|---|---|---|---|
 | tt | 8.2 ohm | 1.0107 mA | 1.0126 mA | +0.19% | 1.0108 mA | 1.0108 mA | -0.001% |
-| tt | 0.2 ohm | 1.0240 mA | 1.0162 mA | -0.76% | see below | | |
+| tt | 0.2 ohm | 1.0240 mA | 1.0162 mA | -0.76% | 1.0108 mA | 1.0108 mA | -0.0001% |
 | slow | 8.2 ohm | 0.71286 mA | 0.71335 mA | +0.07% | 0.71261 mA | 0.71260 mA | -0.0005% |
 | slow | 0.2 ohm | 0.71761 mA | 0.71451 mA | -0.43% | 0.71260 mA | 0.71260 mA | -0.00003% |
 | fast | 8.2 ohm | 1.3351 mA | 1.3419 mA | +0.51% | 1.3375 mA | 1.3374 mA | -0.005% |
@@ -62,9 +62,11 @@ Other benches after the change, `signoff sim signoff/sikbias.toml BENCH --corner
 | macro | supply current | 4.922 mA | 3.475 mA | 6.511 mA | 4.894 mA at tt |
 | macro | settling after the ramp | 0.64 us | 1.00 us | 0 us | 0 us at tt, 1.03 us at slow |
 | macro | settling after a mode change | 0.37 us | 0.42 us | 0.39 us | 0.34 us at tt |
-| loop | phase margin, both modes | 65.1 to 66.2 deg | 66.6 to 67.2 deg | FAST_PM | 69.4 to 69.9 deg at tt |
-| loop | crossover | 1.27 to 1.30 MHz | 1.17 MHz | FAST_XO | 1.25 to 1.26 MHz at tt |
-| startup | peak X, every ramp | 1.533 V | 1.456 V | FAST_X | |
+| loop | phase margin, both modes | 65.1 to 66.2 deg | 66.6 to 67.2 deg | 55.9 (low) and 58.1 (high) deg | 69.4 to 69.9 deg at tt, 63.2 to 64.5 deg at fast |
+| loop | crossover | 1.27 to 1.30 MHz | 1.17 MHz | 1.62 to 1.75 MHz | 1.25 to 1.26 MHz at tt, 1.63 to 1.68 MHz at fast |
+| startup | peak X, every ramp | 1.533 V | 1.456 V | 1.565 V | |
+| trim | code, mean after trim at 27 C | 16, 1.0108 mA | not run | not run | |
+| sequence | largest unit current, recovery | 1.046 mA, +1.08% | not run | not run | |
 | zbl | base-line impedance | 20.4 ohm | 22.8 ohm | 20.5 ohm | |
 
 Replica buffer alone, `make block BENCH=benches/blocks/replica_buffer.sp CORNER=CORNER`, with COLL at 1.118 and 1.2 V and 1 pF on X:
@@ -87,10 +89,12 @@ Note that `--corner slow` and `--corner fast` also apply the rows limited to tt 
 |---|---|---|
 | Servo phase margin fell from 69 to 52 deg at tt with the first buffer (1 pF Miller capacitor, 10/2 um input pair) | the buffer's output impedance near the 1.3 MHz crossover was several hundred ohms and rising, and its slow response fed back into the servo loop through XREF | a faster buffer: 0.3 pF and a 20/1 um pair (unity gain near 19 MHz), which gave 65 deg. A 20 pF decoupling capacitor on XREF with a 5 pF Miller capacitor was tried and gave 52 deg, because the buffer then rang near 1.7 MHz |
 | `choke_shift_pct` was not printed | the first run's vectors belong to its own plot, and `ion` had to be defined again after the rerun | read them as `{$first_plot}.NAME` and define `ion` and `ilow` again |
+| The loop bench's operating point failed in low mode at fast (gmin and source stepping, then the transient operating point, all failed) | the buffer loop nested in the servo loop gives the homotopy no easy path | `.nodeset` of X and XREF at 1.19 V in the loop bench; the solution it finds has X 0.6 mV above XREF and XREF 1.1 mV below COLL, and IREF within 11.1% as before |
 | Two `signoff sim` runs of the same bench at once share one output folder | the folder is emptied by each run | run one bench at a time, or give each its own `--out` |
 
 ## Open
 
 - The RF bench of review findings 17 and 22 must tie COLLSENSE to `coll` as the other benches do.
-- The mismatch row on the mean against ten times ISENSE must be run with 30 samples, since the buffer and the low-pass add devices (only a short run is recorded here).
+- The servo phase margin at fast fell from 63.2 to 55.9 deg in low mode. It meets the specification's 50 deg but has less to spare, so the extracted array may need it back (a faster buffer or a smaller R_X far-end impedance).
+- Mean against ten times ISENSE, `signoff sim signoff/sikbias.toml mismatch --corner tt --samples 6`: 3 sigma of 2.60% before and 3.82% after (limit 3.2%). Adding devices shifts the mismatch draws, so the six samples are not the same parts. The 30-sample run decides and is recorded below.
 - VCC is unused inside the macro. Whether the pin stays is an interface decision.
