@@ -15,9 +15,6 @@ xmirror VDD VSS IREF ISENSE X IAMP IFOL bias_mirror
 xamp VDD VSS X XREF OPOUT IAMP servo_amp
 xfollower VDD VSS GATE BL IFOL follower
 
-* Replica target, the DC level of the collectors
-xload VDD VSS IAMP COLLSENSE X XREF XREF replica_load
-
 * Array, replica and ballast
 xarray C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CR
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 TR
@@ -47,6 +44,10 @@ xcouple6 RFIN B6 rf_couple
 xcouple7 RFIN B7 rf_couple
 xcouple8 RFIN B8 rf_couple
 xcouple9 RFIN B9 rf_couple
+
+* Replica target, the DC level of the collectors
+* Keep this instance last, because mismatch is drawn in instance order and a change of its device count would otherwise redraw the array
+xload VDD VSS IAMP COLLSENSE X XREF XREF replica_load
 
 * Wire-load estimates
 * The base line runs past all eleven switches, about 400 um of Metal2

@@ -96,5 +96,18 @@ Note that `--corner slow` and `--corner fast` also apply the rows limited to tt 
 
 - The RF bench of review findings 17 and 22 must tie COLLSENSE to `coll` as the other benches do.
 - The servo phase margin at fast fell from 63.2 to 55.9 deg in low mode. It meets the specification's 50 deg but has less to spare, so the extracted array may need it back (a faster buffer or a smaller R_X far-end impedance).
-- Mean against ten times ISENSE, `signoff sim signoff/sikbias.toml mismatch --corner tt --samples 6`: 3 sigma of 2.60% before and 3.82% after (limit 3.2%). Adding devices shifts the mismatch draws, so the six samples are not the same parts. The 30-sample run decides and is recorded below.
+- The row mean_against_sense (limit 3.2%, 3 sigma of 30 samples at tt) is missed, before and after the change. See the next section.
+
+## Mismatch and the draw order
+
+Mismatch is drawn in instance order, so the new devices of `replica_load` redrew every instance after it, the array included. With `xload` in its old place, `signoff sim signoff/sikbias.toml mismatch --corner tt` gave a 3 sigma spread of the mean against ten times ISENSE of 3.00% (mean 0.78%) before and 3.75% (mean 0.96%) after. The replica and sense currents of every sample were identical in both runs, and only the array's draws differed.
+
+`xload` is now the last instance of `sikbias_units`, so the array keeps its draws whatever the load contains. The same move in a copy of the old design gives the same parts in both runs (`--out` folders under the run folder):
+
+| Design | Unit sigma, mean of 30 | Mean against ten times ISENSE, 3 sigma of 30 |
+|---|---|---|
+| old, `xload` last | 0.758% | 3.24% (-1.12% to 3.24%), missed |
+| new, `xload` last | 0.758% | 3.27% (-1.12% to 3.27%), missed |
+
+Sample by sample the new design reads 0.01% to 0.04% higher, which is about what the buffer's offset costs through the replica's VCE. The row sits at its limit in both designs and passes or fails with the draw, which is review finding 20. This change neither causes nor cures it.
 - VCC is unused inside the macro. Whether the pin stays is an interface decision.
