@@ -102,7 +102,7 @@ Note that `--corner slow` and `--corner fast` also apply the rows limited to tt 
 
 Mismatch is drawn in instance order, so the new devices of `replica_load` redrew every instance after it, the array included. With `xload` in its old place, `signoff sim signoff/sikbias.toml mismatch --corner tt` gave a 3 sigma spread of the mean against ten times ISENSE of 3.00% (mean 0.78%) before and 3.75% (mean 0.96%) after. The replica and sense currents of every sample were identical in both runs, and only the array's draws differed.
 
-`xload` is now the last instance of `sikbias_units`, so the array keeps its draws whatever the load contains. The same move in a copy of the old design gives the same parts in both runs (`--out` folders under the run folder):
+`xload` is now the last instance of `sikbias_units`, so the array keeps its draws whatever the load contains. The same move in a copy of the old design gives the same parts in both runs:
 
 | Design | Unit sigma, mean of 30 | Mean against ten times ISENSE, 3 sigma of 30 |
 |---|---|---|
