@@ -20,7 +20,7 @@ xarray C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CR
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 TR
 + BASE0 B1 B2 B3 B4 B5 B6 B7 B8 B9 BR VSS array_core
 
-* Unit switches, units 0 and 1 and the replica held on
+* Unit switches, units 0 and 1 and the replica held on; the replica has one a ballast, so each switch drops what a unit's does
 xswitch0 VDD VSS VDD BL T0 BASE0 unit_switch
 xswitch1 VDD VSS VDD BL T1 B1 unit_switch
 xswitch2 VDD VSS MODE BL T2 B2 unit_switch
@@ -32,6 +32,7 @@ xswitch7 VDD VSS MODE BL T7 B7 unit_switch
 xswitch8 VDD VSS MODE BL T8 B8 unit_switch
 xswitch9 VDD VSS MODE BL T9 B9 unit_switch
 xswitchr VDD VSS VDD BL TR BR unit_switch
+xswitchr2 VDD VSS VDD BL TR BR unit_switch
 
 * RF coupling to each unit base
 xcouple0 RFIN BASE0 rf_couple
