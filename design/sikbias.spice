@@ -22,29 +22,29 @@ xarray C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CR
 + BASE0 B1 B2 B3 B4 B5 B6 B7 B8 B9 BR VSS array_core
 
 * Unit switches, units 0 and 1 and the replica held on
-xswitch0 VDD VSS VDD BL T0 BASE0 unit_switch
-xswitch1 VDD VSS VDD BL T1 B1 unit_switch
-xswitch2 VDD VSS MODE BL T2 B2 unit_switch
-xswitch3 VDD VSS MODE BL T3 B3 unit_switch
-xswitch4 VDD VSS MODE BL T4 B4 unit_switch
-xswitch5 VDD VSS MODE BL T5 B5 unit_switch
-xswitch6 VDD VSS MODE BL T6 B6 unit_switch
-xswitch7 VDD VSS MODE BL T7 B7 unit_switch
-xswitch8 VDD VSS MODE BL T8 B8 unit_switch
-xswitch9 VDD VSS MODE BL T9 B9 unit_switch
-xswitchr VDD VSS VDD BL TR BR unit_switch
+xswitch0 VDD VSS VDD BL T0 unit_switch
+xswitch1 VDD VSS VDD BL T1 unit_switch
+xswitch2 VDD VSS MODE BL T2 unit_switch
+xswitch3 VDD VSS MODE BL T3 unit_switch
+xswitch4 VDD VSS MODE BL T4 unit_switch
+xswitch5 VDD VSS MODE BL T5 unit_switch
+xswitch6 VDD VSS MODE BL T6 unit_switch
+xswitch7 VDD VSS MODE BL T7 unit_switch
+xswitch8 VDD VSS MODE BL T8 unit_switch
+xswitch9 VDD VSS MODE BL T9 unit_switch
+xswitchr VDD VSS VDD BL TR unit_switch
 
 * RF coupling to each unit base
-xcouple0 RFIN BASE0 rf_couple
-xcouple1 RFIN B1 rf_couple
-xcouple2 RFIN B2 rf_couple
-xcouple3 RFIN B3 rf_couple
-xcouple4 RFIN B4 rf_couple
-xcouple5 RFIN B5 rf_couple
-xcouple6 RFIN B6 rf_couple
-xcouple7 RFIN B7 rf_couple
-xcouple8 RFIN B8 rf_couple
-xcouple9 RFIN B9 rf_couple
+xcouple0 RFIN BASE0 VSS rf_couple
+xcouple1 RFIN B1 VSS rf_couple
+xcouple2 RFIN B2 VSS rf_couple
+xcouple3 RFIN B3 VSS rf_couple
+xcouple4 RFIN B4 VSS rf_couple
+xcouple5 RFIN B5 VSS rf_couple
+xcouple6 RFIN B6 VSS rf_couple
+xcouple7 RFIN B7 VSS rf_couple
+xcouple8 RFIN B8 VSS rf_couple
+xcouple9 RFIN B9 VSS rf_couple
 
 * Wire-load estimates
 * The base line runs past all eleven switches, about 400 um of Metal2

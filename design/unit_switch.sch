@@ -9,7 +9,6 @@ C {iopin.sym} -1200 -960 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1200 -940 0 0 {name=p3 lab=EN}
 C {iopin.sym} -1200 -920 0 0 {name=p4 lab=BL}
 C {iopin.sym} -1200 -900 0 0 {name=p5 lab=T}
-C {iopin.sym} -1200 -880 0 0 {name=p6 lab=B}
 T {Unit switch} -1200 -1100 0 0 0.5 0.5 {}
 T {Buffer EN} -40 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MP1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -39,12 +38,12 @@ C {lab_pin.sym} 620 -430 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 580 -400 0 0 {name=l18 lab=CLAMP}
 C {lab_pin.sym} 620 -370 0 1 {name=l19 lab=SPU}
 C {lab_pin.sym} 620 -400 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MP4 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MP4 l=60u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l21 lab=SPU}
 C {lab_pin.sym} 580 -200 0 0 {name=l22 lab=ENB}
 C {lab_pin.sym} 620 -170 0 1 {name=l23 lab=SERIES}
 C {lab_pin.sym} 620 -200 0 1 {name=l24 lab=VDD}
-T {Weak pull-up, so the unit turns on over 40 ns or more} 660 -260 0 0 0.2 0.2 {}
+T {Weak pull-up, so T rises over about 500 ns and RFIN does not throw units 0 and 1} 660 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=SERIES}
 C {lab_pin.sym} 580 0 0 0 {name=l26 lab=ENB}
@@ -71,8 +70,9 @@ C {lab_pin.sym} 1520 -230 0 1 {name=l39 lab=CPU}
 C {lab_pin.sym} 1480 -200 0 0 {name=l40 lab=ON}
 C {lab_pin.sym} 1520 -170 0 1 {name=l41 lab=CLAMP}
 C {lab_pin.sym} 1520 -200 0 1 {name=l42 lab=VDD}
-T {Weak pull-up, so the base first discharges through its own base current} 1560 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MN5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Weak pull-up, so the clamp takes T down slowly after the series switch opens} 1560 -260 0 0 0.2 0.2 {}
+T {Weak pull-down, so the clamp's channel charge drains to VSS and not onto T} 1560 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MN5 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l43 lab=CLAMP}
 C {lab_pin.sym} 1480 0 0 0 {name=l44 lab=ON}
 C {lab_pin.sym} 1520 30 0 1 {name=l45 lab=VSS}
@@ -92,8 +92,10 @@ C {lab_pin.sym} 2380 -200 0 0 {name=l54 lab=SERIES}
 C {lab_pin.sym} 2420 -170 0 1 {name=l55 lab=T}
 C {lab_pin.sym} 2420 -200 0 1 {name=l56 lab=VSS}
 T {About 1 mV drop at the unit's base current} 2460 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 100 0 0 {name=MN8 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 70 0 1 {name=l57 lab=B}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 100 0 0 {name=MN8 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 70 0 1 {name=l57 lab=T}
+T {Clamp on T and not on the base, so an off unit is held off through its ballast and its base floats at RF} 2460 40 0 0 0.2 0.2 {}
+T {About 250 kOhm when on, so an off-going base falls over 200 ns or more} 2460 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2380 100 0 0 {name=l58 lab=CLAMP}
 C {lab_pin.sym} 2420 130 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 2420 100 0 1 {name=l60 lab=VSS}

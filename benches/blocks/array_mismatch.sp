@@ -9,17 +9,17 @@ vcc vcc 0 pwl(0 0 1u {vcc})
 btemp temp 0 v=temper
 
 * Hold every switch on, as for units 0 and 1 and the replica
-xswitch0 vdd 0 vdd bl t0 b0 unit_switch
-xswitch1 vdd 0 vdd bl t1 b1 unit_switch
-xswitch2 vdd 0 vdd bl t2 b2 unit_switch
-xswitch3 vdd 0 vdd bl t3 b3 unit_switch
-xswitch4 vdd 0 vdd bl t4 b4 unit_switch
-xswitch5 vdd 0 vdd bl t5 b5 unit_switch
-xswitch6 vdd 0 vdd bl t6 b6 unit_switch
-xswitch7 vdd 0 vdd bl t7 b7 unit_switch
-xswitch8 vdd 0 vdd bl t8 b8 unit_switch
-xswitch9 vdd 0 vdd bl t9 b9 unit_switch
-xswitchr vdd 0 vdd bl tr br unit_switch
+xswitch0 vdd 0 vdd bl t0 unit_switch
+xswitch1 vdd 0 vdd bl t1 unit_switch
+xswitch2 vdd 0 vdd bl t2 unit_switch
+xswitch3 vdd 0 vdd bl t3 unit_switch
+xswitch4 vdd 0 vdd bl t4 unit_switch
+xswitch5 vdd 0 vdd bl t5 unit_switch
+xswitch6 vdd 0 vdd bl t6 unit_switch
+xswitch7 vdd 0 vdd bl t7 unit_switch
+xswitch8 vdd 0 vdd bl t8 unit_switch
+xswitch9 vdd 0 vdd bl t9 unit_switch
+xswitchr vdd 0 vdd bl tr unit_switch
 
 * Sense every collector at VCC on its own source
 xarray c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cr

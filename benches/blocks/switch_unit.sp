@@ -13,8 +13,8 @@ ven drive 0 pwl(0 0 {en_on} 0 {en_on + 10n} {vdd} {en_off} {vdd} {en_off + 10n} 
 ren drive en 1k
 
 * Place unit 0 with its switch and coupling, and hold the other units off
-xswitch vdd 0 en bl t0 b0 unit_switch
-xcouple rfin b0 rf_couple
+xswitch vdd 0 en bl t0 unit_switch
+xcouple rfin b0 0 rf_couple
 rrfin rfin 0 50
 xarray c0 vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc
 + t0 0 0 0 0 0 0 0 0 0 0
