@@ -94,5 +94,23 @@ echo "settle_mode_us = $&settle_up"
 echo "idd_ma = $&idd"
 echo "off_unit_ua = $&off_ua"
 echo "vce_peak_v = $&vce_peak"
+
+* Units 0 and 1 through each mode edge, against the value each settles to
+let win_fall = (time ge 19.9u) * (time le 29.9u)
+let win_rise = (time ge 29.9u) * (time le 39.9u)
+foreach unit 0 1
+  let settled_low = 0
+  let settled_high = 0
+  meas tran settled_low avg i(vc$unit) from=29u to=29.9u
+  meas tran settled_high avg i(vc$unit) from=39u to=39.9u
+  let peak_fall = (vecmax(i(vc$unit) * win_fall)/settled_low - 1)*100
+  let dip_fall = (vecmin(i(vc$unit) * win_fall + (1 - win_fall))/settled_low - 1)*100
+  let peak_rise = (vecmax(i(vc$unit) * win_rise)/settled_high - 1)*100
+  let dip_rise = (vecmin(i(vc$unit) * win_rise + (1 - win_rise))/settled_high - 1)*100
+  echo "edge_peak_pct = $&peak_fall"
+  echo "edge_dip_pct = $&dip_fall"
+  echo "edge_peak_pct = $&peak_rise"
+  echo "edge_dip_pct = $&dip_rise"
+end
 .endc
 .end
