@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all netlist run test test-scripts signoff block plots clean
+.PHONY: all netlist run test test-scripts signoff block rf-drive plots clean
 
 all: netlist
 
@@ -29,6 +29,10 @@ run: netlist
 # One block bench outside signoff: make block BENCH=benches/blocks/ptat_core.sp CORNER=tt
 block: netlist
 	MISMATCH=$(MISMATCH) tclsh scripts/blocksim.tcl $(BENCH) $(CORNER) $(TEMP) $(VDD)
+
+# RF drive sweep at 1.95 GHz from -30 to 0 dBm, high mode, tt
+rf-drive: netlist
+	tclsh scripts/blocksim.tcl benches/rf_drive.sp tt
 
 test-scripts:
 	tclsh tests/run.tcl

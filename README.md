@@ -95,6 +95,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Tcl, GNU make and
 | `make run` | netlists the schematics and runs the whole macro at tt (`signoff sim signoff/sikbias.toml macro --corner tt`) |
 | `make test` | the script tests (`tclsh tests/run.tcl`), then `signoff run` on each configuration in `signoff/` |
 | `make block BENCH=benches/blocks/NAME.sp CORNER=tt` | one block bench outside sign-off (`MISMATCH=N` draws mismatch sample N) |
+| `make rf-drive` | the DC bias of BASE0 and the mean unit current against RF input level at 1.95 GHz, high mode, tt (`benches/rf_drive.sp`) |
 | `make plots` | the plots above |
 
 CI runs `.ci/run`, which calls `make test`. A whole run takes about 5 minutes on 8 cores.
