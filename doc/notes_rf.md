@@ -86,11 +86,19 @@ A DC return alone can't do it. The off-going bases fall with the ballast's time 
 
 ## Bias against RF drive
 
-`make rf-drive` runs `benches/rf_drive.sp` through the block runner at tt, high mode. Each level is a transient of 500 ns from the operating point, with a 1.95 GHz sine from 50 ohm through a 10 pF block and a largest step of 20 ps. The figures are averages over the last 100 ns, and the drift of the mean unit current against the 100 ns before shows that the bias has settled. With no drive, BASE0 sits at 0.7849 V and IREF is 0.13% off its target.
+`make rf-drive` runs `benches/rf_drive.sp` through the block runner at tt, high mode. Each level is a transient of 500 ns from the operating point, with a 1.95 GHz sine from 50 ohm through a 10 pF block and a largest step of 20 ps. The figures are averages over the last 100 ns, and the drift of the mean unit current against the 100 ns before shows that the bias has settled. With no drive, BASE0 sits at 0.7849 V and IREF is 0.13% off its target. The current at -30 dBm (1.014 mA) lies 0.36% above the macro bench's high-mode figure (1.011 mA), which comes from the end of a transient from zero supply and not from an operating point.
 
 | Available power | BASE0, DC | Shift of BASE0 | Mean unit current | Drift over the last 100 ns | Peak COLL |
 |---|---|---|---|---|---|
 | -30 dBm | 0.7847 V | -0.1 mV | 1.014 mA | -0.005% | 1.21 V |
+| -25 dBm | 0.7845 V | -0.4 mV | 1.022 mA | -0.001% | 1.28 V |
+| -20 dBm | 0.7836 V | -1.2 mV | 1.046 mA | -0.007% | 1.40 V |
+| -15 dBm | 0.7801 V | -4.7 mV | 1.111 mA | -0.028% | 1.58 V |
+| -10 dBm | 0.7654 V | -19.4 mV | 1.271 mA | -0.038% | 1.78 V |
+| -5 dBm | 0.7038 V | -81.0 mV | 1.267 mA | -0.014% | 1.84 V |
+| 0 dBm | 0.5400 V | -244.9 mV | 1.021 mA | +0.14% | 1.71 V |
+
+The mean unit current rises by 27% up to -10 dBm through rectification in the base-emitter junctions, and then the ballast drop pulls BASE0 down (245 mV at 0 dBm), so the current falls back to its idle value. Note that COLL swings above the model's VCE limit of 1.6 V from about -15 dBm with the benches' collector load, since the stage's gain of about 19 dB puts +4 dBm into the next stage there.
 
 ## Failures met on the way
 
@@ -106,6 +114,8 @@ A DC return alone can't do it. The off-going bases fall with the ballast's time 
 
 Every bench that reads unit_switch still meets its rows at tt (`signoff sim signoff/sikbias.toml BENCH --corner tt`).
 
+The mismatch figures are the same as on the design before this change, to the fourth digit (the same bench run on the previous commit). The three-sigma figure of +3.00% against the limit of 3.2% comes from the replica of two units, not from the switches.
+
 | Bench | Figures at tt |
 |---|---|
 | macro | unit error +1.07% and +1.26%, mode match +0.19%, settling 0 us after the ramp and 1.19 us after a mode change, supply current 4.89 mA |
@@ -114,12 +124,14 @@ Every bench that reads unit_switch still meets its rows at tt (`signoff sim sign
 | startup | unit error +1.07%, X at most 1.55 V, VCC current 0.087 uA with VDD at zero |
 | sequence | largest unit current 1.06 mA, largest VCC current 10.6 mA, recovery +1.07% |
 | mismatch, 30 samples | unit sigma 0.77% (mean), mean against ten times ISENSE -1.44% to +3.00% (three sigma) |
+| trim | code 16, 1.011 mA at 27 C, +0.83% and +1.00% at -40 and 85 C against 1.00 mA x T/300 K |
 
 ## Run times
 
-Wall time of the RF bench (`signoff sim signoff/sikbias.toml rf --corner CORNER`), one ngspice thread, with other work on the machine: 16.5 s at tt (alone), 21.2 s at slow and 21.1 s at fast (the two at once). The macro bench took 27 to 29 s at each corner, and `make rf-drive` takes about 4 minutes a level.
+Wall time of the RF bench (`signoff sim signoff/sikbias.toml rf --corner CORNER`), one ngspice thread, with other work on the machine: 16.5 s at tt (alone), 21.2 s at slow and 21.1 s at fast (the two at once). The macro bench took 27 to 29 s at each corner, and `make rf-drive` took 35 minutes for its seven levels at tt.
 
 ## Open points
 
 - The kit's rppd model lumps the body capacitance at the two ends, so the distributed RC of the 50 kOhm returns is not simulated. With about 9 fF a resistor, each return is about 2.3 RC time constants long at 1.95 GHz and its real admittance there is about 33 uS rather than 20 uS, so the ten returns add about 0.13 mS more than simulated. The worst low-mode conductance would then be about 0.70 mS (slow). Extraction won't show it either, because the extracted rppd body capacitance reaches neither end. An rhigh return of the same value would be about one fifth as long.
 - The review table in the project's design review does not yet carry the results of this change.
+- `benches/blocks/array_mismatch.sp` runs (unit sigma 0.52% for seed 1 at tt), but its replica figure now reads +100%, because it compares a replica of two units with one unit.
