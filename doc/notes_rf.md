@@ -32,9 +32,9 @@ Run with `signoff sim signoff/sikbias.toml rf --corner CORNER`. The range is ove
 | The same, low mode | -0.56 mS at 0.85 GHz | -0.56 mS at 0.83 GHz | -0.55 mS at 0.87 GHz |
 | IREF error at the operating point (row, within 25%) | +0.13% | -9.0% | +11.1% |
 
-The same deck on the design before this change (the clamp on the base, no DC return, at tt) gave a low-mode conductance of 13.7 to 13.9 mS, a low-mode gain of 8.3 dB, and the same lowest high-mode conductance (-2.23 mS at 0.76 GHz). The gain per mode still differs by 7.3 dB. It moves with the input match, because the input capacitance halves in low mode, and the units' RF current per volt at RFIN is 3 dB higher in low mode through less Miller feedback.
+The same deck on the design before this change (the clamp on the base, no DC return, at tt) gave a low-mode conductance of 13.7 to 13.9 mS, a low-mode gain of 8.3 dB, and the same lowest high-mode conductance (-2.23 mS at 0.76 GHz). The two modes' gains still differ by 7.3 dB (11.2 dB before). The gain moves with the input match, because the input capacitance halves in low mode, and the units' RF current per volt at RFIN is 3 dB higher in low mode through less Miller feedback.
 
-Note that the gains of the review of the first landing (13.3 and 2.1 dB before the change) are the voltage ratio |V_next / V_source|, which is the transducer gain less 6.0 dB.
+Note that the gains in the review of the first landing (13.3 dB high and 2.1 dB low before the change) lie about 6 dB below the transducer gains of this deck (19.5 and 8.3 dB on the same design). They match the voltage ratio |V_next / V_source|, which is the transducer gain less 6.0 dB.
 
 ### Negative input conductance
 
