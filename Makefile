@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-plot run test test-scripts signoff block plots clean
+.PHONY: all netlist layout layout-plot run test test-scripts signoff block rf-drive plots clean
 
 all: netlist
 
@@ -47,6 +47,10 @@ run: netlist
 # One block bench outside signoff: make block BENCH=benches/blocks/ptat_core.sp CORNER=tt
 block: netlist
 	MISMATCH=$(MISMATCH) tclsh scripts/blocksim.tcl $(BENCH) $(CORNER) $(TEMP) $(VDD)
+
+# RF drive sweep at 1.95 GHz from -30 to 0 dBm, high mode, tt
+rf-drive: netlist
+	tclsh scripts/blocksim.tcl benches/rf_drive.sp tt
 
 test-scripts:
 	tclsh tests/run.tcl
