@@ -14,9 +14,23 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc place {cell x y} {
+proc place {cell x y {orientation ""}} {
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
+    getcell $cell {*}$orientation child 0 0
+}
+
+# Paint a rectangle given against an upright device at x, y
+# A flipped device is mirrored about its ring centre, 0.225 um above its origin, and its wiring
+# is turned half round about the same point, so a flipped row is the point image of an upright one.
+proc device_rect {layer x y flip dx1 dy1 dx2 dy2} {
+    if {$flip} {
+        lassign [list [expr {-$dx2}] [expr {0.45-$dy2}] [expr {-$dx1}] [expr {0.45-$dy1}]] dx1 dy1 dx2 dy2
+    }
+    rect $layer [expr {$x+$dx1}] [expr {$y+$dy1}] [expr {$x+$dx2}] [expr {$y+$dy2}]
+}
+
+proc track_bottom {y flip d} {
+    expr {$flip ? $y + 0.15 - $d : $y + $d}
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -56,26 +70,44 @@ foreach net $nets {
     set c_x($net) [expr {$right + 0.6 + 0.6*$index}]
     set b_x($net) [expr {$left - 1.2 - 0.6*$index}]
 }
+
+# Keep the replica's collector line two pitches clear of the unit collectors
+# CR carries X, not COLL, so any coupling to the unit lines puts the output swing on the replica.
+set c_x(R) [expr {$c_x(R) + 1.2}]
 set vss_x1 -12.0
 set vss_x2 -11.2
+
+# Flip every odd active row
+# An upright row has its collectors at the top and its bases at the bottom, so with every other
+# row flipped each channel between rows holds only collector tracks or only base tracks. Every unit
+# spans two upright and two flipped rows, so the centroids stay common.
+for {set row 0} {$row < 14} {incr row} {
+    set flipped($row) [expr {$row >= 2 && $row <= 12 && $row % 2 == 0}]
+}
 
 # Place the devices, the outer ring as dummies with every terminal on one Metal1 strip
 puts "array_core: placing 196 npn13G2"
 for {set row 0} {$row < 14} {incr row} {
+    set flip $flipped($row)
     for {set col 0} {$col < 14} {incr col} {
         set x [expr {$col*$pitch_x}]
         set y [expr {$row*$pitch_y}]
-        place npn13G2 $x $y
+        if {$flip} {
+            place npn13G2 $x [expr {$y+0.45}] v
+        } else {
+            place npn13G2 $x $y
+        }
         if {$row == 0 || $row == 13 || $col == 0 || $col == 13} {
-            rect metal1 [expr {$x-0.35}] [expr {$y-1.26}] [expr {$x+0.35}] [expr {$y+1.25}]
+            device_rect metal1 $x $y $flip -0.35 -1.26 0.35 1.25
         }
     }
 }
 
 # Strap every row of emitters on Metal2
 for {set row 0} {$row < 14} {incr row} {
-    set y [expr {$row*$pitch_y}]
-    rect metal2 $vss_x1 [expr {$y-0.785}] $right [expr {$y+0.77}]
+    set y [expr {$row*$pitch_y + ($flipped($row) ? 0.45 : 0)}]
+    set low [expr {$flipped($row) ? -0.77 : -0.785}]
+    rect metal2 $vss_x1 [expr {$y+$low}] $right [expr {$y+$low+1.555}]
 }
 rect metal2 $vss_x1 -4.6 $vss_x2 [expr {$top + 1.2}]
 set x13 [expr {13*$pitch_x}]
@@ -93,20 +125,26 @@ foreach y [list [expr {$bottom - 1.27}] [expr {$top + 0.45}]] {
 }
 
 # Wire collectors and bases to their row tracks
-# Each unit of a row has one Metal3 track in the channel above for its collectors and one in the
-# channel below for its bases. Collector stubs run right of the device centre and base stubs left
-# of it, so the stubs of neighbouring rows never meet.
+# Each unit of a row has one Metal3 track for its collectors and one for its bases. In a channel
+# the tracks of the lower row lie below those of the upper row, and the two rows' stubs are on
+# opposite sides of the device centre, so they never meet. The replica's collector track lies
+# midway in its channel, as far from the unit tracks as it can, and both rows share it.
 puts "array_core: wiring unit collectors and bases"
 for {set i 0} {$i < 12} {incr i} {
     set y [expr {($i+1)*$pitch_y}]
+    set flip $flipped([expr {$i+1}])
     set order {}
     foreach net [lindex $table $i] {
-        if {[lsearch $order $net] < 0} { lappend order $net }
+        if {$net ne "R" && [lsearch $order $net] < 0} { lappend order $net }
     }
+    lappend order R
     foreach net $order {
+        if {[lsearch [lindex $table $i] $net] < 0} continue
         set slot [lsearch $order $net]
-        set yc [expr {$y + 1.45 + $track*$slot}]
-        set yb [expr {$y - 3.58 + $track*$slot}]
+        set dc [expr {$net eq "R" ? 3.63 : 1.45 + $track*$slot}]
+        set db [expr {$flip ? -1.66 - $track*$slot : -3.22 + $track*$slot}]
+        set yc [track_bottom $y $flip $dc]
+        set yb [track_bottom $y $flip $db]
         set first 1e9
         set last -1e9
         for {set j 0} {$j < 12} {incr j} {
@@ -116,22 +154,24 @@ for {set i 0} {$i < 12} {incr i} {
             set last [expr {max($last, $x)}]
 
             # Collector pad to its track
-            rect metal1 [expr {$x+0.36}] [expr {$y+1.01}] [expr {$x+0.74}] [expr {$y+1.38}]
-            rect metal2 [expr {$x+0.40}] [expr {$y+1.05}] [expr {$x+0.70}] [expr {$yc+0.3}]
-            rect via1 [expr {$x+0.40}] [expr {$y+1.05}] [expr {$x+0.69}] [expr {$y+1.34}]
-            rect via2 [expr {$x+0.40}] $yc [expr {$x+0.69}] [expr {$yc+0.29}]
+            device_rect metal1 $x $y $flip 0.36 1.01 0.74 1.38
+            device_rect metal2 $x $y $flip 0.40 1.05 0.70 [expr {$dc+0.3}]
+            device_rect via1 $x $y $flip 0.40 1.05 0.69 1.34
+            device_rect via2 $x $y $flip 0.40 $dc 0.69 [expr {$dc+0.29}]
 
             # Base pad to its track
-            rect metal1 [expr {$x-0.74}] [expr {$y-1.38}] [expr {$x-0.36}] [expr {$y-1.01}]
-            rect metal2 [expr {$x-0.70}] $yb [expr {$x-0.40}] [expr {$y-1.05}]
-            rect via1 [expr {$x-0.69}] [expr {$y-1.34}] [expr {$x-0.40}] [expr {$y-1.05}]
-            rect via2 [expr {$x-0.69}] $yb [expr {$x-0.40}] [expr {$yb+0.29}]
+            device_rect metal1 $x $y $flip -0.74 -1.38 -0.36 -1.01
+            device_rect metal2 $x $y $flip -0.70 $db -0.40 -1.05
+            device_rect via1 $x $y $flip -0.69 -1.34 -0.40 -1.05
+            device_rect via2 $x $y $flip -0.69 $db -0.40 [expr {$db+0.29}]
         }
 
         # Run the tracks out to the side channels
-        rect metal3 [expr {$first+0.40}] $yc [expr {$c_x($net)+0.3}] [expr {$yc+0.3}]
+        set c_start [expr {$flip ? $first-0.70 : $first+0.40}]
+        set b_end [expr {$flip ? $last+0.70 : $last-0.40}]
+        rect metal3 $c_start $yc [expr {$c_x($net)+0.3}] [expr {$yc+0.3}]
         rect via3 $c_x($net) $yc [expr {$c_x($net)+0.29}] [expr {$yc+0.29}]
-        rect metal3 $b_x($net) $yb [expr {$last-0.40}] [expr {$yb+0.3}]
+        rect metal3 $b_x($net) $yb $b_end [expr {$yb+0.3}]
         rect via3 $b_x($net) $yb [expr {$b_x($net)+0.29}] [expr {$yb+0.29}]
         lappend c_y($net) $yc
         lappend b_y($net) $yb

@@ -12,7 +12,7 @@ The 168 active npn13G2 (ten units of 12 and the replica's 24) form a 12 by 12 gr
 
 Every row of emitters is strapped on Metal2 to two vertical Metal2 straps at the sides, and ptap1 rows above and below the array and below the ballast bank tie the substrate to the same VSS net. A dummy has its collector, base and emitter joined by one Metal1 strip over the device.
 
-Each unit of a row has its own Metal3 collector track in the channel above the row and its own base track in the channel below. The collector tracks run right to a channel of Metal4 lines (one a unit, C0 to C9 and CR), and the base tracks run left to a second channel (B0 to B9 and BR).
+Every odd active row is flipped: its devices are mirrored about their ring centre, 0.225 um above the cell origin, so the ring and the pSD tile exactly as in an upright row. An upright row has its collectors at the top and its bases at the bottom, so each Metal3 channel between two rows holds only collector tracks or only base tracks. Every unit and the replica have half their devices in flipped rows, and a device and its point-symmetric partner are each other's image, so the centroids stay common. Each unit of a row has its own Metal3 collector track and its own base track. In a shared channel the lower row's tracks lie below the upper row's, and the two rows' stubs are on opposite sides of the device centre. The collector tracks run right to a channel of Metal4 lines (one a unit, C0 to C9 and CR), and the base tracks run left to a second channel (B0 to B9 and BR). The replica's collector track lies midway in its channel, shared by the rows on either side, and the CR line stands 1.5 um clear of C9, because CR carries X and not COLL.
 
 The ballast bank stands left of the base channel as 26 vertical rppd bars (w 0.5 um, l 66.05 um, pitch 1.4 um): a dummy, the first segment of every ballast, the second segments in mirrored order, and a second dummy. Each 132.1 um ballast of the schematic is thus two segments in series, joined at the bottom of the bank, with both segments placed symmetrically about the bank centre. The line ends (T) are at the top of the left half of the bank, and the base ends at the top of the right half go up to Metal3 tracks above the array and across to the base channel. The replica's two ballasts share the TR pin through a Metal1 bridge. Both dummy bars are shorted by Metal1 and tied to VSS.
 
@@ -31,14 +31,14 @@ Run `make netlist layout`, then `signoff run signoff/array_core.toml` (kind anal
 
 | Check | Result | Wall time |
 |---|---|---|
-| drc (kit KLayout deck) | no violation | 9 s |
-| lvs (Magic and netgen) | 180 devices and 34 ports match | 1.3 s |
-| pex | 1902 fF of wiring capacitance | 1.3 s |
-| spec, `array` bench, 30 mismatch samples at tt, `-j 2` | 0.776% (limit 4%) | 47 s, about 3 s a sample |
-| planted fault | caught by lvs | 2.6 s |
-| whole run (`signoff run -j 2 signoff/array_core.toml`) | SIGNOFF PASS | 50 s |
+| drc (kit KLayout deck) | no violation | 10 s |
+| lvs (Magic and netgen) | 180 devices and 34 ports match | 2 s |
+| pex | 1828 fF of wiring capacitance | 2 s |
+| spec, `array` bench, 30 mismatch samples at tt, `-j 2` | 0.796% (limit 4%) | 47 s, about 3 s a sample |
+| planted fault | caught by lvs | 3 s |
+| whole run (`signoff run -j 2 signoff/array_core.toml`) | SIGNOFF PASS | 51 s |
 
-The area is 15,626 um2 (145.9 um by 107.1 um).
+The area is 15,755 um2 (147.1 um by 107.2 um).
 
 ## Array bench
 
@@ -46,14 +46,49 @@ The area is 15,626 um2 (145.9 um by 107.1 um).
 
 | Netlist | unit_sigma_pct, mean of 30 samples at tt | Command |
 |---|---|---|
-| extracted | 0.776% (0.30 to 1.24%) | `signoff sim -j 2 signoff/array_core.toml array --corner tt` |
+| extracted | 0.796% | `signoff sim -j 2 signoff/array_core.toml array --corner tt` |
 | schematic | 0.769% (0.55 to 1.08%) | `signoff sim -j 2 signoff/array_core.toml array --corner tt --schematic` |
 
-The unit mean was 0.987 to 1.015 mA and the base line 0.866 V over the same samples on the extracted core. The two netlists hold different devices in a different order, so their samples differ and only the means compare.
+Before the flipped rows, the extracted core gave 0.776% (0.30 to 1.24%), with a unit mean of 0.987 to 1.015 mA and a base line of 0.866 V. The two netlists hold different devices in a different order, so their samples differ and only the means compare.
 
 ## Extracted parasitics
 
-Adjacent base lines of the same rows couple by 78 to 82 fF (B0 with B1, B2 with B3 and so on), and adjacent collector lines by 72 to 74 fF, whose Metal3 tracks run side by side in the same channels. Each base line carries 115 to 154 fF in all and each collector line 103 to 139 fF. All units are driven in phase from RFIN, so the coupling between bases is not expected to move a row, but the macro's RF bench will see it once the extracted core is wired in.
+Adjacent tracks of the same kind couple most: base lines with base lines (724 fF in all) and collector lines with collector lines (553 fF). All units are driven in phase from RFIN and all unit collectors join at COLL, so this coupling moves no row. Each base line carries 9 to 16 fF to VSS and 0.4 to 2.1 fF to all collector lines together (BR 2.2 fF). The rest of the base-to-collector coupling (14.5 fF in all) is between the innermost collector track and the innermost base track on either side of a device row, 2.8 um apart. CR couples to C8 and C9 by 13 fF.
+
+You can list the coupling from the extraction that `signoff extract signoff/array_core.toml` writes to `build/extracted/array_core.spice`. Its capacitors name both nets, so for example `grep -E '^C\S+ B[0-9R] C[0-9R] ' build/extracted/array_core.spice` gives every base-to-collector pair.
+
+## RF input conductance and base-to-collector coupling
+
+When `signoff/sikbias.toml` first simulated the extracted core, the low-mode RFIN conductance (`rf.g_low_ms`, row `rf_low_conductance`, at most 1 mS) rose far above the schematic's. The base and collector lines coupled by 86 fF in all (B1 to C1 7.1 fF, 2.0 to 9.6 fF from each base line to all collector lines), because every Metal3 channel held the collector tracks of one row beside the base tracks of the next. COLL swings several times RFIN at 1.95 GHz, so this coupling feeds the output back into the bases as Miller capacitance, in low mode also into the floating bases of the off units and through their 0.5 pF couplings back to RFIN. CR also coupled to C8 and C9 by 75 fF, which puts the output swing on X.
+
+The cause was confirmed on a copy of the extraction with capacitors taken out, simulated through `extracted = "path"` in a copy of `signoff/sikbias.toml` (`signoff sim CONFIG rf --corner fast`). The trial also showed that the collectors' capacitance to VSS raises the conductance, so the fix flips rows instead of adding VSS shield tracks beside the collector tracks.
+
+| Netlist at fast | g_low_ms | g_high_ms |
+|---|---|---|
+| schematic (`--schematic`) | 0.44 to 0.53 | 0.47 to 0.65 |
+| extraction before the fix | 1.49 to 1.65 | 2.15 to 2.44 |
+| same, base-to-collector capacitors taken out | 1.04 to 1.15 | 1.66 to 1.91 |
+| same, CR-to-collector capacitors also taken out | 0.88 to 0.98 | 1.23 to 1.45 |
+| same, collector-to-VSS capacitors also taken out | 0.58 to 0.66 | 0.52 to 0.70 |
+| extraction after the fix | 1.00 to 1.11 | 1.41 to 1.65 |
+
+| Coupling in the extraction | Before | After |
+|---|---|---|
+| all base lines to all collector lines | 85.7 fF | 14.5 fF |
+| one base line to all collector lines | 2.0 to 9.6 fF | 0.4 to 2.2 fF |
+| largest pair | 7.1 fF (B1 to C1) | 1.0 fF (B2 to C1) |
+| CR to the unit collector lines | 74.5 fF | 13.6 fF |
+| collector lines to VSS | 109 fF | 112 fF |
+
+The macro's RF bench was run on the new extraction with `signoff sim -j 2 signoff/sikbias.toml rf --corner fast,tt,slow`, and on the old one through a copy of the configuration.
+
+| Corner | g_low_ms before | g_low_ms after | g_high_ms before | g_high_ms after | g_low_ms schematic |
+|---|---|---|---|---|---|
+| fast | 1.49 to 1.65 | 1.00 to 1.11 | 2.15 to 2.44 | 1.41 to 1.65 | 0.44 to 0.53 |
+| tt | 1.64 to 1.81 | 1.11 to 1.23 | 2.61 to 2.94 | 1.76 to 2.03 | 0.56 to 0.65 |
+| slow | 1.78 to 1.95 | 1.22 to 1.35 | 3.05 to 3.42 | 2.10 to 2.40 | 0.67 to 0.77 |
+
+`signoff sim -j 2 signoff/sikbias.toml loop macro --corner fast` on the new extraction gives a phase margin of 55.1 to 57.6 degrees and a mode settling time of 0.73 to 1.05 us.
 
 ## Design failures
 
@@ -73,6 +108,6 @@ Adjacent base lines of the same rows couple by 78 to 82 fF (B0 with B1, B2 with 
 
 ## Open
 
-- The macro configuration (`signoff/sikbias.toml`) still simulates the schematic of array_core, so the rows that the specification asks on the extracted array are not yet judged on it.
+- `rf_low_conductance` is still missed on the extracted core at every corner (1.00 to 1.35 mS). The trial above points at the remaining base-to-collector coupling across the device rows, CR to C8 and C9, and the collectors' own capacitance to VSS. A VSS shield beside a collector track would add to the last.
 - The pins lie inside the channels and at the top of the bank. No LEF is written and no pin is brought to the cell edge, which the level above will need.
 - Density and antenna rules are not run.
