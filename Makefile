@@ -7,6 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
+JOBS ?= 4
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 PYTHON_EXE ?= python3
@@ -85,4 +86,4 @@ mismatch-beta: netlist
 
 # Whole trim with 30 mismatch samples at slow and fast
 trim-mismatch: netlist
-	signoff sim signoff/sikbias.toml trim --corner slow,fast --samples 30 --out build/trim_mismatch
+	signoff sim -j $(JOBS) signoff/sikbias.toml trim --corner slow,fast --samples 30 --out build/trim_mismatch

@@ -14,6 +14,10 @@ isolation of the mirror outputs (case 17) showed no fault: X feeds 0.13 nA at mo
 into an unpowered PMOS drain, and both isolation devices leave the PMOS cascodes at
 least 1.6 V. The copy of the choke's drop (case 14) showed one minor fault, case 19.
 
+A review of the first landed macro, held by running its decks and one added AC deck,
+found cases 20 to 25. Their fixes changed the unit switch, the RF coupling, the
+replica and its target, and the bias mirror.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 9 27 22
@@ -163,8 +167,68 @@ least 1.6 V. The copy of the choke's drop (case 14) showed one minor fault, case
        then holds the replica up to 82 mV below the units, and the units run up
        to 2.3% high in high mode at the fast corner, 1.7% apart between modes.
      - minor (no row fails with the specified choke)
-     - None yet. The copy assumes the 8.2 ohm of the specified choke, which the
-       datasheet must state. A filtered copy of COLL as the op-amp's reference
-       alone is no fix, because R_X would then carry (VCC - COLL)/R_X, about a
-       quarter of the unit current.
-     - Listed in the pending list as ``choke_resistance``
+     - Fixed by case 22. A filtered copy of COLL as the op-amp's reference alone
+       is no fix, because R_X would then carry (VCC - COLL)/R_X, about a quarter
+       of the unit current, so R_X's far end moved to a buffered copy as well.
+     - The rows of case 22
+   * - 20
+     - Low mode at 1.95 GHz. An off unit's base is clamped to VSS and is the far
+       plate of its 0.5 pF coupling capacitor, so the eight off units load RFIN with
+       13.8 mS and burn about 99% of the input power. The gain falls by 11 dB
+       between modes.
+     - serious
+     - The clamp moved to the ballast's line end T, so an off unit is held off at
+       DC through its ballast and its base floats at RF. What remains is a change
+       of input capacitance (2.4 pF high, 1.1 pF low).
+     - ``rf_low_conductance`` (``rf``, at most 1 mS at every corner); gain and
+       admittance reported by ``rf``
+   * - 21
+     - Mode edges. The eight bases swing 0.8 V within nanoseconds and RFIN has no DC
+       path, so units 0 and 1 dip by 97% at the high-to-low edge and surge by 44%
+       at the low-to-high edge. The settling row averages all ten units and hides
+       it.
+     - serious
+     - A 50 kOhm return to VSS in each rf_couple (5 kOhm on RFIN), a 0.3/20 um
+       clamp with a slow gate pull-down, and a slower series-gate pull-up. Mode
+       settling grew from 0.34 to about 1.2 us.
+     - ``edge_peak`` and ``edge_dip`` (``macro``, within 25% at every corner)
+   * - 22
+     - Choke with another DC resistance. The fixed copy of the 8.2 ohm drop (case
+       14) leaves the units 3.0% high at the fast corner with a 0.2 ohm choke, and
+       the modes 1.6% apart. The trim can't see it. This closes case 19.
+     - serious
+     - The replica's target is the DC level of COLL, through a 200 kOhm and 2 pF
+       low-pass that drives only a gate, and a buffer that copies it onto the far
+       end of R_X and the op-amp's reference. The fixed copy is gone.
+     - ``choke_function_typical``, ``choke_function_corners``,
+       ``choke_mode_match`` at 0.2 and 8.2 ohm, and ``choke_shift`` (``macro``)
+   * - 23
+     - Trimmed mean with mismatch at the fast process. The mean of the units
+       against ten times ISENSE spreads to 4.1% (three sigma), because the
+       replica's own area draw is damped least where beta is highest. The row ran
+       at tt alone.
+     - serious
+     - The replica is two units in parallel (24 instances, a ballast and a series
+       switch for each half) fed with 2 mA, which halves the variance of its own
+       draw. The mean-against-sense rows run at every corner in both modes, and
+       the whole trim runs with 30 mismatch samples.
+     - ``mean_against_sense`` and ``mean_against_sense_low`` (``mismatch``, every
+       corner); ``trim_mismatch`` and ``trim_mismatch_low`` (``trim``, tt);
+       ``make trim-mismatch`` at slow and fast, recorded in the design notes
+   * - 24
+     - Base node under RF drive. Each base sees about 20 kOhm through its ballast,
+       so rectified base current moves the bias. The ballast drop ranges from 16 to
+       277 mV over the corners.
+     - minor (no row fails)
+     - No redesign, because the ballast serves matching. The bias against RF input
+       level is recorded for the datasheet.
+     - ``make rf-drive`` (recorded in the design notes); ``zbl`` reports the unit
+       base impedance
+   * - 25
+     - Driver stability. With the benches' collector load the RFIN conductance is
+       negative below the band (about -2 mS near 0.75 GHz in high mode), so some
+       source impedances would make the stage oscillate.
+     - minor (no row fails)
+     - No redesign. The lowest conductance from 0.1 to 10 GHz is reported in each
+       mode so that the datasheet can name the source admittances to avoid.
+     - ``rf`` prints ``g_least_high_ms`` and ``g_least_low_ms``
