@@ -13,6 +13,7 @@ set benches {
     servo_amp    servo_amp
     follower     follower_impedance
     servo_loop   servo_loop
+    replica_load replica_buffer
     unit_switch  switch_unit
     array_core   array_mismatch
 }

@@ -8,7 +8,7 @@ vbl bl 0 pwl(0 0 1u {bl_start} 11u {bl_end})
 vcc vcc 0 pwl(0 0 1u {vcc})
 btemp temp 0 v=temper
 
-* Hold every switch on, as for units 0 and 1 and the replica
+* Hold every switch on, as for units 0 and 1 and the replica, which has one for each of its ballasts
 xswitch0 vdd 0 vdd bl t0 unit_switch
 xswitch1 vdd 0 vdd bl t1 unit_switch
 xswitch2 vdd 0 vdd bl t2 unit_switch
@@ -20,6 +20,7 @@ xswitch7 vdd 0 vdd bl t7 unit_switch
 xswitch8 vdd 0 vdd bl t8 unit_switch
 xswitch9 vdd 0 vdd bl t9 unit_switch
 xswitchr vdd 0 vdd bl tr unit_switch
+xswitchr2 vdd 0 vdd bl tr unit_switch
 
 * Sense every collector at VCC on its own source
 xarray c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cr
