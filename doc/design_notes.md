@@ -1,12 +1,12 @@
 # Design notes
 
-These notes keep every design failure met on the way, as symptom, cause and fix, and the records that the sign-off rules ask for. Block figures come from the block benches in `benches/blocks/`, run with `make block BENCH=... CORNER=...`. Macro figures come from `signoff sim signoff/sikbias.toml BENCH --corner CORNER`. All figures are from schematics with estimated wire loads.
+These notes keep every design failure met on the way, as symptom, cause and fix, and the records that the sign-off rules ask for. Block figures come from the block benches in `benches/blocks/`, run with `make block BENCH=... CORNER=...` on schematics. Macro figures come from `signoff sim signoff/sikbias.toml BENCH --corner CORNER`. Up to the section "Review repairs" they are from schematics with estimated wire loads. Since the drawn core was wired in, every macro bench simulates the extracted array_core with the other blocks as schematics, and each later figure says which netlist it comes from.
 
 ## Reference chain
 
 **Start-up overshoot.** With a 2/1 um start-up pull-down (MST), a 1 us supply ramp gave IREF +173% at tt, because MST kept pulling the mirror gate after the core was running. MST was lengthened to 0.5/10 um and the release device MSD widened to 4/1 um, which holds the overshoot under 2% at tt, slow and fast (`ptat_startup.sp`).
 
-**Late start with a weaker start-up.** At L = 20 um for MST the overshoot was gone but the core started only at VDD of 2.3 to 2.45 V. L = 10 um is the compromise. At the crossings slow, -40 C, 3.6 V and fast, -40 C, 3.6 V a 1 us ramp still overshoots 41% and 25% for about 30 ns (listed as pending).
+**Late start with a weaker start-up.** At L = 20 um for MST the overshoot was gone but the core started only at VDD of 2.3 to 2.45 V. L = 10 um is the compromise. At the crossings slow, -40 C, 3.6 V and fast, -40 C, 3.6 V a 1 us ramp still overshot 41% and 25% for about 30 ns, which a later clamp on START mended (see "Crossings").
 
 **Singular matrix at the first iteration.** Block decks that solve from all zero reported a singular matrix inside the trim legs and at the array's off units, next to the HBT model's "temperature limiting function received NaN" message. gmin stepping recovers it. The benches set `rshunt=1e12`, which moves IREF by 0.001%.
 
@@ -38,7 +38,7 @@ These notes keep every design failure met on the way, as symptom, cause and fix,
 
 **X above VCE 1.6 V on the 10 us ramp.** The first fix for the VCC back-feed case put an NMOS switch, gated by VDD, in series with R_X. IFEED starts near VDD = 2.1 V, when that switch is barely on, and X rose to 2.25 V. The isolation moved into the IFEED and ISENSE outputs of the bias mirror (an NMOS with its gate on VDD in series with each), and R_X became a plain 300 ohm rppd. X now peaks at 1.50 V (1 us ramp) and 1.52 V (10 us ramp) at tt, and VCC draws 0.08 uA while VDD is at zero.
 
-**Units below target and apart between modes.** At tt the units ran 1.3% below target in high mode and the modes differed by 1.0%. The choke's 8.2 ohm drops 82 mV at DC in high mode and 16 mV in low mode, so the units ran at a lower VCE than the replica. With the choke resistance set to 0.01 ohm in a copy of the macro deck the error fell to 0.03%. The replica's collector now passes through a copy of the choke's drop, 82 ohm in high mode and 16.4 ohm in low mode (an NMOS driven from MODE shorts the difference). The error is now +0.03% (high) and +0.13% (low), and the modes differ by 0.10% (`macro`, tt). The plan's alternative, a low-pass copy of COLL as the replica's target, was not used, because a 300 ohm DC path from X to COLL would load the driver's output at RF.
+**Units below target and apart between modes.** At tt the units ran 1.3% below target in high mode and the modes differed by 1.0%. The choke's 8.2 ohm drops 82 mV at DC in high mode and 16 mV in low mode, so the units ran at a lower VCE than the replica. With the choke resistance set to 0.01 ohm in a copy of the macro deck the error fell to 0.03%. The replica's collector now passes through a copy of the choke's drop, 82 ohm in high mode and 16.4 ohm in low mode (an NMOS driven from MODE shorts the difference). The error is now +0.03% (high) and +0.13% (low), and the modes differ by 0.10% (`macro`, tt). The plan's alternative, a low-pass copy of COLL as the replica's target, was not used at first, because a 300 ohm DC path from X to COLL would load the driver's output at RF. It replaced the copy later, with a buffer in that path (see "Replica against the choke").
 
 **Stalled 1 ms ramp.** The start-up transient with a 1 ms ramp stopped with "timestep too small" at 0.4 ms (VDD near 1.3 V) in a core npn13G2, with the kit's self-heating model. reltol of 1e-3, trapezoidal integration and a larger gmin did not help. A largest step of 100 ns lets it through in 80 s.
 
@@ -46,9 +46,7 @@ These notes keep every design failure met on the way, as symptom, cause and fix,
 
 **VCC late, removed and restored.** The sequencing bench (`sequence`) holds VCC at zero for 50 us after VDD, then removes it and brings it back. With VCC at zero, X sits at 0.3 V (IFEED into R_X) and the op-amp output rests at 5 mV, because its input pair is outside its common-mode range with INN at 0 V. The loop so rails low, the units start from zero when VCC arrives, and the gate clamp is not exercised in this sequence. The largest unit current was 1.05, 0.73 and 1.51 mA and the largest VCC current 10.5, 7.3 and 15.3 mA at tt, slow and fast (`signoff sim signoff/sikbias.toml sequence --corner CORNER`). At the slow corner the run first stopped at 7.5 us with "timestep too small" in the replica's self-heating model while its collector sat at 0 V. A vntol of 10 uV in this bench lets it through, as did an abstol of 1e-10 or a largest step of 10 ns.
 
-## Open findings
-
-**On-unit dip at the high-to-low edge.** When units 2 to 9 turn off, their clamps pull eight bases down by about 0.8 V. The eight 0.5 pF coupling capacitors move RFIN, which has no DC path of its own (the bench terminates it in 50 ohm through a 10 pF block), and RFIN in turn pulls the bases of units 0 and 1 down through their own coupling capacitors. Their collector current falls to 3% of its value for about 30 ns at 20.13 us and recovers through the 68 kOhm ballast within 0.1 us (`macro_wave.dat` of `signoff sim signoff/sikbias.toml macro --corner tt`). The low-to-high edge shows the mirror image, a short overshoot. The settling rows are met (0.34 us at tt), and no row of the specification covers the dip. A DC return on RFIN or slower clamp edges would shrink it; neither is built yet, and the finding stands in the pending list.
+@@REPAIRS@@
 
 ## Bench run times
 

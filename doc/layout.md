@@ -1,4 +1,4 @@
-# Layout notes: array_core
+# array_core layout
 
 array_core is drawn by one Magic script, `layout/array_core.tcl`, from the kit's own npn13G2 and ptap1 cells and Magic's rppd generator. `make layout` runs it into `build/layout/` and then `layout/extblock.py`, which adds EXTBlock (111/0) over every rppd bar, because Magic never writes that layer and LVS sees no resistor without it. The GDS is built, never committed.
 
@@ -57,47 +57,6 @@ Adjacent tracks of the same kind couple most: base lines with base lines (724 fF
 
 You can list the coupling from the extraction that `signoff extract signoff/array_core.toml` writes to `build/extracted/array_core.spice`. Its capacitors name both nets, so for example `grep -E '^C\S+ B[0-9R] C[0-9R] ' build/extracted/array_core.spice` gives every base-to-collector pair.
 
-## RF input conductance and base-to-collector coupling
-
-When `signoff/sikbias.toml` first simulated the extracted core, the low-mode RFIN conductance (`rf.g_low_ms`, row `rf_low_conductance`, at most 1 mS) rose far above the schematic's. The base and collector lines coupled by 86 fF in all (B1 to C1 7.1 fF, 2.0 to 9.6 fF from each base line to all collector lines), because every Metal3 channel held the collector tracks of one row beside the base tracks of the next. COLL swings several times RFIN at 1.95 GHz, so this coupling feeds the output back into the bases as Miller capacitance, in low mode also into the floating bases of the off units and through their 0.5 pF couplings back to RFIN. CR also coupled to C8 and C9 by 75 fF, which puts the output swing on X.
-
-The cause was confirmed on a copy of the extraction with capacitors taken out, simulated through `extracted = "path"` in a copy of `signoff/sikbias.toml` (`signoff sim CONFIG rf --corner fast`). The trial also showed that the collectors' capacitance to VSS raises the conductance, so the fix flips rows instead of adding VSS shield tracks beside the collector tracks.
-
-| Netlist at fast | g_low_ms | g_high_ms |
-|---|---|---|
-| schematic (`--schematic`) | 0.44 to 0.53 | 0.47 to 0.65 |
-| extraction before the fix | 1.49 to 1.65 | 2.15 to 2.44 |
-| same, base-to-collector capacitors taken out | 1.04 to 1.15 | 1.66 to 1.91 |
-| same, CR-to-collector capacitors also taken out | 0.88 to 0.98 | 1.23 to 1.45 |
-| same, collector-to-VSS capacitors also taken out | 0.58 to 0.66 | 0.52 to 0.70 |
-| extraction after the fix | 1.00 to 1.11 | 1.41 to 1.65 |
-
-| Coupling in the extraction | Before | After |
-|---|---|---|
-| all base lines to all collector lines | 85.7 fF | 14.5 fF |
-| one base line to all collector lines | 2.0 to 9.6 fF | 0.4 to 2.2 fF |
-| largest pair | 7.1 fF (B1 to C1) | 1.0 fF (B2 to C1) |
-| CR to the unit collector lines | 74.5 fF | 13.6 fF |
-| collector lines to VSS | 109 fF | 112 fF |
-
-The macro's RF bench was run on the new extraction with `signoff sim -j 2 signoff/sikbias.toml rf --corner fast,tt,slow`, and on the old one through a copy of the configuration.
-
-| Corner | g_low_ms before | g_low_ms after | g_high_ms before | g_high_ms after | g_low_ms schematic |
-|---|---|---|---|---|---|
-| fast | 1.49 to 1.65 | 1.00 to 1.11 | 2.15 to 2.44 | 1.41 to 1.65 | 0.44 to 0.53 |
-| tt | 1.64 to 1.81 | 1.11 to 1.23 | 2.61 to 2.94 | 1.76 to 2.03 | 0.56 to 0.65 |
-| slow | 1.78 to 1.95 | 1.22 to 1.35 | 3.05 to 3.42 | 2.10 to 2.40 | 0.67 to 0.77 |
-
-`signoff sim -j 2 signoff/sikbias.toml loop macro --corner fast` on the new extraction gives a phase margin of 55.1 to 57.6 degrees and a mode settling time of 0.73 to 1.05 us.
-
-## Design failures
-
-**First ballast bar off its place.** The bar that `magic::gencell` places is put with its lower-left corner on the box, not with its origin, so the first bar sat 33.5 um high and the cell reached 129 um. The bar is now generated in a scratch cell, and every bar is placed with `getcell ... child 0 0`.
-
-**Replica 3.5% below its target in the bench.** The first servo fed the base line straight from the integrator's current source, so the base current of all twelve ballasts (about 20 uA) had to come from the error term, and the replica settled at 1.93 mA. A unity buffer between the integrator node and the base line removed the error (2.000 mA).
-
-**Magic log of 600 kB.** Setting the box with `box x1 y1 x2 y2` prints the box in three units at every call. The script uses `box values`, which is silent.
-
 ## Against the schematic
 
 `design/array_core.sch` is unchanged. The layout differs from it in three ways that keep the circuit the same. Each ballast is two 66.05 um segments in series, which LVS merges to 132.1 um. The extra pair of heads adds about 140 ohm (0.2%) to every ballast alike, and each segment draws its own mismatch, so the drawn ballast matches slightly better. The layout has 52 dummy npn13G2 where the schematic has 24, and two dummy rppd bars where the schematic has none. LVS drops shorted dummies on both sides.
@@ -108,6 +67,6 @@ The macro's RF bench was run on the new extraction with `signoff sim -j 2 signof
 
 ## Open
 
-- `rf_low_conductance` is still missed on the extracted core at every corner (1.00 to 1.35 mS). The trial above points at the remaining base-to-collector coupling across the device rows, CR to C8 and C9, and the collectors' own capacitance to VSS. A VSS shield beside a collector track would add to the last.
+- The collector lines carry about 110 fF to VSS, most of it where the collector pads and stubs run beside the Metal2 emitter straps. It raises the low-mode RF input conductance, which the extracted core misses (design notes, "Low-mode RF input conductance").
 - The pins lie inside the channels and at the top of the bank. No LEF is written and no pin is brought to the cell edge, which the level above will need.
 - Density and antenna rules are not run.
