@@ -16,7 +16,12 @@ least 1.6 V. The copy of the choke's drop (case 14) showed one minor fault, case
 
 A review of the first landed macro, held by running its decks and one added AC deck,
 found cases 20 to 25. Their fixes changed the unit switch, the RF coupling, the
-replica and its target, and the bias mirror.
+replica and its target, and the bias mirror. Those changes, and the start-up clamp of
+the reference, were then reviewed by a reviewer who had only the specification, the
+plan, the kit notes, the limits and the built netlists, and who ran reduced copies of
+the start-up deck, a DC deck of the reference at 54 conditions and a DC deck of the
+replica buffer. It found case 26 and no fault in the clamp at T, the RF return or the
+start-up clamp.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +237,15 @@ replica and its target, and the bias mirror.
      - No redesign. The lowest conductance from 0.1 to 10 GHz is reported in each
        mode so that the datasheet can name the source admittances to avoid.
      - ``rf`` prints ``g_least_high_ms`` and ``g_least_low_ms``
+   * - 26
+     - Start-up at ss with resistors, capacitors and HBT at wcs, 85 C, trim code 22,
+       1 us supply ramp with VCC already up. Before the loop closes X sits at
+       XREF + IFEED x R_X (2.39 mA into 167 ohm, 0.39 V), and the replica buffer,
+       whose output stage is driven from a 5 uA first stage, lets XREF overshoot to
+       1.40 V while it takes all of IFEED. X reaches 1.64 V for about 55 ns, above
+       the VCE limit of 1.6 V. None of the three sign-off corners reaches it.
+     - serious
+     - Open. R_X of 125 ohm alone gave 1.603 V in the same deck. The proposed fixes
+       are a start-up path or standing bias that lets the buffer sink IFEED before
+       IFEED arrives, or a clamp from X to the filtered COLL level.
+     - Listed in the pending list as ``x_startup_hot_wcs``

@@ -28,56 +28,35 @@ set crossings {
     ff_wcs_hot      ff_wcs  85 3.6
 }
 
+source [file join $root scripts runpool.tcl]
+
 # Queue every run
-set queue {}
+set jobsList {}
+set commands {}
 foreach {crossing corner temp vdd} $crossings {
     foreach {block bench} $benches {
-        lappend queue [list $crossing $block $bench $corner $temp $vdd]
+        lappend jobsList [list $crossing $block $bench]
+        lappend commands [list tclsh [file join $root scripts blocksim.tcl] \
+            [file join $root benches blocks $bench.sp] $corner $temp $vdd]
     }
 }
-set total [llength $queue]
-set running 0
-set failed 0
-set results [dict create]
+set total [llength $commands]
 
-proc finish {channel job} {
-    global running failed results
-    append ::runOutput($channel) [read $channel]
-    if {![eof $channel]} {return}
-    fconfigure $channel -blocking 1
-    set status ok
-    if {[catch {close $channel} message]} {
-        set status failed
-        incr failed
-    }
-    lassign $job crossing block bench
-    dict set results $crossing $block [list $bench $status $::runOutput($channel)]
+proc report {index status} {
+    lassign [lindex $::jobsList $index] crossing block bench
     puts "crossings: $crossing $bench $status"
-    unset ::runOutput($channel)
-    incr running -1
-    startNext
-}
-
-proc startNext {} {
-    global queue running jobs root
-    while {$running < $jobs && [llength $queue] > 0} {
-        set job [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        lassign $job crossing block bench corner temp vdd
-        set deck [file join $root benches blocks $bench.sp]
-        set channel [open "|tclsh [list [file join $root scripts blocksim.tcl]] [list $deck] $corner $temp $vdd 2>@1" r]
-        fconfigure $channel -blocking 0
-        set ::runOutput($channel) ""
-        fileevent $channel readable [list finish $channel $job]
-        incr running
-    }
-    if {$running == 0 && [llength $queue] == 0} {set ::done 1}
 }
 
 # Run them, a few at once
 puts "crossings: $total runs, $jobs at once"
-startNext
-vwait ::done
+set failed 0
+set results [dict create]
+foreach job $jobsList outcome [runpool::run $jobs $commands report] {
+    lassign $job crossing block bench
+    lassign $outcome status output
+    if {$status ne "ok"} {incr failed}
+    dict set results $crossing $block [list $bench $status $output]
+}
 
 # Write the summary, one line a figure
 set summary [file join $root build crossings.txt]

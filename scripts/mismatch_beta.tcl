@@ -40,53 +40,21 @@ set channel [open $deck w]
 puts $channel [join [concat [list "[lindex $lines 0] with base-current draws"] $draws [lrange $lines 1 end]] \n]
 close $channel
 
+source [file join $root scripts runpool.tcl]
+
 # Queue one run a sample and corner
-set queue {}
+set jobsList {}
+set commands {}
 foreach corner $corners {
     for {set seed 1} {$seed <= $samples} {incr seed} {
-        lappend queue [list $corner $seed]
+        lappend jobsList [list $corner $seed]
+        lappend commands [list env MISMATCH=$seed tclsh [file join $root scripts blocksim.tcl] $deck $corner]
     }
 }
-set running 0
-set failed 0
-set results [dict create]
 
-proc collect {channel job} {
-    global running failed results
-    append ::runOutput($channel) [read $channel]
-    if {![eof $channel]} {return}
-    fconfigure $channel -blocking 1
-    lassign $job corner seed
-    if {[catch {close $channel} message]} {
-        incr failed
-        puts "mismatch_beta: $corner sample $seed failed"
-        puts $::runOutput($channel)
-    } else {
-        foreach line [split $::runOutput($channel) \n] {
-            if {[regexp {^(unit_sigma_pct|mean_vs_sense_pct|mean_vs_sense_low_pct) = (\S+)$} $line -> name value]} {
-                dict lappend results $corner,$name $value
-            }
-        }
-    }
-    unset ::runOutput($channel)
-    incr running -1
-    startNext
-}
-
-proc startNext {} {
-    global queue running jobs root deck
-    while {$running < $jobs && [llength $queue] > 0} {
-        set job [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        lassign $job corner seed
-        set ::env(MISMATCH) $seed
-        set channel [open "|tclsh [list [file join $root scripts blocksim.tcl]] [list $deck] $corner 2>@1" r]
-        fconfigure $channel -blocking 0
-        set ::runOutput($channel) ""
-        fileevent $channel readable [list collect $channel $job]
-        incr running
-    }
-    if {$running == 0 && [llength $queue] == 0} {set ::done 1}
+proc report {index status} {
+    lassign [lindex $::jobsList $index] corner seed
+    puts "mismatch_beta: $corner sample $seed $status"
 }
 
 proc statistics {values} {
@@ -102,8 +70,22 @@ proc statistics {values} {
 
 # Run every sample
 puts "mismatch_beta: $samples samples at [join $corners {, }], $jobs at once"
-startNext
-vwait ::done
+set failed 0
+set results [dict create]
+foreach job $jobsList outcome [runpool::run $jobs $commands report] {
+    lassign $job corner seed
+    lassign $outcome status output
+    if {$status ne "ok"} {
+        incr failed
+        puts $output
+        continue
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^(unit_sigma_pct|mean_vs_sense_pct|mean_vs_sense_low_pct) = (\S+)$} $line -> name value]} {
+            dict lappend results $corner,$name $value
+        }
+    }
+}
 
 # Summarise each corner
 set summary [open [file join $root build mismatch_beta.txt] w]

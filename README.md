@@ -1,13 +1,13 @@
 # sikbias
 
-sikbias is a trimmed PTAT bias macro for the ten-unit npn13G2 driver stage of a 1.92 to 1.98 GHz handset radio on IHP SG13G2. It sets a collector current of 1.00 mA per unit at 27 C, proportional to absolute temperature from -40 to 85 C, and is trimmed once in production through a sense pin. The MODE pin turns eight of the ten units fully on or off, so every unit that is on keeps its current density and its fT, and the stage gain stays nearly flat when the driver backs off.
+sikbias is a trimmed PTAT bias macro for the ten-unit npn13G2 driver stage of a 1.92 to 1.98 GHz handset radio on IHP SG13G2. It sets a collector current of 1.00 mA per unit at 27 C, proportional to absolute temperature from -40 to 85 C, and is trimmed once in production through a sense pin. The MODE pin turns eight of the ten units fully on or off, so every unit that is on keeps its current density and its fT, and the stage gain stays nearly flat when the driver backs off. A unit that is off is held off through its ballast and its base floats at RF, so it burns almost none of the RF input.
 
-A delta-Vbe reference sets IREF. A cascoded mirror feeds 100 x IREF into a replica unit, and a two-stage op-amp servoes the replica's collector through an NMOS source follower that drives the base line of all eleven units. Every unit has its own base ballast, series switch, clamp and RF coupling capacitor.
+A delta-Vbe reference sets IREF. A cascoded mirror feeds 200 x IREF into a replica of two units, and a two-stage op-amp servoes the replica's collector X to the DC level of the array collectors through an NMOS source follower that drives the base line of all the units. Every unit has its own base ballast, series switch, clamp at the ballast's line end and RF coupling capacitor, and the replica has a ballast and a switch for each of its two halves.
 
 ```
  TRIM[4:0] -> ptat_trim --R-- ptat_core --IREF 10 uA--> bias_mirror --x10--> ISENSE (100 uA)
-                                                          |  |  '--x100--> IFEED 1.00 mA --> X
-                                                          |  '--> servo_amp bias
+                                                          |  |  '--x200--> IFEED 2.00 mA --> X
+                                                          |  '--> servo_amp bias, replica buffer bias
                                                           '--> follower bias
  COLL --200 kOhm--+--2 pF-- VSS
                   '--buffer--> XREF --R_X 150 ohm-- X = replica collector
@@ -16,51 +16,97 @@ A delta-Vbe reference sets IREF. A cascoded mirror feeds 100 x IREF into a repli
                                       v  gate
                                   follower --> BL (base line)
                                                 |
-             unit_switch (x11): BL --series NMOS--> ballast 68 kOhm --> base <-- clamp NMOS
-             rf_couple (x10):   RFIN --0.5 pF MIM--> base       array_core: 12 npn13G2 a unit (x10) + replica
- MODE -> unit_switch drivers (units 2 to 9; units 0, 1 and the replica held on)   collectors -> COLL
+       unit_switch (x10, x2 for the replica): BL --series NMOS--> T --ballast 68 kOhm--> base
+                                              T <-- clamp NMOS (off units)
+       rf_couple (x10): RFIN --0.5 pF MIM--> base, RFIN --50 kOhm--> VSS
+       array_core: 12 npn13G2 a unit (x10), replica of 24, dummies; collectors -> COLL
+ MODE -> unit_switch drivers (units 2 to 9; units 0, 1 and the replica held on)
 ```
 
 ## Results
 
-Every figure below is from the schematics with estimated wire loads, made by `signoff run signoff/sikbias.toml` (all benches, corners tt, slow and fast), except the three sequencing rows, which come from `signoff sim signoff/sikbias.toml sequence --corner CORNER` at each corner. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). Each row gives the worst value over the corners, the corner where it occurs and the bench that made it.
+The figures below come from the whole sign-off run, `signoff run signoff/sikbias.toml` (every bench, corners tt, slow and fast), in a clean clone. Every macro bench simulates the drawn array_core from its extraction, with the other blocks as schematics with estimated wire loads. The tool labels these figures "on the schematic" because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). Each row gives the worst value over the corners, the corner where it occurs, the margin to the nearest limit and the bench.
 
-| Row | Limit | Worst | Corner | Bench |
-|---|---|---|---|---|
-| Unit current at code 16, error against 1.00 mA x T/300 K, tt | within 4% | +0.13% | tt | macro |
-| Unit current at code 16, within reach of the trim | within 25% | +11.1% | fast | macro |
-| Unit current after 1 us, 10 us and 1 ms supply ramps | within 25% | +10.7% | fast | startup |
-| Mean unit current after trim, at 27 C | 0.96 to 1.04 mA | 0.991 mA | fast | trim |
-| Mean unit current after trim, at -40 and 85 C, against 1.00 mA x T/300 K | within 10% | -1.30% | fast, 85 C | trim |
-| PTAT tracking after trim (stretch) | within 3% | -0.46% | slow, 85 C | trim |
-| Unit-to-unit sigma, mean of 30 mismatch samples | at most 4% | 0.88% | fast | mismatch |
-| Low mode against high mode | within 3% | +0.32% | fast | macro |
-| Base-line impedance, DC to 5 MHz | at most 30 ohm | 21.3 ohm | slow | zbl |
-| Base-line impedance (stretch) | at most 10 ohm | 21.3 ohm, missed | slow | zbl |
-| Servo phase margin, both modes | at least 50 deg | 62.7 deg | fast | loop |
-| Settling after a 10 us supply ramp | under 5 us | 0.60 us | slow | macro |
-| Settling after a mode change | under 2 us | 0.42 us | slow | macro |
-| Supply current, replica included, array excluded | at most 5 mA | 3.89 mA | tt | macro |
-| Model against transistors | within 2% | not built | | model |
+| Row | Limit | Worst | Corner | Margin | Bench |
+|---|---|---|---|---|---|
+| Unit current at code 16, error against 1.00 mA x T/300 K, tt | within 4% | +0.04% | tt | 3.96% | macro |
+| Unit current at code 16, within reach of the trim | within 25% | +10.9% | fast | 14.1% | macro |
+| Unit current after 1 us, 10 us and 1 ms supply ramps | within 25% | +10.9% | fast | 14.1% | startup |
+| Mean unit current after trim, at 27 C | 0.96 to 1.04 mA | 0.992 mA | slow | 0.032 mA | trim |
+| Mean unit current after trim, at -40 and 85 C, against 1.00 mA x T/300 K | within 10% | -1.25% | slow, 85 C | 8.75% | trim |
+| Mean unit current error before trim, at code 16 (reported) | none | -9.3% to +11.3% | slow, fast | | trim |
+| PTAT tracking after trim (stretch) | within 3% | -0.46% | slow, 85 C | 2.54% | trim |
+| Unit-to-unit sigma, mean of 30 mismatch samples | at most 4% | 0.97% | fast | 3.03% | mismatch |
+| Unit-to-unit sigma of the drawn array alone, mean of 30 samples | at most 4% | 0.80% | tt | 3.20% | array (`signoff/array_core.toml`) |
+| Low mode against high mode | within 3% | +0.017% | fast | 2.98% | macro |
+| Base-line impedance, DC to 5 MHz | at most 30 ohm | 22.9 ohm | slow | 7.1 ohm | zbl |
+| Base-line impedance (stretch) | at most 10 ohm | 22.9 ohm, missed | slow | | zbl |
+| Servo phase margin, both modes | at least 50 deg | 55.1 deg | fast | 5.1 deg | loop |
+| Settling after a 10 us supply ramp | under 5 us | 1.29 us | slow | 3.71 us | macro |
+| Settling after a mode change | under 2 us | 1.51 us | slow | 0.49 us | macro |
+| Supply current, replica included, array excluded, tt | at most 5 mA | 4.92 mA | tt | 0.08 mA | macro |
+| Model against transistors | within 2% | not built | | | model |
 
 The project adds rows of its own, from the same run:
 
-| Row | Limit | Worst | Corner | Bench |
-|---|---|---|---|---|
-| Current of each unit that is off, low mode | under 1 uA | 0.11 nA | fast | macro |
-| Peak COLL through both mode edges | at most 1.6 V | 1.20 V | slow | macro |
-| Peak X through every start-up ramp | at most 1.6 V | 1.56 V | fast | startup |
-| VCC current while VDD is at zero | under 1 uA | 0.13 uA | fast | startup |
-| Largest unit current, VCC late, removed and restored | at most 2 mA | 1.51 mA | fast | sequence |
-| Largest VCC current in the same sequence | at most 25 mA | 15.3 mA | fast | sequence |
-| Unit current after VCC returns | within 25% | +10.7% | fast | sequence |
-| Code chosen by the trim | 1 to 30 | 9 to 22 | fast, slow | trim |
-| IREF at the AC benches' operating point | within 25% | +11.1% | fast | loop, zbl |
-| Mean unit current against 10 x ISENSE, mean and three sigma of 30 samples | within 3.2% | -2.74% to +2.61% | tt | mismatch |
+| Row | Limit | Worst | Corner | Margin | Bench |
+|---|---|---|---|---|---|
+| Current of each unit that is off, low mode | under 1 uA | 0.11 nA | fast | | macro |
+| Peak COLL through both mode edges | at most 1.6 V | 1.19 V | slow | 0.41 V | macro |
+| Largest current of units 0 and 1 through each mode edge | within 25% | +11.9% | slow | 13.1% | macro |
+| Least current of units 0 and 1 through each mode edge | within 25% | -16.1% | slow | 8.9% | macro |
+| Unit error with the choke at 0.2 and 8.2 ohm DC resistance, tt | within 4% | +0.04% | tt | 3.96% | macro |
+| Unit error with the choke at 0.2 and 8.2 ohm, every corner | within 25% | +10.9% | fast | 14.1% | macro |
+| Mode match with the choke at 0.2 and 8.2 ohm | within 3% | +0.017% | fast | 2.98% | macro |
+| Unit current at 0.2 ohm against 8.2 ohm choke, each mode | within 1% | +0.022% | fast | 0.98% | macro |
+| Peak X through every start-up ramp | at most 1.6 V | 1.57 V | fast | 0.03 V | startup |
+| VCC current while VDD is at zero | under 1 uA | 0.20 uA | slow | 0.80 uA | startup |
+| Largest unit current, VCC late, removed and restored | at most 2 mA | 1.40 mA | fast | 0.60 mA | sequence |
+| Largest VCC current in the same sequence | at most 25 mA | 14.0 mA | fast | 11.0 mA | sequence |
+| Unit current after VCC returns | within 25% | +10.9% | fast | 14.1% | sequence |
+| Code chosen by the trim | 1 to 30 | 9 to 22 | fast, slow | 8 codes | trim |
+| Mean of units 0 and 1 after trim, low mode, at 27 C | 0.96 to 1.04 mA | 0.992 mA | slow | 0.032 mA | trim |
+| Trimmed mean, high mode, mean and three sigma of 30 mismatch samples, tt | 0.96 to 1.04 mA | 0.968 to 1.027 mA | tt | 0.008 mA | trim |
+| The same in low mode, tt | 0.96 to 1.04 mA | 0.962 to 1.031 mA | tt | 0.002 mA | trim |
+| Mean unit current against 10 x ISENSE, high mode, mean and three sigma of 30 samples | within 3.2% | -2.95% to +2.44% | fast | 0.25% | mismatch |
+| The same in low mode | within 3.2% | -3.80% to +2.89%, missed | fast | | mismatch |
+| RFIN conductance in low mode, 1.92 to 1.98 GHz | at most 1 mS | 1.35 mS, missed | slow | | rf |
+| IREF at the AC benches' operating point | within 25% | +11.1% | fast | 13.9% | loop, zbl, rf |
 
-The replica's target is the DC level of COLL. A 200 kOhm and 2 pF low-pass takes it from the collectors without DC current, and a buffer copies it onto XREF, the far end of R_X and the op-amp's reference. The op-amp senses the drop across R_X, so the buffer's output impedance stays out of the servo loop. The benches model the choke as 10 nH with its DC resistance as the deck parameter `rchoke` (8.2 ohm unless a row sets it, and 0.2 ohm in the choke rows) and 1.84 kOhm in parallel for Q = 15 at 1.95 GHz. The macro bench runs both resistances and reports the shift of the unit current between them in each mode (`choke_shift_pct`).
+Two rows of the project's own are missed and stay in `signoff/pending`. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core, after three recorded attempts (design notes, "Low-mode RF input conductance"). The low-mode mean against ISENSE meets 3.2% at tt and misses at slow (-3.38%) and fast. The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, reaches 0.958 mA at the low end against 0.96 mA (design notes, "Whole trim with mismatch"). A review of the repairs found that X reaches 1.64 V, above the VCE limit of 1.6 V, for about 55 ns after a 1 us ramp at ss with wcs passives and 85 C, a condition that no sign-off corner reaches (design review, case 26). It is open and listed.
 
-Without trim the unit current sits -9.3% (slow), +0.03% (tt) and +11.2% (fast) from 1.00 mA at 27 C (`trim`). The trim chose codes 22, 16 and 9.
+Without trim the unit current sits -9.3% (slow), +0.04% (tt) and +11.3% (fast) from 1.00 mA at 27 C (`trim`). The trim chose codes 22, 16 and 9.
+
+The RF bench reports the RFIN admittance and the transducer gain from a 50 ohm source to the 50 ohm next stage in each mode, on the extracted core, from the same run. The range is over 1.92, 1.95 and 1.98 GHz. The gain between modes also moves with the input match and the collector load, so no row is put on it.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| RFIN conductance, high mode | 1.76 to 2.03 mS | 2.10 to 2.40 mS | 1.41 to 1.65 mS |
+| RFIN capacitance, high mode | 2.43 pF | 2.52 pF | 2.32 pF |
+| RFIN conductance, low mode | 1.11 to 1.23 mS | 1.22 to 1.35 mS | 1.00 to 1.11 mS |
+| RFIN capacitance, low mode | 1.17 pF | 1.22 pF | 1.13 pF |
+| Transducer gain, high mode | 18.4 to 18.6 dB | 17.7 to 17.9 dB | 19.1 to 19.3 dB |
+| Transducer gain, low mode | 11.1 to 11.2 dB | 10.2 to 10.3 dB | 12.0 to 12.1 dB |
+| Lowest RFIN conductance, 0.1 to 10 GHz, high mode | -1.75 mS | -1.88 mS | -1.63 mS |
+| The same, low mode | -0.39 mS | -0.40 mS | -0.38 mS |
+
+The RFIN conductance is negative below the band, near 0.66 to 0.74 GHz, so a source whose real admittance there lies under about 2 mS can make the stage oscillate.
+
+The replica's target is the DC level of COLL. A 200 kOhm and 2 pF low-pass takes it from the collectors without DC current, and a buffer copies it onto XREF, the far end of R_X and the op-amp's reference. The op-amp senses the drop across R_X, so the buffer's output impedance stays out of the servo loop. The benches model the choke as 10 nH with its DC resistance as the deck parameter `rchoke` (8.2 ohm unless a row sets it, and 0.2 ohm in the choke rows) and 1.84 kOhm in parallel for Q = 15 at 1.95 GHz.
+
+## Status
+
+| Stage | State |
+|---|---|
+| Schematic | every block, met at tt |
+| Corners | tt, slow and fast in CI; the crossings run outside CI (`make crossings`) with every block working |
+| Mismatch | 30 samples at every corner in CI; the whole trim with mismatch at tt in CI and at slow and fast outside CI; a run with a base-current draw outside CI (`make mismatch-beta`) |
+| Layout | array_core drawn in Magic Tcl, common centroid with dummies |
+| DRC | zero errors (array_core) |
+| LVS | match (array_core) |
+| Extracted runs | every macro bench on the extracted array_core |
+| Model | not built |
+| Datasheet | not written |
 
 ![Start-up and mode steps at tt](doc/plots/macro_tt.png)
 
@@ -68,7 +114,9 @@ Without trim the unit current sits -9.3% (slow), +0.03% (tt) and +11.2% (fast) f
 
 ![Trim transfer](doc/plots/trim_transfer.png)
 
-The plots are made by `make plots` (`scripts/plots.tcl` with gnuplot), from `signoff sim signoff/sikbias.toml macro --corner tt`, `signoff sim signoff/sikbias.toml loop --corner tt` and the trim logs of the last whole run.
+![Drawn array_core](doc/plots/array_core.png)
+
+The first three plots are made by `make plots` (`scripts/plots.tcl` with gnuplot), from `signoff sim signoff/sikbias.toml macro --corner tt`, `signoff sim signoff/sikbias.toml loop --corner tt` and the trim logs of the last whole run. The drawn core is made by `make layout-plot`.
 
 ## Pins
 
@@ -76,16 +124,16 @@ The plots are made by `make plots` (`scripts/plots.tcl` with gnuplot), from `sig
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | ground | bias ground and array emitters |
-| VCC | analog in | collector supply, 1.2 V, and the replica's reference |
-| COLL | analog | array collectors, to the external 10 nH choke (Q = 15) on VCC and the output match |
-| RFIN | analog in | RF input, coupled to every unit base through 0.5 pF |
+| VCC | analog in | collector supply of the stage, 1.2 V; no connection inside the macro since the replica follows COLL |
+| COLL | analog | array collectors, to the external 10 nH choke (Q = 15) on VCC and the output match; its DC level is the replica's target |
+| RFIN | analog in | RF input, coupled to every unit base through 0.5 pF, returned to VSS through 5 kOhm |
 | MODE | digital in, VDD level | 1: ten units on (high mode), 0: two units on (low mode) |
 | TRIM[4:0] | digital in, VDD level | binary trim code, a higher code gives a higher current, code 16 nominal |
 | ISENSE | analog out | 1:10 copy of IREF (100 uA at 27 C), into a pin held between 0.5 and 1.5 V |
 
 ## Trim
 
-The trim runs at 27 C and 3.3 V and reads only ISENSE. `scripts/trim.tcl` steps the code through all 32 values in one transient, picks the code whose ISENSE lies nearest 100 uA, and verifies it in a fresh start-up. Each code adds 1.56% of the nominal current, so the trimmed current lies within 0.8% of target before mismatch. ISENSE at every code is kept in the trim log.
+The trim runs at 27 C and 3.3 V and reads only ISENSE. `scripts/trim.tcl` steps the code through all 32 values in one transient, picks the code whose ISENSE lies nearest 100 uA, and verifies it in a fresh start-up, in which the units are measured in high mode and then in low mode. Each code adds 1.56% of the nominal current, so the trimmed current lies within 0.8% of target before mismatch. ISENSE at every code is kept in the trim log.
 
 ## Using it
 
@@ -100,18 +148,21 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, a Python w
 | `make plots` | the plots above |
 | `make layout` | draws array_core with Magic and KLayout into `build/layout/array_core.gds` |
 | `make layout-plot` | the picture of the drawn core, `doc/plots/array_core.png` |
+| `make crossings` | each block's shortest bench at the crossings of the corners, into `build/crossings.txt` |
+| `make mismatch-beta` | the mismatch bench with a base-current draw, 30 samples at tt and slow, into `build/mismatch_beta.txt` |
+| `make trim-mismatch` | the whole trim with 30 mismatch samples at slow and fast (`JOBS=N` cores) |
 
-CI runs `.ci/run`, which calls `make test`. A whole run takes about 5 minutes on 8 cores.
+CI runs `.ci/run`, which calls `make test`. A whole run takes about 19 minutes on 8 cores, most of it in the 30 whole trims with mismatch.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `design/*.sch` | leaf cells in xschem |
-| `design/sikbias.spice` | the top level, `sikbias_units` (a pin for each collector and the loop break) and the product `sikbias` |
+| `design/sikbias.spice` | the top level, `sikbias_units` (a pin for each collector, the loop break and the collector sense) and the product `sikbias` |
 | `benches/` | the sign-off benches, and `benches/blocks/` for the blocks alone |
-| `scripts/` | trim procedure, block runner, plots |
-| `layout/` | the array_core layout script, its EXTBlock step and its plot |
+| `scripts/` | trim procedure, block runner, crossings and base-current draw runs, plots |
+| `layout/` | the array_core layout script, its EXTBlock step and its plot; `doc/layout.md` describes the drawn core |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | script tests, their cases and the planted faults |
-| `doc/` | design review, design notes and plots |
+| `doc/` | design review, design notes, layout guide and plots |

@@ -46,20 +46,203 @@ These notes keep every design failure met on the way, as symptom, cause and fix,
 
 **VCC late, removed and restored.** The sequencing bench (`sequence`) holds VCC at zero for 50 us after VDD, then removes it and brings it back. With VCC at zero, X sits at 0.3 V (IFEED into R_X) and the op-amp output rests at 5 mV, because its input pair is outside its common-mode range with INN at 0 V. The loop so rails low, the units start from zero when VCC arrives, and the gate clamp is not exercised in this sequence. The largest unit current was 1.05, 0.73 and 1.51 mA and the largest VCC current 10.5, 7.3 and 15.3 mA at tt, slow and fast (`signoff sim signoff/sikbias.toml sequence --corner CORNER`). At the slow corner the run first stopped at 7.5 us with "timestep too small" in the replica's self-heating model while its collector sat at 0 V. A vntol of 10 uV in this bench lets it through, as did an abstol of 1e-10 or a largest step of 10 ns.
 
-@@REPAIRS@@
+## Review repairs
+
+The review of the first landing (design review, cases 20 to 25) changed the unit switch, the RF coupling, the replica and its target, and the bias mirror. Unless a figure says otherwise, the figures in this section come from `signoff sim signoff/sikbias.toml BENCH --corner CORNER` on schematics with estimated wire loads, run while each change was made and before the drawn core was wired in. The figures on the extracted core are in the README and under "Drawn core" below.
+
+### Off units and the RF input
+
+**Off units burnt the RF input.** The clamp held an off unit's base at VSS, and that base is the far plate of its 0.5 pF coupling capacitor, so RFIN saw 13.7 to 13.9 mS in low mode at tt. The clamp now sits on the ballast's line end T, so an off unit is held off through its ballast and its base floats at RF. The low-mode conductance is 0.36 to 0.44 mS (tt), 0.48 to 0.57 mS (slow) and 0.24 to 0.32 mS (fast) on the schematic (`rf`), and the low-mode transducer gain rose from 8.3 dB to 12.1 dB at tt. unit_switch lost its B port.
+
+**Units 0 and 1 dipped and surged at the mode edges.** When eight bases swing, the eight couplings move RFIN, which had no DC path, and RFIN pulls the bases of the units that stay on. Before the repair unit 0 dipped by 96.6% at the high-to-low edge and surged by 43.3% at the low-to-high edge (tt). The steps below were each run on a copy of the macro deck at tt.
+
+| Change | High to low | Low to high |
+|---|---|---|
+| none | -96.6% | +43.3% |
+| clamp moved to T | -73.9% | +43.3% |
+| clamp on T, 5 kOhm return on RFIN | +21.3% and -60.3% | +19.3% and -19.2% |
+| clamp on T, 2 kOhm return on RFIN | +20.6% and -48.1% | +11.2% and -14.9% |
+| 5 kOhm return, clamp 0.3/20 um | +2.4% and -5.9% | +19.4% and -22.4% |
+| as above, series pull-up 0.3/60 um | +2.4% and -5.9% | +5.8% and -23.4% |
+| as above, clamp gate pull-down 0.3/1 um | +2.4% and -5.9% | +5.9% and -24.7% |
+| as above, clamp gate pull-down 0.3/20 um (built) | +2.4% and -5.9% | +5.8% and -7.2% |
+
+A return alone can't do it, because a strong clamp drops the off-going bases with the ballast's time constant of about 20 ns and RFIN follows them before any return of 2 kOhm or more acts. The built design has a 50 kOhm rppd return to VSS in each rf_couple (5 kOhm in all, about 0.2 mS at RF), a 0.3/20 um clamp (about 250 kOhm on), a 0.3/20 um clamp gate pull-down and a 0.3/60 um series-gate pull-up. On the schematic the edge rows read +5.8% and -7.3% (tt), +8.1% and -11.1% (slow) and +6.4% and -6.2% (fast), and the collector current of one unit turns on in 101 ns and off in 112 ns (`make block BENCH=benches/blocks/switch_unit.sp CORNER=tt`).
+
+**Dip at the clamp's release.** With the weak clamp the low-to-high edge still dipped units 0 and 1 by 23%. The clamp gate fell in about 10 ns and its channel charge went onto T, which a weak clamp no longer holds, so T went to -0.22 V and RFIN fell by 15 mV. The slow 0.3/20 um pull-down drains that charge to VSS through the channel.
+
+**Slower mode settling.** The slower edges took mode settling from 0.34 us to 1.19 us at tt and 1.42 us at slow (limit 2 us).
+
+**Vector element in an echo.** `echo "name = $&vector[$index]"` inside a `foreach` gave "no such variable" and voided the macro run. Each element is copied into a scalar with `let` before it is echoed.
+
+**Orphan RF termination.** The RF benches feed RFIN from their own source, so the termination that `benches/loads.spice` puts on rfin is left without a DC path. The configuration's `rshunt=1e12` covers it, and `benches/rf_drive.sp` sets the same option because the block runner does not.
+
+**Negative input conductance below the band.** In high mode RFIN shows about -2 mS near 0.75 GHz at every corner, and in low mode about -0.56 mS near 0.85 GHz, the same as before the repair (-2.23 mS at tt). Below the band the benches' collector load is inductive and Miller feedback turns the input conductance negative. In the band it stays positive. No row covers it (design review, case 25).
+
+**Distributed loss of the RF return.** The kit's rppd model lumps the body capacitance at the two ends, so the distributed RC of the 50 kOhm returns is not simulated, and extraction won't show it either. An estimate puts each return's real admittance at about 33 uS at 1.95 GHz rather than 20 uS, which adds about 0.13 mS to the low-mode conductance.
+
+### Bias against RF drive
+
+`make rf-drive` runs `benches/rf_drive.sp` at tt in high mode, one 500 ns transient a level from the operating point, with a 1.95 GHz sine from 50 ohm through a 10 pF block. The figures are averages over the last 100 ns, on the schematic with estimated wire loads. It took 35 minutes.
+
+| Available power | BASE0, DC | Shift of BASE0 | Mean unit current | Drift over the last 100 ns | Peak COLL |
+|---|---|---|---|---|---|
+| -30 dBm | 0.7847 V | -0.1 mV | 1.014 mA | -0.005% | 1.21 V |
+| -25 dBm | 0.7845 V | -0.4 mV | 1.022 mA | -0.001% | 1.28 V |
+| -20 dBm | 0.7836 V | -1.2 mV | 1.046 mA | -0.007% | 1.40 V |
+| -15 dBm | 0.7801 V | -4.7 mV | 1.111 mA | -0.028% | 1.58 V |
+| -10 dBm | 0.7654 V | -19.4 mV | 1.271 mA | -0.038% | 1.78 V |
+| -5 dBm | 0.7038 V | -81.0 mV | 1.267 mA | -0.014% | 1.84 V |
+| 0 dBm | 0.5400 V | -244.9 mV | 1.021 mA | +0.14% | 1.71 V |
+
+The mean unit current rises by 27% up to -10 dBm through rectification in the base-emitter junctions, and then the ballast drop pulls BASE0 down, so the current falls back. Note that COLL swings above the model's VCE limit of 1.6 V from about -15 dBm with the benches' collector load.
+
+### Replica against the choke
+
+**The units moved with the choke's DC resistance.** The fixed copy of the 8.2 ohm choke drop left the units +1.32% (tt), +0.67% (slow) and +3.05% (fast) high in high mode with a 0.2 ohm choke, and the modes 1.57% apart at fast. The replica's target is now the DC level of COLL. The pin COLLSENSE of `sikbias_units` feeds a 200 kOhm rppd into a 2 pF MIM capacitor (0.4 us) inside `replica_load`, and the filtered node drives only a MOS gate, so no DC current is drawn from COLL. A two-stage buffer copies it onto XREF, the far end of R_X and the op-amp's reference. The op-amp senses the drop across R_X, so the replica current is still IFEED less the offset over R_X. The buffer adds 28 uA. The choke shift from 8.2 to 0.2 ohm is now below 0.01% at every corner and the modes agree within 0.005%. VCC has no connection inside the macro any more, and the pin is kept so that the pin order stays as it is.
+
+**Servo margin with the first buffer.** A buffer with 1 pF of Miller capacitance and a 10/2 um pair cut the servo margin from 69 to 52 degrees at tt, because its output impedance near the 1.3 MHz crossover fed back into the loop through XREF. A 0.3 pF, 20/1 um buffer (unity gain near 19 MHz) gives 65 degrees. A 20 pF decoupling capacitor on XREF was tried and gave 52 degrees, because the buffer then rang near 1.7 MHz. The buffer alone has 59 to 68 degrees of margin (`make block BENCH=benches/blocks/replica_buffer.sp CORNER=CORNER`).
+
+**Loop operating point in low mode at fast.** With the buffer loop nested in the servo loop, gmin and source stepping failed. A `.nodeset` of X and XREF at 1.19 V in the loop bench lets it through, and the solution has X 0.6 mV above XREF and IREF within 11.1% of target, as before.
+
+**A rerun's vectors.** After `alterparam` and a second `tran` in the macro bench, the first run's vectors belong to its own plot. They are read as `{$first_plot}.NAME`.
+
+**Mismatch drawn in instance order.** The kit's mismatch draws follow instance order, so the new devices of `replica_load` redrew every instance after it, the array included, and moved the mean-against-sense figure from 3.00% to 3.75% with identical replica and sense draws. `xload` is now the last instance of `sikbias_units`, so the array keeps its draws whatever the load contains.
+
+### Replica of two units
+
+**Trimmed mean with mismatch at the fast process.** With a replica of one unit, the mean of the units against ten times ISENSE spread to 4.1% (three sigma) at fast, against 3.2%, because the trim can't see the replica's own area draw and beta is highest there. The replica is now two units in parallel (24 instances and two 68 kOhm ballasts), fed with 2 mA (80 PMOS units on IFEED), and R_X is 150 ohm, so X still rises no more than 0.3 V above its target before the loop acts. The supply current at tt rose from 3.89 to 4.92 mA with the buffer (limit 5 mA).
+
+**Units 1% high with the two-unit replica.** The first cut gave the doubled replica one series switch, which then carried twice a unit's base current and dropped 2 mV where a unit's switch drops 1 mV. The units sat +1.07% above target at tt. The replica now has a series switch for each ballast, and the error is +0.04% (`macro`, tt).
+
+**Spread at every corner.** On the extracted core, 30 samples a corner, from the mismatch runs of the CI run (`signoff run signoff/sikbias.toml`):
+
+| Corner | Unit sigma, mean | Mean against 10 x ISENSE, high mode, mean and three sigma | The same, low mode |
+|---|---|---|---|
+| tt | 0.78% | -2.50% to +2.18% | -3.09% to +2.44% |
+| slow | 0.79% | -2.58% to +2.29% | -3.38% to +2.54% |
+| fast | 0.97% | -2.95% to +2.44% | -3.80% to +2.89% |
+
+The high-mode row holds at every corner. The low-mode row, which the project adds, misses at slow and fast, because the mean of the two units that stay on spreads by the unit sigma over the square root of two beside the replica's own draw. It stays in the pending list. More instances a unit would serve it, at the cost of array area and of RF capacitance.
+
+## Low-mode RF input conductance
+
+The project's row `rf_low_conductance` holds the low-mode RFIN conductance at 1.92, 1.95 and 1.98 GHz to 1 mS or less at every corner (`rf.g_low_ms`). It is met on the schematic and missed on the extracted core after three attempts, so it stays in the pending list with its best figure.
+
+In low mode the off units' bases float at RF, so each off unit's base-collector capacitance and its 0.5 pF coupling form a feedback capacitance C_f from COLL back to RFIN. The input conductance is then +omega C_f Im(Av), where Av is the voltage gain from RFIN to COLL. At 1.95 GHz and fast Av is -2.72 + 0.23j. Im(Av) is positive because COLL carries more capacitance than resonates with the 10 nH choke, so every femtofarad on COLL adds about 3 uS. Edited copies of the fast low-mode deck split the 1.05 mS at 1.95 GHz into about 0.55 mS from the off units' feedback, 0.2 mS from the ten 50 kOhm RFIN returns and 0.4 mS from the on units' own input loss.
+
+| Attempt | What was changed | fast | tt | slow | Run |
+|---|---|---|---|---|---|
+| 1 | clamp moved from the base to the ballast's line end T (schematic, 150 fF collector estimate) | 0.24 to 0.32 mS | 0.36 to 0.44 mS | 0.48 to 0.57 mS | `signoff sim signoff/sikbias.toml rf --corner CORNER` before the core was wired in |
+| 1 | the same design on the first extracted core | 1.49 to 1.65 mS | 1.64 to 1.81 mS | 1.78 to 1.95 mS | the same on the first extraction |
+| 2 | odd device rows mirrored, so no Metal3 channel holds both base and collector tracks, and CR moved clear of C8 and C9 (base-to-collector coupling 85.7 fF to 14.5 fF, CR to collectors 74.5 fF to 13.6 fF) | 1.00 to 1.11 mS | 1.11 to 1.23 mS | 1.22 to 1.35 mS | the same on the built core |
+| 3 | RFIN returns of 200 kOhm in rhigh instead of 50 kOhm in rppd | 0.84 to 0.95 mS | 0.95 to 1.07 mS | 1.06 to 1.19 mS | the same, trial copy |
+
+The third attempt still missed at tt and slow, and it failed two other rows at slow (`signoff sim signoff/sikbias.toml macro loop --corner slow`): `edge_dip` read -27.7% against 25% and `settle_mode` 2.21 us against 2 us, because the weaker returns drain the charge that a mode edge pushes onto RFIN four times more slowly. It was not kept. Collector tracks on Metal5 instead of Metal3 took the collector lines' capacitance to VSS only from 112.3 to 109.7 fF, because most of it sits at the devices, where the collector pads and stubs run beside the Metal2 emitter straps. Trials on edited decks show what would be needed at slow: about 110 fF less on COLL with the present returns, or about 60 fF less with 200 kOhm returns. The off units' feedback is the largest share, and no lossless way was found to hold an off unit's base at RF. A clamp in series with a capacitor would need well under 1 ohm to stay below 0.1 mS across eight units.
+
+**Confusing trial.** A first deck without returns lengthened the return bar to 97.1 mm instead of deleting it, and read 141 mS through the bar's body capacitance.
+
+**Longer rppd return.** A 200 kOhm rppd return is 388 um long, and its body capacitance gave back about 0.05 mS of the 0.15 mS it saved. The same resistance in rhigh is 73.5 um long.
+
+## Mismatch with a base-current draw
+
+The kit draws the emitter area of every npn13G2 instance and nothing for beta, so its mismatch runs can't see the part of the unit spread that the ballast makes out of beta mismatch (a share D / (VT + D) of it, where D is the ballast drop). `make mismatch-beta` runs the mismatch bench once more with a seeded draw at each unit's base and the replica's base, a current of 13% / sqrt(n) of that base current for n instances (3.75% for a unit, 2.65% for the replica), and writes `build/mismatch_beta.txt`. It runs 30 samples at tt and at slow through the block runner, on schematics with estimated wire loads, and takes about 7 minutes with three runs at once. The spread of the mean against ten times ISENSE is the spread of the trimmed mean less the trim step, because the trim reads only ISENSE.
+
+| Corner | Draw | Unit sigma, mean of 30 | Mean against 10 x ISENSE, high mode, mean and three sigma | The same, low mode |
+|---|---|---|---|---|
+| tt | area only (`mismatch` bench in the CI run, extracted core) | 0.78% | -2.50% to +2.18% | -3.09% to +2.44% |
+| tt | area and base current | 2.88% | -5.89% to +5.70% | -8.64% to +8.82% |
+| slow | area and base current | 3.11% | -6.25% to +6.12% | -9.26% to +9.53% |
+
+With the proposed beta draw the unit sigma still meets 4%, but the trimmed mean would spread to about 6% in high mode and 9% in low mode, well past the 4% of the trim row. The two draws pull the ballast in opposite directions. The area term falls as VT / (VT + D) and the beta term rises as D / (VT + D), so the combined spread is least near D = 0.6 VT (about 16 mV at 27 C), where it is still about 7.9% / sqrt(n) for one unit. The built ballast drops about 80 mV at tt. A ballast near 16 mV would lower the combined unit spread from 2.9% to about 2.3% but raise the area-only spread from 0.78% to about 1.8%, which fails the mean-against-sense rows that the kit's own model judges. So the 68 kOhm ballast and the two-unit replica stay. More instances a unit is the lever that serves both draws, at the cost of the array's area and of collector and base capacitance at RF. This run is recorded and gates nothing.
+
+## Whole trim with mismatch
+
+The rows `trim_mismatch` and `trim_mismatch_low` run the whole trim procedure (sweep, choice, verification and the units at 27 C) on 30 mismatch samples at tt in CI, and judge the mean and three sigma of the trimmed mean of the units that are on. `make trim-mismatch` runs the same at slow and fast (`signoff sim -j 4 signoff/sikbias.toml trim --corner slow,fast --samples 30`), on the extracted core, and took 49 minutes of wall time with other work on the machine. Its results, the miss at fast included:
+
+| Corner | High mode, mean minus and plus three sigma | Low mode | Within 0.96 to 1.04 mA | Run |
+|---|---|---|---|---|
+| tt | 0.968 to 1.027 mA | 0.962 to 1.031 mA | yes | the CI run (`signoff run signoff/sikbias.toml`) |
+| slow | 0.976 to 1.019 mA | 0.975 to 1.020 mA | yes | `make trim-mismatch` |
+| fast | 0.958 to 1.037 mA | 0.958 to 1.037 mA | no, by 2 uA at the low end | `make trim-mismatch` |
+
+The fast corner spreads most because beta is highest there, so the ballast damps the replica's own area draw least. The two-unit replica is the one attempt recorded so far. Before it, the mean against ten times ISENSE spread to 4.1% (three sigma of 12 samples) at fast, and it now spreads to -2.95% to +2.44% in high mode (`mismatch`, fast, extracted core). The trimmed mean adds the trim's half step of up to 0.8% to that. The miss stays in the pending list.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow, through the block runner on schematics, and writes `build/crossings.txt`. The crossings are slow and cold at high supply (ss, wcs, -40 C, 3.6 V), fast and hot at low supply (ff, bcs, 85 C, 3.0 V), and passives against transistors: process ss with resistors, capacitors and HBT at bcs (3.0 V), and process ff with them at wcs (3.6 V), each at -40 C and 85 C. The run has 54 decks, four at once, and took 1.6 minutes of wall time.
+
+**Reference overshoot at -40 C and 3.6 V.** The first crossings run showed IREF overshooting by 40.8% (ss, wcs) and 46.0% (ff, wcs) for about 30 ns after a 1 us ramp (`ptat_startup`). At -40 C the core starts only when VDD has reached 3.6 V, and by then START has followed VDD to 3.0 V, so MST pulls PG far down before MSD can release it. A longer MST (14 um) cut it to 25%, a wider MSD to 33% and a 25 fF capacitor on START to 33%. A diode-connected 0.5/40 um NMOS (MSC) from START to N3 now holds START one Vgs above N3, so MST mirrors about four times the pull-up current and the kick is bounded. The overshoot is 0.03 to 0.05% at every crossing. The price is a later start: the core reaches 90% at VDD = 2.51 V (was 2.34 V) at slow and -40 C with a 10 us ramp, and settling after the ramp at the slow corner grew from 1.0 to 1.5 us (`macro`, limit 5 us).
+
+After that change every block works at every crossing. The figures of the last run (`make crossings`, on the design as landed):
+
+| Block, figure | slow, -40 C, 3.6 V | fast, 85 C, 3.0 V | ss/bcs, -40 C | ss/bcs, 85 C | ff/wcs, -40 C | ff/wcs, 85 C |
+|---|---|---|---|---|---|---|
+| ptat_core, IREF overshoot after a 1 us ramp | 0.03% | 0.05% | 0.02% | 0.04% | 0.05% | 0.05% |
+| ptat_core, VDD at 90% of IREF, 10 us ramp | 2.51 V | 2.10 V | 2.41 V | 2.26 V | 2.36 V | 2.23 V |
+| ptat_trim, largest code step | 1.56% | 1.56% | 1.56% | 1.56% | 1.56% | 1.56% |
+| bias_mirror, IFEED to ISENSE ratio error | 0.001% | 0.001% | 0.001% | 0.002% | 0.001% | 0.001% |
+| servo_amp, gate clamp level | 2.60 V | 1.97 V | 2.55 V | 2.22 V | 2.33 V | 2.03 V |
+| servo_amp, slew rate | 1.12 V/us | 1.63 V/us | 1.37 V/us | 1.70 V/us | 1.13 V/us | 1.15 V/us |
+| follower, open-loop impedance to 5 MHz | 16.9 ohm | 15.8 ohm | 17.0 ohm | 16.3 ohm | 16.3 ohm | 15.6 ohm |
+| servo loop, offset | 0.20 mV | 0.45 mV | 0.17 mV | 0.38 mV | 0.20 mV | 0.78 mV |
+| servo loop, phase margin | 71.6 deg | 64.6 deg | 53.5 deg | 65.2 deg | 71.3 deg | 81.4 deg |
+| servo loop, base-line impedance at 5 MHz | 19.2 ohm | 19.2 ohm | 23.7 ohm | 19.6 ohm | 18.6 ohm | 16.6 ohm |
+| replica buffer, phase margin | 67.9 deg | 59.4 deg | 58.1 deg | 59.3 deg | 68.3 deg | 69.3 deg |
+| replica buffer, offset | -0.48 mV | -1.06 mV | -0.48 mV | -0.83 mV | -0.62 mV | -1.06 mV |
+| unit_switch, overlap of the gate drives | 0.21 V | 0.17 V | 0.18 V | 0.18 V | 0.19 V | 0.19 V |
+| unit_switch, collector peak | 1.20 V | 1.20 V | 1.20 V | 1.20 V | 1.20 V | 1.20 V |
+| array_core, ballast drop | 67 mV | 66 mV | 16 mV | 66 mV | 67 mV | 277 mV |
+| array_core, replica against the unit mean | 0.00% | 0.00% | 0.00% | 0.00% | 0.00% | 0.00% |
+
+The reduced servo loop of `servo_loop` keeps 53.5 degrees at ss with bcs passives and -40 C, its least margin, against 50 degrees. The ballast drop reaches 277 mV at ff with wcs passives and 85 C, where beta is lowest. The replica-against-unit figure is 0.00% because the block bench drives every line end from one node, now that the replica has a switch for each of its two ballasts (it read -0.6 to -1.5% while the bench gave the replica one switch).
+
+**X above 1.6 V at ss, wcs and 85 C (open).** The review of these changes (design review, case 26) ran a copy of the startup deck with the extracted core at ss with wcs passives, 85 C and code 22, with a 1 us ramp and VCC already up. X peaked at 1.638 V (3.0 V) and 1.642 V (3.6 V) for about 55 ns. Before the loop closes, X sits at XREF + IFEED x R_X, which is largest hot with wcs resistors (0.39 V), and the replica buffer lets XREF overshoot to 1.40 V while it takes all of IFEED, because its output stage is driven from a 5 uA first stage. None of the crossings above runs the start-up of the whole macro, and none of the sign-off corners is hot with wcs resistors. The same deck with R_X at 125 ohm gave 1.603 V (`ngspice -b` on the copy), which is no fix. A start-up path or standing bias that lets the buffer sink IFEED before IFEED arrives, or a clamp from X to the filtered COLL level, is the next attempt. The case stays in the pending list.
+
+## Drawn core
+
+The layout of array_core and its sign-off are described in the array_core layout guide (`doc/layout.md`). `signoff run signoff/array_core.toml` gives zero DRC errors, an LVS match and a unit sigma of 0.796% (mean of 30 samples at tt) on the extracted core.
+
+**First ballast bar off its place.** The bar that `magic::gencell` places is put with its lower-left corner on the box, not with its origin, so the first bar sat 33.5 um high and the cell reached 129 um. The bar is now generated in a scratch cell, and every bar is placed with `getcell ... child 0 0`.
+
+**Replica 3.5% below its target in the array bench.** The bench's first servo fed the base line straight from the integrator's current source, so the base current of all twelve ballasts (about 20 uA) had to come from the error term, and the replica settled at 1.93 mA. A unity buffer between the integrator node and the base line removed the error (2.000 mA).
+
+**Magic log of 600 kB.** Setting the box with `box x1 y1 x2 y2` prints the box in three units at every call. The script uses `box values`, which is silent.
+
+**Base and collector tracks in one channel.** The first layout put each row's collector tracks in the Metal3 channel above the row and its base tracks in the channel below, so every channel held one row's collectors beside the next row's bases, and CR ran beside C8 and C9. On the first extraction the low-mode RF input conductance rose from about 0.5 mS to 1.5 to 1.95 mS. Every odd row is now mirrored, so a channel holds only collector or only base tracks, and CR stands clear of the unit lines. Trials on edited extractions at fast (`signoff sim` with `extracted = "path"` in a copy of the configuration) showed what each coupling cost:
+
+| Netlist at fast | g_low_ms | g_high_ms |
+|---|---|---|
+| schematic (`--schematic`) | 0.44 to 0.53 | 0.47 to 0.65 |
+| first extraction | 1.49 to 1.65 | 2.15 to 2.44 |
+| same, base-to-collector capacitors taken out | 1.04 to 1.15 | 1.66 to 1.91 |
+| same, CR-to-collector capacitors also taken out | 0.88 to 0.98 | 1.23 to 1.45 |
+| same, collector-to-VSS capacitors also taken out | 0.58 to 0.66 | 0.52 to 0.70 |
+| extraction with the rows mirrored (built) | 1.00 to 1.11 | 1.41 to 1.65 |
+
+| Coupling in the extraction | First layout | Built |
+|---|---|---|
+| all base lines to all collector lines | 85.7 fF | 14.5 fF |
+| one base line to all collector lines | 2.0 to 9.6 fF | 0.4 to 2.2 fF |
+| CR to the unit collector lines | 74.5 fF | 13.6 fF |
+| collector lines to VSS | 109 fF | 112 fF |
+
+A VSS shield track beside each collector track was not used, because it would add about as much collector capacitance to VSS as it removes coupling, and that capacitance raises the conductance too.
 
 ## Bench run times
 
-Wall time of each bench at each corner in the first whole run (`signoff run signoff/sikbias.toml` on 8 cores, one ngspice thread a run), from the start and end times of each run's deck and log. The mismatch bench runs 30 samples a corner and the trim bench three temperatures a corner.
+Wall time of each run of each bench at each corner in the last whole CI run (`bash .ci/run` in a clean clone, `signoff run` on 8 cores, one ngspice thread a run), from the times of each run's deck and last output file. The macro bench runs three times a corner (the default choke and the two `at` values of the choke rows), each run holding two transients. The trim bench runs three temperatures a corner, and 30 mismatch samples at tt.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| macro | 27 s | 29 s | 31 s |
-| startup | 89 s | 85 s | 95 s |
-| trim (longest of three) | 77 s | 93 s | 101 s |
-| mismatch (30 samples, summed) | 252 s | 249 s | 244 s |
-| loop | 16 s | 19 s | 21 s |
-| zbl | 10 s | 10 s | 13 s |
-| sequence (single runs with `signoff sim`, three at once, added after the whole run) | 25 s | 20 s | 25 s |
+| macro (longest of three runs) | 83 s | 94 s | 88 s |
+| startup | 105 s | 104 s | 115 s |
+| trim (longest of three temperatures) | 109 s | 160 s | 158 s |
+| trim, 30 mismatch samples (summed) | 3865 s | | |
+| mismatch, 30 samples (summed) | 471 s | 520 s | 582 s |
+| loop | 22 s | 26 s | 22 s |
+| zbl | 12 s | 13 s | 16 s |
+| sequence | 31 s | 28 s | 38 s |
+| rf | 26 s | 29 s | 27 s |
 
-The spec check took 259 s and the planted fault 25 s of wall time. The whole run needs about 36 minutes of CPU, so a 2-core machine would take about 18 minutes.
+The spec check of `signoff/sikbias.toml` took 1025 s and its planted fault 64 s of wall time. `signoff/array_core.toml` took about 30 s in all (drc 6 s, lvs 2 s, pex 2 s, the array bench's 30 samples 15 s, the fault 3 s). The whole CI run took 18.5 minutes of wall time and about 130 minutes of CPU, most of it in the 30 whole trims with mismatch, so a 2-core machine would take about 65 minutes. Outside CI, `make trim-mismatch` took 49 minutes with four runs at once, `make mismatch-beta` 7 minutes with three, `make crossings` 1.6 minutes with four and `make rf-drive` 35 minutes.
