@@ -55,9 +55,9 @@ The project adds rows of its own, from the same run:
 | Peak COLL through both mode edges | at most 1.6 V | 1.19 V | slow | 0.41 V | macro |
 | Largest current of units 0 and 1 through each mode edge | within 25% | +11.9% | slow | 13.1% | macro |
 | Least current of units 0 and 1 through each mode edge | within 25% | -16.1% | slow | 8.9% | macro |
-| Unit error with the choke at 0.2 and 8.2 ohm DC resistance, tt | within 4% | +0.04% | tt | 3.96% | macro |
-| Unit error with the choke at 0.2 and 8.2 ohm, every corner | within 25% | +10.9% | fast | 14.1% | macro |
-| Mode match with the choke at 0.2 and 8.2 ohm | within 3% | +0.017% | fast | 2.98% | macro |
+| Unit error with a choke of 0.2 ohm DC resistance, tt | within 4% | +0.04% | tt | 3.96% | macro |
+| Unit error with a choke of 0.2 ohm, every corner | within 25% | +10.9% | fast | 14.1% | macro |
+| Mode match with a choke of 0.2 ohm | within 3% | +0.0005% | fast | 3.00% | macro |
 | Unit current at 0.2 ohm against 8.2 ohm choke, each mode | within 1% | +0.022% | fast | 0.98% | macro |
 | Peak X through every start-up ramp | at most 1.6 V | 1.57 V | fast | 0.03 V | startup |
 | VCC current while VDD is at zero | under 1 uA | 0.20 uA | slow | 0.80 uA | startup |
@@ -92,7 +92,7 @@ The RF bench reports the RFIN admittance and the transducer gain from a 50 ohm s
 
 The RFIN conductance is negative below the band, near 0.66 to 0.74 GHz, so a source whose real admittance there lies under about 2 mS can make the stage oscillate.
 
-The replica's target is the DC level of COLL. A 200 kOhm and 2 pF low-pass takes it from the collectors without DC current, and a buffer copies it onto XREF, the far end of R_X and the op-amp's reference. The op-amp senses the drop across R_X, so the buffer's output impedance stays out of the servo loop. The benches model the choke as 10 nH with its DC resistance as the deck parameter `rchoke` (8.2 ohm unless a row sets it, and 0.2 ohm in the choke rows) and 1.84 kOhm in parallel for Q = 15 at 1.95 GHz.
+The replica's target is the DC level of COLL. A 200 kOhm and 2 pF low-pass takes it from the collectors without DC current, and a buffer copies it onto XREF, the far end of R_X and the op-amp's reference. The op-amp senses the drop across R_X, so the buffer's output impedance stays out of the servo loop. The benches model the choke as 10 nH with its DC resistance as the deck parameter `rchoke` (8.2 ohm unless a row sets it, and 0.2 ohm in the choke rows) and 1.84 kOhm in parallel for Q = 15 at 1.95 GHz. The rows of the specification run at 8.2 ohm, and the choke rows repeat the unit error and mode match at 0.2 ohm. The macro bench also runs the other resistance itself and prints the shift between them.
 
 ## Status
 

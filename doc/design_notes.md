@@ -231,11 +231,11 @@ A VSS shield track beside each collector track was not used, because it would ad
 
 ## Bench run times
 
-Wall time of each run of each bench at each corner in the last whole CI run (`bash .ci/run` in a clean clone, `signoff run` on 8 cores, one ngspice thread a run), from the times of each run's deck and last output file. The macro bench runs three times a corner (the default choke and the two `at` values of the choke rows), each run holding two transients. The trim bench runs three temperatures a corner, and 30 mismatch samples at tt.
+Wall time of each run of each bench at each corner in the last whole CI run (`bash .ci/run` in a clean clone, `signoff run` on 8 cores, one ngspice thread a run), from the times of each run's deck and last output file. The macro bench runs twice a corner (the default choke of 8.2 ohm and the `at` value of 0.2 ohm of the choke rows), each run holding a transient at each resistance. The trim bench runs three temperatures a corner, and 30 mismatch samples at tt.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| macro (longest of three runs) | 83 s | 94 s | 88 s |
+| macro (longest of its runs) | 83 s | 94 s | 88 s |
 | startup | 105 s | 104 s | 115 s |
 | trim (longest of three temperatures) | 109 s | 160 s | 158 s |
 | trim, 30 mismatch samples (summed) | 3865 s | | |
