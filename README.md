@@ -152,7 +152,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, a Python w
 | `make mismatch-beta` | the mismatch bench with a base-current draw, 30 samples at tt and slow, into `build/mismatch_beta.txt` |
 | `make trim-mismatch` | the whole trim with 30 mismatch samples at slow and fast (`JOBS=N` cores) |
 
-CI runs `.ci/run`, which calls `make test`. A whole run takes about 19 minutes on 8 cores, most of it in the 30 whole trims with mismatch.
+CI runs `.ci/run`, which calls `make test`. A whole run takes about 17 minutes on 8 cores, most of it in the 30 whole trims with mismatch.
 
 ## Files
 

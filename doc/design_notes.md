@@ -235,14 +235,14 @@ Wall time of each run of each bench at each corner in the last whole CI run (`ba
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| macro (longest of its runs) | 83 s | 94 s | 88 s |
-| startup | 105 s | 104 s | 115 s |
-| trim (longest of three temperatures) | 109 s | 160 s | 158 s |
-| trim, 30 mismatch samples (summed) | 3865 s | | |
-| mismatch, 30 samples (summed) | 471 s | 520 s | 582 s |
-| loop | 22 s | 26 s | 22 s |
-| zbl | 12 s | 13 s | 16 s |
-| sequence | 31 s | 28 s | 38 s |
-| rf | 26 s | 29 s | 27 s |
+| macro (longest of its runs) | 60 s | 66 s | 68 s |
+| startup | 126 s | 118 s | 129 s |
+| trim (longest of three temperatures) | 114 s | 169 s | 171 s |
+| trim, 30 mismatch samples (summed) | 3413 s | | |
+| mismatch, 30 samples (summed) | 537 s | 542 s | 506 s |
+| loop | 20 s | 24 s | 20 s |
+| zbl | 11 s | 13 s | 15 s |
+| sequence | 27 s | 25 s | 26 s |
+| rf | 20 s | 26 s | 28 s |
 
-The spec check of `signoff/sikbias.toml` took 1025 s and its planted fault 64 s of wall time. `signoff/array_core.toml` took about 30 s in all (drc 6 s, lvs 2 s, pex 2 s, the array bench's 30 samples 15 s, the fault 3 s). The whole CI run took 18.5 minutes of wall time and about 130 minutes of CPU, most of it in the 30 whole trims with mismatch, so a 2-core machine would take about 65 minutes. Outside CI, `make trim-mismatch` took 49 minutes with four runs at once, `make mismatch-beta` 7 minutes with three, `make crossings` 1.6 minutes with four and `make rf-drive` 35 minutes.
+The spec check of `signoff/sikbias.toml` took 942 s and its planted fault 61 s of wall time. `signoff/array_core.toml` took about 30 s in all (drc 5 s, lvs 2 s, pex 2 s, the array bench's 30 samples 14 s, the fault 3 s). The whole CI run took 17.0 minutes of wall time and about 123 minutes of CPU, most of it in the 30 whole trims with mismatch, so a 2-core machine would take about an hour. Outside CI, `make trim-mismatch` took 49 minutes with four runs at once, `make mismatch-beta` 7 minutes with three, `make crossings` 1.6 minutes with four and `make rf-drive` 35 minutes.
