@@ -40,10 +40,6 @@ btemp tk 0 v=temper+273.15
 .options method=gear reltol=1e-4
 .control
 
-* Next stage of the benches, a 10 pF block into 50 ohm, for the power that reaches it
-let next_block = 10p
-let next_load = 50
-
 foreach mode 1 0
   if $mode = 1
     set label = high
@@ -67,8 +63,7 @@ foreach mode 1 0
   let c_in = imag(y_in)/(2*pi*real(frequency))*1e12
   let unit0 = mag(i(vc0)/v(rf_pin))*1000
   let unit1 = mag(i(vc1)/v(rf_pin))*1000
-  let next_v = v(coll)*next_load/(next_load + 1/(j(2*pi*frequency)*next_block))
-  let gain = db(2*next_v/v(source))
+  let gain = db(2*v(next)/v(source))
   foreach point 0 1 2
     let freq_ghz = real(frequency[$point])/1e9
     let g_now = g_in[$point]
