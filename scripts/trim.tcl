@@ -32,10 +32,11 @@ proc simulate {name text} {
     return [trim::parseResults $output]
 }
 
-# Run the macro at one code and condition
-proc measure {name headerText temp vdd code} {
+# Run the macro at one code and condition, with a low-mode step where withLow is set
+proc measure {name headerText temp vdd code withLow} {
+    set wave [expr {$withLow ? $trim::stepMode : $trim::highMode}]
     set text [trim::deck "sikbias trim $name" [trim::header $headerText $temp $vdd] \
-        $::netlist $::topLevel $::loads $trim::stepMode [trim::staticSources $code] [trim::measureControl]]
+        $::netlist $::topLevel $::loads $wave [trim::staticSources $code] [trim::measureControl $withLow]]
     return [simulate $name $text]
 }
 
@@ -66,7 +67,7 @@ proc main {} {
 
     # Pick the code and verify it in a fresh start-up
     set code [trim::pickCode $currents $trim::senseTarget]
-    set check [measure verify $headerText 27 3.3 $code]
+    set check [measure verify $headerText 27 3.3 $code 1]
     set verified [trim::require $check isense]
     trim::verify [lindex $currents $code] $verified $trim::senseTarget 0.005
     puts "code = $code"
@@ -76,7 +77,7 @@ proc main {} {
     if {$vdd == 3.3} {
         set at27 $check
     } else {
-        set at27 [measure trimmed_27c $headerText 27 $vdd $code]
+        set at27 [measure trimmed_27c $headerText 27 $vdd $code 1]
     }
     set mean27 [trim::require $at27 unit]
     puts [format "mean_ma = %.5f" [expr {$mean27 * 1e3}]]
@@ -86,7 +87,7 @@ proc main {} {
     if {$code == $trim::middle} {
         set untrimmed $mean27
     } else {
-        set untrimmed [trim::require [measure untrimmed $headerText 27 $vdd $trim::middle] unit]
+        set untrimmed [trim::require [measure untrimmed $headerText 27 $vdd $trim::middle 0] unit]
     }
     puts [format "untrimmed_error_pct = %.3f" [expr {($untrimmed / 1e-3 - 1) * 100}]]
 
@@ -94,7 +95,7 @@ proc main {} {
     if {$temp == 27} {
         set atTemp $at27
     } else {
-        set atTemp [measure trimmed_hot_cold $headerText $temp $vdd $code]
+        set atTemp [measure trimmed_hot_cold $headerText $temp $vdd $code 0]
     }
     set mean [trim::require $atTemp unit]
     set kelvin [trim::require $atTemp kelvin]

@@ -7,7 +7,7 @@ namespace eval trim {
     variable stepTime 1.5e-6
     variable startTime 8e-6
 
-    # Mode pin waves: high through a sweep, high then low in a run at one code
+    # Mode pin waves: high throughout, or high then low from 10 us
     variable highMode {0 0 2u {vdd}}
     variable stepMode {0 0 2u {vdd} 10u {vdd} 10.01u 0}
 }
@@ -169,22 +169,24 @@ proc trim::sweepControl {} {
     return [join $lines \n]
 }
 
-# Control section of a run at one code, high mode then low mode
-proc trim::measureControl {} {
-    return {.control
-save i(vsense) i(vcoll) v(tk)
-tran 10n 15u
-meas tran sense avg i(vsense) from=9u to=10u
-meas tran collector avg i(vcoll) from=9u to=10u
-meas tran collector_low avg i(vcoll) from=14u to=15u
-let unit = collector/10
-let unit_low = collector_low/2
-let kelvin = v(tk)[0]
-echo "result isense = $&sense"
-echo "result unit = $&unit"
-echo "result unit_low = $&unit_low"
-echo "result kelvin = $&kelvin"
-.endc}
+# Control section of a run at one code, in high mode, then in low mode if asked
+proc trim::measureControl {withLow} {
+    set lines [list .control "save i(vsense) i(vcoll) v(tk)" \
+        [expr {$withLow ? "tran 10n 15u" : "tran 10n 10u"}] \
+        "meas tran sense avg i(vsense) from=9u to=10u" \
+        "meas tran collector avg i(vcoll) from=9u to=10u" \
+        "let unit = collector/10" \
+        "let kelvin = v(tk)\[0\]" \
+        {echo "result isense = $&sense"} \
+        {echo "result unit = $&unit"} \
+        {echo "result kelvin = $&kelvin"}]
+    if {$withLow} {
+        lappend lines "meas tran collector_low avg i(vcoll) from=14u to=15u" \
+            "let unit_low = collector_low/2" \
+            {echo "result unit_low = $&unit_low"}
+    }
+    lappend lines .endc
+    return [join $lines \n]
 }
 
 # Whole deck text
