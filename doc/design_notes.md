@@ -231,7 +231,7 @@ A VSS shield track beside each collector track was not used, because it would ad
 
 ## Bench run times
 
-Wall time of each run of each bench at each corner in the last whole CI run (`bash .ci/run` in a clean clone, `signoff run` on 8 cores, one ngspice thread a run), from the times of each run's deck and last output file. The macro bench runs twice a corner (the default choke of 8.2 ohm and the `at` value of 0.2 ohm of the choke rows), each run holding a transient at each resistance. The trim bench runs three temperatures a corner, and 30 mismatch samples at tt.
+Wall time of each run of each bench at each corner in a whole CI run (`bash .ci/run` in a clean clone, before the trim decks stopped stepping to low mode in the runs that print no low-mode figure, which saves 5 us of transient in each of those runs; `signoff run` on 8 cores, one ngspice thread a run), from the times of each run's deck and last output file. The macro bench runs twice a corner (the default choke of 8.2 ohm and the `at` value of 0.2 ohm of the choke rows), each run holding a transient at each resistance. The trim bench runs three temperatures a corner, and 30 mismatch samples at tt.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
