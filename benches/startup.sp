@@ -8,14 +8,20 @@
 vdd vdd 0 pwl(0 0 2u 0 {2u+ramp} {vdd})
 vcc vcc 0 pwl(0 0 0.5u {vcc})
 
-* Mode high and trim code 16, both following VDD
+* Mode high and the trim code, both following VDD
+.param code=16
 vmode mode_drive 0 pwl(0 0 2u 0 {2u+ramp} {vdd})
 rmode mode_drive mode 1k
-rtrim4 mode_drive trim4 1k
-rtrim3 0 trim3 1k
-rtrim2 0 trim2 1k
-rtrim1 0 trim1 1k
-rtrim0 0 trim0 1k
+vtrim4 trim4_drive 0 pwl(0 0 2u 0 {2u+ramp} {vdd*(floor(code/16)-2*floor(code/32))})
+vtrim3 trim3_drive 0 pwl(0 0 2u 0 {2u+ramp} {vdd*(floor(code/8)-2*floor(code/16))})
+vtrim2 trim2_drive 0 pwl(0 0 2u 0 {2u+ramp} {vdd*(floor(code/4)-2*floor(code/8))})
+vtrim1 trim1_drive 0 pwl(0 0 2u 0 {2u+ramp} {vdd*(floor(code/2)-2*floor(code/4))})
+vtrim0 trim0_drive 0 pwl(0 0 2u 0 {2u+ramp} {vdd*(code-2*floor(code/2))})
+rtrim4 trim4_drive trim4 1k
+rtrim3 trim3_drive trim3 1k
+rtrim2 trim2_drive trim2 1k
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
 
 * Choke, next stage, RF termination and sense pin
 .include loads.spice

@@ -12,7 +12,9 @@ C {ipin.sym} -200 -200 0 0 {name=p4 lab=SENSE}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=X}
 C {iopin.sym} -200 -160 0 0 {name=p6 lab=XREF}
 C {ipin.sym} -200 -140 0 0 {name=p7 lab=FEEDBACK}
+C {iopin.sym} -200 -100 0 0 {name=p8 lab=FEED}
 T {FEEDBACK is the buffer's inverting input, tied to XREF one level up so that a bench can break the buffer loop} -200 -120 0 0 0.2 0.2 {}
+T {FEED takes IFEED from the bias mirror} -200 -80 0 0 0.2 0.2 {}
 T {R_X} -20 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RX w=8e-6 l=4.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=X}
@@ -79,7 +81,7 @@ C {lab_pin.sym} 20 870 0 1 {name=l39 lab=XREF}
 C {lab_pin.sym} -20 900 0 0 {name=l40 lab=FIRST}
 C {lab_pin.sym} 20 930 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 20 900 0 1 {name=l42 lab=VSS}
-T {Sinks all of IFEED through R_X while the replica is still off} 60 850 0 0 0.2 0.2 {}
+T {Sinks the R_X current that the feed clamp lets through while the replica is still off} 60 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=RZ w=1u l=38.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 870 0 0 {name=l43 lab=FIRST}
 C {lab_pin.sym} 300 930 0 0 {name=l44 lab=ZERO}
@@ -88,3 +90,27 @@ C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=CC w=14.1u l=14.1u m=1 model=cap_cm
 C {lab_pin.sym} 600 870 0 1 {name=l45 lab=XREF}
 C {lab_pin.sym} 600 930 0 1 {name=l46 lab=ZERO}
 T {0.3 pF, buffer unity gain near 30 MHz, so XREF stays low-ohmic at the servo crossover} 640 910 0 0 0.2 0.2 {}
+T {Feed clamp} -20 1100 0 0 0.3 0.3 {}
+T {MNS is a closed switch while the loop holds X on XREF. Before the loop closes it becomes a follower and holds X below XREF + RD x 12.5 uA, because IFEED x R_X alone reaches 0.4 V hot with wcs resistors} -20 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=MP6 w=2u l=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} -20 1300 0 0 {name=l48 lab=BIASP}
+C {lab_pin.sym} 20 1330 0 1 {name=l49 lab=CLAMPGATE}
+C {lab_pin.sym} 20 1300 0 1 {name=l50 lab=VDD}
+T {12.5 uA} 60 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1300 0 0 {name=MNR w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 1 {name=l51 lab=CLAMPGATE}
+C {lab_pin.sym} 280 1300 0 0 {name=l52 lab=CLAMPGATE}
+C {lab_pin.sym} 320 1330 0 1 {name=l53 lab=CLAMPREF}
+C {lab_pin.sym} 320 1300 0 1 {name=l54 lab=VSS}
+T {Copy of MNS at 1/80 of its width, wide enough to leave MP6 headroom at 3.0 V} 360 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 1300 0 0 {name=RD w=1u l=19u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1270 0 1 {name=l55 lab=CLAMPREF}
+C {lab_pin.sym} 600 1330 0 1 {name=l56 lab=XREF}
+T {rhigh, whose falling TC keeps the clamp near 0.3 V while IFEED x R_X rises with T. The clamp so acts only hot, because a clamp that acts cold makes the loop overshoot at start-up} 640 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=MNS w=160u l=0.45u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1270 0 1 {name=l57 lab=FEED}
+C {lab_pin.sym} 880 1300 0 0 {name=l58 lab=CLAMPGATE}
+C {lab_pin.sym} 920 1330 0 1 {name=l59 lab=X}
+C {lab_pin.sym} 920 1300 0 1 {name=l60 lab=VSS}
+T {2 mA at twice the density of MNR} 960 1350 0 0 0.2 0.2 {}

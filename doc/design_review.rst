@@ -245,7 +245,11 @@ start-up clamp.
        1.40 V while it takes all of IFEED. X reaches 1.64 V for about 55 ns, above
        the VCE limit of 1.6 V. None of the three sign-off corners reaches it.
      - serious
-     - Open. R_X of 125 ohm alone gave 1.603 V in the same deck. The proposed fixes
-       are a start-up path or standing bias that lets the buffer sink IFEED before
-       IFEED arrives, or a clamp from X to the filtered COLL level.
-     - Listed in the pending list as ``x_startup_hot_wcs``
+     - A feed clamp in ``replica_load``. IFEED reaches X through an NMOS that is a
+       closed switch in operation and a follower before the loop closes, with its
+       gate one Vgs of a 1/80 copy plus 12.5 uA through rhigh above XREF. It holds X
+       about 0.3 V above XREF and acts only hot, because a clamp that acts cold makes
+       the loop overshoot at start-up. X now peaks at 1.460 V (3.0 V) and 1.560 V
+       (3.6 V). R_X of 125 ohm alone had given 1.603 V.
+     - ``x_startup_hot_wcs``: ``startup`` at the slow corner moved to 85 C, both
+       supply ends, code 22

@@ -123,7 +123,17 @@ The mean unit current rises by 27% up to -10 dBm through rectification in the ba
 | slow | 0.79% | -2.58% to +2.29% | -3.38% to +2.54% |
 | fast | 0.97% | -2.95% to +2.44% | -3.80% to +2.89% |
 
-The high-mode row holds at every corner. The low-mode row, which the project adds, misses at slow and fast, because the mean of the two units that stay on spreads by the unit sigma over the square root of two beside the replica's own draw. It stays in the pending list. More instances a unit would serve it, at the cost of array area and of RF capacitance.
+The high-mode row holds at every corner. The low-mode row, which the project adds, misses at slow and fast. It stays in the pending list after three attempts.
+
+**What spreads the low-mode mean.** A copy of the mismatch bench with an ammeter in IFEED, which gives the same 30 draws as the bench, split the fast figure (mean -0.46%, sigma 1.12%) by sample. The replica's own draw is 0.84% sigma (59% of the variance) and the draw of units 0 and 1 is 0.71% (37%). The servo offset over R_X (0.74 mV sigma) and the mirror's IFEED against ISENSE (0.16%) are 1% between them. With those two taken out of every sample the figure would still read -3.71% to +3.10%. Of the mean, -0.14% is the servo's systematic offset of 0.59 mV at fast, and the rest is the seed set, whose draws put units 0 and 1 low at every corner.
+
+| Attempt | What was changed | Low mode, fast | High mode, fast | Side effect | Run |
+|---|---|---|---|---|---|
+| 1 | replica of two units (24 instances), IFEED 2 mA, R_X 150 ohm | -3.80% to +2.89% | -2.95% to +2.44% | supply current 4.92 mA at tt | the CI run |
+| 2 | op-amp input pair 20/8 um instead of 10/4 um (four times the area) | -3.75% to +2.88% | -2.90% to +2.44% | servo margin 31.0 deg at fast, settle_mode 2.25 us at slow | `signoff sim signoff/sikbias.toml mismatch --corner fast --samples 30`, and `loop macro --corner fast,slow` |
+| 3 | op-amp R6 308.45 um instead of 309.27 um, which cancels the systematic offset (0.19 mV left at fast) | -3.68% to +3.02% | -2.83% to +2.56% | settle_mode 1.89 us at slow (was 1.51 us) | the same, and `loop macro --corner tt,slow,fast` |
+
+Neither the second nor the third attempt was kept. The second fails the servo margin, because the larger pair loads the first stage. The third still misses, and it spends most of the settle_mode margin at slow on a fixed imbalance that tracks the offset only partly from corner to corner. Since the array's own draws alone miss, only more instances a unit can meet the row, at the cost of array area and of collector and base capacitance at RF, where the low-mode RFIN conductance already misses.
 
 ## Low-mode RF input conductance
 
@@ -197,7 +207,21 @@ After that change every block works at every crossing. The figures of the last r
 
 The reduced servo loop of `servo_loop` keeps 53.5 degrees at ss with bcs passives and -40 C, its least margin, against 50 degrees. The ballast drop reaches 277 mV at ff with wcs passives and 85 C, where beta is lowest. The replica-against-unit figure is 0.00% because the block bench drives every line end from one node, now that the replica has a switch for each of its two ballasts (it read -0.6 to -1.5% while the bench gave the replica one switch).
 
-**X above 1.6 V at ss, wcs and 85 C (open).** The review of these changes (design review, case 26) ran a copy of the startup deck with the extracted core at ss with wcs passives, 85 C and code 22, with a 1 us ramp and VCC already up. X peaked at 1.638 V (3.0 V) and 1.642 V (3.6 V) for about 55 ns. Before the loop closes, X sits at XREF + IFEED x R_X, which is largest hot with wcs resistors (0.39 V), and the replica buffer lets XREF overshoot to 1.40 V while it takes all of IFEED, because its output stage is driven from a 5 uA first stage. None of the crossings above runs the start-up of the whole macro, and none of the sign-off corners is hot with wcs resistors. The same deck with R_X at 125 ohm gave 1.603 V (`ngspice -b` on the copy), which is no fix. A start-up path or standing bias that lets the buffer sink IFEED before IFEED arrives, or a clamp from X to the filtered COLL level, is the next attempt. The case stays in the pending list.
+## Replica collector at start-up, hot with wcs resistors
+
+**X above 1.6 V at ss, wcs and 85 C.** The review of the repairs (design review, case 26) ran a copy of the startup deck with the extracted core at ss with wcs passives, 85 C and code 22, with a 1 us ramp and VCC already up. X peaked at 1.638 V (3.0 V) and 1.642 V (3.6 V) for about 55 ns. At that corner the reference starts about 2 us after the ramp, and IFEED arrives within 0.3 us, long before the op-amp has slewed the gate up to turn the replica on. Until then all of IFEED flows through R_X into the buffer, so X sits at XREF + IFEED x R_X, which is 0.39 V hot with wcs resistors. On top of that the buffer let XREF overshoot to 1.40 V while it took up IFEED. Once the buffer had settled X still sat at 1.577 V for about 0.9 us at code 22, so a faster buffer alone would leave almost no margin, and none at the codes that the trim can pick with mismatch.
+
+**Feed clamp.** IFEED now reaches X through MNS, a 160/0.45 um NMOS in `replica_load`. Its gate CLAMPGATE sits one Vgs of a 1/80 copy (MNR, 12.5 uA from the buffer's bias) plus 12.5 uA through 19 um of rhigh above XREF. While the loop holds X on XREF, MNS is a closed switch and the unit current moved by less than 0.001%. Before the loop closes MNS becomes a follower and holds X about 0.3 V above XREF. It adds 12.5 uA of supply current. A new row of the project's own, `x_startup_hot_wcs`, runs the startup bench at the slow corner moved to 85 C, at both supply ends and code 22 (the code that the trim picks at slow), and the startup bench took a `code` parameter for it.
+
+| Attempt | What was changed | X, case 26, 3.0 V | X, case 26, 3.6 V | Side effect | Run |
+|---|---|---|---|---|---|
+| 1 | R_X 125 ohm instead of 150 | 1.603 V | | none measured | `ngspice -b` on the review's copy of the startup deck |
+| 2 | feed clamp with RD of 14.4 kOhm in rppd (clamp 0.18 V above XREF at 27 C) | 1.429 V | | settling after the 10 us ramp 4.17 us at slow (was 1.29 us) | `signoff sim signoff/sikbias.toml startup --corner slow --at temp=85 --at code=22` on a one-ramp copy, and `macro --corner slow` |
+| 3 | the same with RD in rhigh, 17 um, MNR 1 um | 1.471 V | 1.602 V | settling 1.47 us at slow | a copy of each run deck with the cell edited, `ngspice -b` |
+| 4 | rhigh 13 to 15.5 um, MNR 2 um | 1.44 V | 1.44 to 1.50 V | settling 3.4 to 3.6 us at slow, replica collector down to 0.14 V | the same |
+| 5 | rhigh 19 um, MNR 2 um (built) | 1.460 V | 1.560 V | settling 1.51 us at slow | `signoff sim signoff/sikbias.toml startup --corner slow,fast,tt` and `macro sequence --corner slow,fast` |
+
+A clamp that acts cold makes the loop overshoot at start-up. While X is held at the clamp, the op-amp sees a constant error until the replica has taken most of IFEED, so the gate does not slow down as the replica turns on. At slow the gate overshot to 1.83 V, the replica drew 1.86 mA against 1.41 mA, and the buffer, which can source only 20 uA into R_X, let X and XREF fall to 0.14 V for about 1 us. The clamp with RD in rppd tracks IFEED x R_X over temperature, so it acts at every corner. The falling TC of rhigh keeps the clamp near 0.3 V from -40 to 85 C, while IFEED x R_X rises from about 0.23 V cold to 0.39 V hot, so the built clamp acts only hot. The price is the rhigh spread of 25% at wcs, which is why 3.6 V hot reads 1.560 V and not lower. With the built clamp the start-up rows read 1.484 V (x_startup, slow) and 1.560 V (x_startup_hot_wcs), settling after the 10 us ramp is 1.51 us at slow, the servo margin at fast is 57.4 degrees and the supply current at tt is 4.93 mA, each from a run of that bench at that corner (`signoff sim signoff/sikbias.toml BENCH --corner CORNER`).
 
 ## Drawn core
 
