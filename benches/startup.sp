@@ -62,9 +62,13 @@ while index < 3
 * Replica collector through the ramp
   let x_peak = vecmax(v(xr))
 
+* Mean unit current at its peak, ten units on
+  let unit_peak = vecmax(i(vcoll))/10*1000
+
   echo "ramp_us = $&ramp_now"
   echo "unit_error_pct = $&error"
   echo "x_peak_v = $&x_peak"
+  echo "unit_peak_ma = $&unit_peak"
   echo "vcc_idle_ua = $&idle_ua"
   let index = index + 1
 end

@@ -21,7 +21,10 @@ the reference, were then reviewed by a reviewer who had only the specification, 
 plan, the kit notes, the limits and the built netlists, and who ran reduced copies of
 the start-up deck, a DC deck of the reference at 54 conditions and a DC deck of the
 replica buffer. It found case 26 and no fault in the clamp at T, the RF return or the
-start-up clamp.
+start-up clamp. The feed clamp that mends case 26 was reviewed the same way by a reviewer who had
+the specification, the plan, the kit notes, the limits and the built netlists, and who
+ran 16 reduced copies of the start-up and macro decks at the crossings. It found cases
+27 to 29.
 
 .. list-table::
    :header-rows: 1
@@ -248,8 +251,36 @@ start-up clamp.
      - A feed clamp in ``replica_load``. IFEED reaches X through an NMOS that is a
        closed switch in operation and a follower before the loop closes, with its
        gate one Vgs of a 1/80 copy plus 12.5 uA through rhigh above XREF. It holds X
-       about 0.3 V above XREF and acts only hot, because a clamp that acts cold makes
-       the loop overshoot at start-up. X now peaks at 1.460 V (3.0 V) and 1.560 V
-       (3.6 V). R_X of 125 ohm alone had given 1.603 V.
+       about 0.3 V above XREF, mainly hot. With R_X of 120 ohm (case 27) X now peaks
+       at 1.425 V (3.0 V) and 1.492 V (3.6 V). R_X of 125 ohm alone, without the
+       clamp, had given 1.603 V.
      - ``x_startup_hot_wcs``: ``startup`` at the slow corner moved to 85 C, both
-       supply ends, code 22
+       supply ends, codes 22 and 31
+   * - 27
+     - The feed clamp at code 31, 85 C, 3.6 V, 1 us ramp, wcs passives. The clamp
+       current is a copy of IREF through rhigh, so it follows the trim code and the
+       rhigh spread of 25%. X reached 1.603 V at ss and 1.618 V at ff.
+     - serious
+     - R_X 120 ohm instead of 150 ohm, so IFEED x R_X is a fifth lower, and RD 16 um
+       instead of 19 um. X now peaks at 1.528 V at ss and code 31. The servo offset
+       is under 1% of the mismatch spread, so the lower R_X costs 0.05% of the
+       mean-against-sense figure.
+     - ``x_startup_hot_wcs`` at code 31
+   * - 28
+     - The feed clamp acting cold, at ff with bcs passives, -40 C. MNS throttles
+       IFEED and drives the feed mirror into triode. Its recovery makes the loop
+       overshoot: the mean unit current peaked at 1.61 mA against 0.87 mA settled
+       (1.21 mA with the clamp shorted), and X fell to 0.1 V.
+     - minor (no row fails)
+     - A feed diverter, a PMOS from FEED to VSS with its gate on the mirror's
+       cascode gate PC, keeps the mirror in saturation. The peak is now 1.18 mA. The
+       rest is older than the clamp, because the buffer can source only 20 uA.
+     - ``startup_unit_peak`` at every corner and ``startup_unit_peak_cold_fast``
+       at the fast corner moved to -40 C
+   * - 29
+     - Mode edge at ff with bcs passives, -40 C, 3.0 V, a crossing that the crossings
+       run covers only with block benches. ``edge_dip`` reads -27.7% against 25%, the
+       same with the clamp shorted.
+     - minor
+     - Open. The cause is not the feed clamp.
+     - Listed in the pending list as ``edge_dip_ff_bcs_cold``

@@ -2,11 +2,11 @@
 
 sikbias is a trimmed PTAT bias macro for the ten-unit npn13G2 driver stage of a 1.92 to 1.98 GHz handset radio on IHP SG13G2. It sets a collector current of 1.00 mA per unit at 27 C, proportional to absolute temperature from -40 to 85 C, and is trimmed once in production through a sense pin. The MODE pin turns eight of the ten units fully on or off, so every unit that is on keeps its current density and its fT, and the stage gain stays nearly flat when the driver backs off. A unit that is off is held off through its ballast and its base floats at RF, so it burns almost none of the RF input.
 
-A delta-Vbe reference sets IREF. A cascoded mirror feeds 200 x IREF into a replica of two units, and a two-stage op-amp servoes the replica's collector X to the DC level of the array collectors through an NMOS source follower that drives the base line of all the units. Every unit has its own base ballast, series switch, clamp at the ballast's line end and RF coupling capacitor, and the replica has a ballast and a switch for each of its two halves.
+A delta-Vbe reference sets IREF. A cascoded mirror feeds 200 x IREF into a replica of two units, and a two-stage op-amp servoes the replica's collector X to the DC level of the array collectors through an NMOS source follower that drives the base line of all the units. Every unit has its own base ballast, series switch, clamp at the ballast's line end and RF coupling capacitor, and the replica has a ballast and a switch for each of its two halves. IFEED reaches X through a feed clamp, a switch in operation that holds X about 0.3 V above XREF while the loop is still open at start-up, so the replica stays below its VCE limit of 1.6 V.
 
 ```
  TRIM[4:0] -> ptat_trim --R-- ptat_core --IREF 10 uA--> bias_mirror --x10--> ISENSE (100 uA)
-                                                          |  |  '--x200--> IFEED 2.00 mA --> X
+                                                          |  |  '--x200--> IFEED 2.00 mA --feed clamp--> X
                                                           |  '--> servo_amp bias, replica buffer bias
                                                           '--> follower bias
  COLL --200 kOhm--+--2 pF-- VSS
@@ -59,7 +59,8 @@ The project adds rows of its own, from the same run:
 | Unit error with a choke of 0.2 ohm, every corner | within 25% | +10.9% | fast | 14.1% | macro |
 | Mode match with a choke of 0.2 ohm | within 3% | +0.0005% | fast | 3.00% | macro |
 | Unit current at 0.2 ohm against 8.2 ohm choke, each mode | within 1% | +0.022% | fast | 0.98% | macro |
-| Peak X through every start-up ramp | at most 1.6 V | 1.57 V | fast | 0.03 V | startup |
+| Peak X through every start-up ramp | at most 1.6 V | 1.48 V | slow | 0.12 V | startup |
+| The same at ss with wcs passives, 85 C, 3.0 and 3.6 V, code 22 | at most 1.6 V | 1.56 V | slow, 85 C, 3.6 V | 0.04 V | startup |
 | VCC current while VDD is at zero | under 1 uA | 0.20 uA | slow | 0.80 uA | startup |
 | Largest unit current, VCC late, removed and restored | at most 2 mA | 1.40 mA | fast | 0.60 mA | sequence |
 | Largest VCC current in the same sequence | at most 25 mA | 14.0 mA | fast | 11.0 mA | sequence |
@@ -73,7 +74,7 @@ The project adds rows of its own, from the same run:
 | RFIN conductance in low mode, 1.92 to 1.98 GHz | at most 1 mS | 1.35 mS, missed | slow | | rf |
 | IREF at the AC benches' operating point | within 25% | +11.1% | fast | 13.9% | loop, zbl, rf |
 
-Two rows of the project's own are missed and stay in `signoff/pending`. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core, after three recorded attempts (design notes, "Low-mode RF input conductance"). The low-mode mean against ISENSE meets 3.2% at tt and misses at slow (-3.38%) and fast. The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, reaches 0.958 mA at the low end against 0.96 mA (design notes, "Whole trim with mismatch"). A review of the repairs found that X reaches 1.64 V, above the VCE limit of 1.6 V, for about 55 ns after a 1 us ramp at ss with wcs passives and 85 C, a condition that no sign-off corner reaches (design review, case 26). It is open and listed.
+Two rows of the project's own are missed after three recorded attempts each and stay in `signoff/pending`, printed with their best figures. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean against ISENSE meets 3.2% at tt and misses at slow (-3.38%) and fast, because the array's own draws of units 0 and 1 and of the replica alone spread that far (design notes, "Spread at every corner"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, reaches 0.958 mA at the low end against 0.96 mA (design notes, "Whole trim with mismatch"). X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
 
 Without trim the unit current sits -9.3% (slow), +0.04% (tt) and +11.3% (fast) from 1.00 mA at 27 C (`trim`). The trim chose codes 22, 16 and 9.
 

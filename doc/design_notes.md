@@ -176,7 +176,16 @@ The rows `trim_mismatch` and `trim_mismatch_low` run the whole trim procedure (s
 | slow | 0.976 to 1.019 mA | 0.975 to 1.020 mA | yes | `make trim-mismatch` |
 | fast | 0.958 to 1.037 mA | 0.958 to 1.037 mA | no, by 2 uA at the low end | `make trim-mismatch` |
 
-The fast corner spreads most because beta is highest there, so the ballast damps the replica's own area draw least. The two-unit replica is the one attempt recorded so far. Before it, the mean against ten times ISENSE spread to 4.1% (three sigma of 12 samples) at fast, and it now spreads to -2.95% to +2.44% in high mode (`mismatch`, fast, extracted core). The trimmed mean adds the trim's half step of up to 0.8% to that. The miss stays in the pending list.
+The fast corner spreads most because beta is highest there, so the ballast damps the replica's own area draw least. The trimmed mean adds the trim's half step of up to 0.8% to the spread of the mean against ten times ISENSE, and the three attempts on that spread (see "Spread at every corner") are the attempts on this miss as well.
+
+| Attempt | What was changed | High mode, fast | Low mode, fast | Run |
+|---|---|---|---|---|
+| 1 | replica of two units (24 instances), IFEED 2 mA, R_X 150 ohm | 0.958 to 1.037 mA | 0.958 to 1.037 mA | `make trim-mismatch` |
+| 2 | op-amp input pair of four times the area | not run | not run | failed the servo margin (31 deg at fast) first, so no whole trim was run |
+| 3 | op-amp load trimmed to cancel the systematic offset | 0.964 to 1.036 mA | 0.952 to 1.041 mA | `signoff sim signoff/sikbias.toml trim --corner fast --samples 30` on that design |
+| built | the design as landed, with the feed clamp, the diverter and R_X of 120 ohm | 0.962 to 1.035 mA | 0.951 to 1.040 mA | `signoff sim -j 8 signoff/sikbias.toml trim --corner fast --samples 30` |
+
+The design as landed also meets the range in high mode at fast and misses it in low mode, where the same seeds put units 0 and 1 low. Slow was not rerun after the feed clamp. The third attempt meets the range in high mode and misses further in low mode, where the mean of units 0 and 1 carries their own draw beside the replica's, and it spends the settle_mode margin at slow. It was not kept, and the miss stays in the pending list.
 
 ## Crossings
 
@@ -184,7 +193,7 @@ The fast corner spreads most because beta is highest there, so the ballast damps
 
 **Reference overshoot at -40 C and 3.6 V.** The first crossings run showed IREF overshooting by 40.8% (ss, wcs) and 46.0% (ff, wcs) for about 30 ns after a 1 us ramp (`ptat_startup`). At -40 C the core starts only when VDD has reached 3.6 V, and by then START has followed VDD to 3.0 V, so MST pulls PG far down before MSD can release it. A longer MST (14 um) cut it to 25%, a wider MSD to 33% and a 25 fF capacitor on START to 33%. A diode-connected 0.5/40 um NMOS (MSC) from START to N3 now holds START one Vgs above N3, so MST mirrors about four times the pull-up current and the kick is bounded. The overshoot is 0.03 to 0.05% at every crossing. The price is a later start: the core reaches 90% at VDD = 2.51 V (was 2.34 V) at slow and -40 C with a 10 us ramp, and settling after the ramp at the slow corner grew from 1.0 to 1.5 us (`macro`, limit 5 us).
 
-After that change every block works at every crossing. The figures of the last run (`make crossings`, on the design as landed):
+After that change every block works at every crossing. The figures of the last run (`make crossings`, on the design as landed, rerun after the feed clamp and diverter were added; the clamp's 12.5 uA bias flows into XREF and raised the replica buffer's margin):
 
 | Block, figure | slow, -40 C, 3.6 V | fast, 85 C, 3.0 V | ss/bcs, -40 C | ss/bcs, 85 C | ff/wcs, -40 C | ff/wcs, 85 C |
 |---|---|---|---|---|---|---|
@@ -198,8 +207,8 @@ After that change every block works at every crossing. The figures of the last r
 | servo loop, offset | 0.20 mV | 0.45 mV | 0.17 mV | 0.38 mV | 0.20 mV | 0.78 mV |
 | servo loop, phase margin | 71.6 deg | 64.6 deg | 53.5 deg | 65.2 deg | 71.3 deg | 81.4 deg |
 | servo loop, base-line impedance at 5 MHz | 19.2 ohm | 19.2 ohm | 23.7 ohm | 19.6 ohm | 18.6 ohm | 16.6 ohm |
-| replica buffer, phase margin | 67.9 deg | 59.4 deg | 58.1 deg | 59.3 deg | 68.3 deg | 69.3 deg |
-| replica buffer, offset | -0.48 mV | -1.06 mV | -0.48 mV | -0.83 mV | -0.62 mV | -1.06 mV |
+| replica buffer, phase margin | 71.2 deg | 62.9 deg | 61.5 deg | 62.7 deg | 71.6 deg | 72.7 deg |
+| replica buffer, offset | -0.44 mV | -0.95 mV | -0.44 mV | -0.75 mV | -0.56 mV | -0.95 mV |
 | unit_switch, overlap of the gate drives | 0.21 V | 0.17 V | 0.18 V | 0.18 V | 0.19 V | 0.19 V |
 | unit_switch, collector peak | 1.20 V | 1.20 V | 1.20 V | 1.20 V | 1.20 V | 1.20 V |
 | array_core, ballast drop | 67 mV | 66 mV | 16 mV | 66 mV | 67 mV | 277 mV |
@@ -211,7 +220,7 @@ The reduced servo loop of `servo_loop` keeps 53.5 degrees at ss with bcs passive
 
 **X above 1.6 V at ss, wcs and 85 C.** The review of the repairs (design review, case 26) ran a copy of the startup deck with the extracted core at ss with wcs passives, 85 C and code 22, with a 1 us ramp and VCC already up. X peaked at 1.638 V (3.0 V) and 1.642 V (3.6 V) for about 55 ns. At that corner the reference starts about 2 us after the ramp, and IFEED arrives within 0.3 us, long before the op-amp has slewed the gate up to turn the replica on. Until then all of IFEED flows through R_X into the buffer, so X sits at XREF + IFEED x R_X, which is 0.39 V hot with wcs resistors. On top of that the buffer let XREF overshoot to 1.40 V while it took up IFEED. Once the buffer had settled X still sat at 1.577 V for about 0.9 us at code 22, so a faster buffer alone would leave almost no margin, and none at the codes that the trim can pick with mismatch.
 
-**Feed clamp.** IFEED now reaches X through MNS, a 160/0.45 um NMOS in `replica_load`. Its gate CLAMPGATE sits one Vgs of a 1/80 copy (MNR, 12.5 uA from the buffer's bias) plus 12.5 uA through 19 um of rhigh above XREF. While the loop holds X on XREF, MNS is a closed switch and the unit current moved by less than 0.001%. Before the loop closes MNS becomes a follower and holds X about 0.3 V above XREF. It adds 12.5 uA of supply current. A new row of the project's own, `x_startup_hot_wcs`, runs the startup bench at the slow corner moved to 85 C, at both supply ends and code 22 (the code that the trim picks at slow), and the startup bench took a `code` parameter for it.
+**Feed clamp.** IFEED now reaches X through MNS, a 160/0.45 um NMOS in `replica_load`. Its gate CLAMPGATE sits one Vgs of a 1/80 copy (MNR, 12.5 uA from the buffer's bias) plus 12.5 uA through 16 um of rhigh above XREF. While the loop holds X on XREF, MNS is a closed switch that drops 40 to 80 mV, and the unit current moved by less than 0.001%. Before the loop closes MNS becomes a follower and holds X about 0.3 V above XREF. It adds 12.5 uA of supply current. R_X is now 120 ohm. A feed diverter, an 80/0.45 um PMOS from FEED to VSS with its gate on PC, the gate of the feed mirror's output cascodes, takes the excess of IFEED while MNS holds X. It turns on where those cascodes leave saturation, so it is off by about 0.5 V or more in operation. A row of the project's own, `x_startup_hot_wcs`, runs the startup bench at the slow corner moved to 85 C, at both supply ends, at code 22 (the code that the trim picks at slow) and at code 31, and the startup bench took a `code` parameter for it.
 
 | Attempt | What was changed | X, case 26, 3.0 V | X, case 26, 3.6 V | Side effect | Run |
 |---|---|---|---|---|---|
@@ -219,10 +228,19 @@ The reduced servo loop of `servo_loop` keeps 53.5 degrees at ss with bcs passive
 | 2 | feed clamp with RD of 14.4 kOhm in rppd (clamp 0.18 V above XREF at 27 C) | 1.429 V | | settling after the 10 us ramp 4.17 us at slow (was 1.29 us) | `signoff sim signoff/sikbias.toml startup --corner slow --at temp=85 --at code=22` on a one-ramp copy, and `macro --corner slow` |
 | 3 | the same with RD in rhigh, 17 um, MNR 1 um | 1.471 V | 1.602 V | settling 1.47 us at slow | a copy of each run deck with the cell edited, `ngspice -b` |
 | 4 | rhigh 13 to 15.5 um, MNR 2 um | 1.44 V | 1.44 to 1.50 V | settling 3.4 to 3.6 us at slow, replica collector down to 0.14 V | the same |
-| 5 | rhigh 19 um, MNR 2 um (built) | 1.460 V | 1.560 V | settling 1.51 us at slow | `signoff sim signoff/sikbias.toml startup --corner slow,fast,tt` and `macro sequence --corner slow,fast` |
+| 5 | rhigh 19 um, MNR 2 um | 1.460 V | 1.560 V | settling 1.51 us at slow; 1.603 V at code 31 (design review, case 27) | `signoff sim signoff/sikbias.toml startup --corner slow,fast,tt` and `macro sequence --corner slow,fast` |
+| 6 | rhigh 16 um and R_X 120 ohm | 1.425 V (code 22), 1.433 V (code 31) | 1.492 V (code 22), 1.528 V (code 31) | settling 1.66 us at slow | `signoff sim signoff/sikbias.toml startup --corner slow` |
+| 7 | the same with a feed diverter (built) | 1.425 V (code 31 the highest, 3.0 V) | 1.528 V (code 31) | start-up unit peak at ff with bcs passives, -40 C, 1.18 mA (1.51 mA without the diverter) | `signoff sim signoff/sikbias.toml startup --corner slow,fast`, and `ngspice -b` on the review's copies of the startup deck |
 
-A clamp that acts cold makes the loop overshoot at start-up. While X is held at the clamp, the op-amp sees a constant error until the replica has taken most of IFEED, so the gate does not slow down as the replica turns on. At slow the gate overshot to 1.83 V, the replica drew 1.86 mA against 1.41 mA, and the buffer, which can source only 20 uA into R_X, let X and XREF fall to 0.14 V for about 1 us. The clamp with RD in rppd tracks IFEED x R_X over temperature, so it acts at every corner. The falling TC of rhigh keeps the clamp near 0.3 V from -40 to 85 C, while IFEED x R_X rises from about 0.23 V cold to 0.39 V hot, so the built clamp acts only hot. The price is the rhigh spread of 25% at wcs, which is why 3.6 V hot reads 1.560 V and not lower. With the built clamp the start-up rows read 1.484 V (x_startup, slow) and 1.560 V (x_startup_hot_wcs), settling after the 10 us ramp is 1.51 us at slow, the servo margin at fast is 57.4 degrees and the supply current at tt is 4.93 mA, each from a run of that bench at that corner (`signoff sim signoff/sikbias.toml BENCH --corner CORNER`).
+A clamp that acts cold made the loop overshoot at start-up. With X held, MNS throttles IFEED, and the feed mirror's 80 output devices are driven into triode at their compliance (FEED near 1.72 V at slow). When the replica then takes over, the mirror recovers with a surge, the gate overshoots to 1.83 V, the replica draws 1.86 mA against 1.41 mA, and the buffer, which can source only 20 uA into R_X, lets X and XREF fall to 0.14 V for about 1 us. A trial with FEED held at 1.56 V by an ideal bias on a PMOS diverter removed the overshoot completely (settling 1.54 us, unit peak +1%). A diverter biased from the clamp's own reference leaked 0.2 to 0.5% of IFEED in operation at fast, and was not kept. The built diverter takes its gate from PC, so its threshold tracks the mirror cascodes' own, it leaks nothing in operation, and the unit current at fast was unchanged to four digits. The falling TC of rhigh keeps the clamp near 0.3 V from -40 to 85 C, while IFEED x R_X rises with T, so the clamp acts mainly hot. The price is the rhigh spread of 25%. The clamp current also follows the trim code, as IFEED does.
 
+R_X of 120 ohm lowers IFEED x R_X by a fifth, so the clamp acts less often, and it costs little accuracy because the servo offset is under 1% of the mismatch spread. The effect on the other rows, each from one bench at one corner (`signoff sim signoff/sikbias.toml BENCH --corner CORNER`): servo margin at fast 62.0 degrees (was 55.1), settling after the 10 us ramp 1.66 us at slow (was 1.29), settle_mode 1.50 us at slow, base-line impedance 21.5 ohm at slow (was 22.9), supply current 4.93 mA at tt (was 4.92), and the mean against ten times ISENSE at fast -3.00% to +2.42% in high mode and -3.84% to +2.86% in low mode (was -2.95% and -3.80% at the low end).
+
+**Start-up overshoot, cold.** The review of the clamp (design review, cases 27 and 28) ran copies of the startup deck at the crossings. At ff with bcs passives, -40 C and 3.6 V, the clamp of attempt 5 acted and the mean unit current peaked at 1.61 mA against 0.87 mA settled on the 10 us ramp (1.21 mA with MNS shorted), and X and XREF fell to 0.1 V once the replica turned on. With the diverter the peak is 1.18 mA on the 10 us ramp and 1.15 mA on the 1 us ramp, the level of the design without a clamp. The rest of the overshoot is older than the clamp: the buffer can source only its 20 uA bias into R_X when the replica overshoots IFEED, so XREF falls with X. A catch follower from the filtered collector level onto XREF was tried and cut the fall only partly (X no lower than 0.58 V), and was not kept. Two rows of the project's own now hold the mean unit peak through every start-up ramp to 2 mA, the limit of the VCC sequence: `startup_unit_peak` at every corner and `startup_unit_peak_cold_fast` at the fast corner moved to -40 C.
+
+Note that the review's lowest-X figures after a ramp include the time before the reference starts, when X sits at 0.3 to 0.4 V because IFEED is still zero. At the slow corner that plateau, not a fall, gave the 0.34 to 0.41 V it reported.
+
+**Mode edge at ff with bcs passives, cold.** The same review ran the macro bench at ff with bcs passives, -40 C and 3.0 V, a crossing that `make crossings` runs only as block benches. `edge_dip` read -27.7% against 25%, and -27.65% with MNS shorted, so the clamp is not its cause. It is listed in the pending list. The fixes are a buffer output that can source a current of the order of IFEED, or a diverter that keeps the feed mirror out of triode without a leak in operation.
 ## Drawn core
 
 The layout of array_core and its sign-off are described in the array_core layout guide (`doc/layout.md`). `signoff run signoff/array_core.toml` gives zero DRC errors, an LVS match and a unit sigma of 0.796% (mean of 30 samples at tt) on the extracted core.
