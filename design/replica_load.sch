@@ -14,8 +14,9 @@ C {iopin.sym} -200 -160 0 0 {name=p6 lab=XREF}
 C {ipin.sym} -200 -140 0 0 {name=p7 lab=FEEDBACK}
 C {iopin.sym} -200 -100 0 0 {name=p8 lab=FEED}
 C {ipin.sym} -200 -60 0 0 {name=p9 lab=PC}
+C {iopin.sym} -200 -40 0 0 {name=p10 lab=FEEDDRAIN}
 T {FEEDBACK is the buffer's inverting input, tied to XREF one level up so that a bench can break the buffer loop} -200 -120 0 0 0.2 0.2 {}
-T {FEED takes IFEED from the bias mirror, and PC is the gate of its output cascodes} -200 -80 0 0 0.2 0.2 {}
+T {FEED takes IFEED from the bias mirror. PC is the gate of its output cascodes, and FEEDDRAIN their drain ahead of the isolation switch} -200 -80 0 0 0.2 0.2 {}
 T {R_X} -20 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RX w=8e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=X}
@@ -105,7 +106,7 @@ C {lab_pin.sym} 280 1300 0 0 {name=l52 lab=CLAMPGATE}
 C {lab_pin.sym} 320 1330 0 1 {name=l53 lab=CLAMPREF}
 C {lab_pin.sym} 320 1300 0 1 {name=l54 lab=VSS}
 T {Copy of MNS at 1/80 of its width, wide enough to leave MP6 headroom at 3.0 V} 360 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 1300 0 0 {name=RD w=1u l=16u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 1300 0 0 {name=RD w=1u l=14u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1270 0 1 {name=l55 lab=CLAMPREF}
 C {lab_pin.sym} 600 1330 0 1 {name=l56 lab=XREF}
 T {rhigh, whose falling TC keeps the clamp near 0.3 V while IFEED x R_X rises with T. The clamp so acts mainly hot} 640 1310 0 0 0.2 0.2 {}
@@ -116,10 +117,10 @@ C {lab_pin.sym} 920 1330 0 1 {name=l59 lab=X}
 C {lab_pin.sym} 920 1300 0 1 {name=l60 lab=VSS}
 T {2 mA at twice the density of MNR} 960 1350 0 0 0.2 0.2 {}
 T {Feed diverter} -20 1500 0 0 0.3 0.3 {}
-T {While MNS holds X, the excess of IFEED goes to VSS here as FEED reaches the edge of the mirror cascodes' saturation. It keeps the 80 mirror outputs out of triode, whose recovery would make the units overshoot at start-up. In operation FEED sits about 0.5 V or more below that edge} -20 1530 0 0 0.2 0.2 {}
+T {While MNS holds X, the excess of IFEED goes to VSS here as the mirror output reaches the edge of the mirror cascodes' saturation. It keeps the 80 mirror outputs out of triode, whose recovery would make the units overshoot at start-up. It sits ahead of the isolation switch, which is still weak while VDD ramps. In operation the mirror output sits about 0.5 V or more below that edge} -20 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1700 0 0 {name=MPD w=80u l=0.45u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1670 0 1 {name=l61 lab=FEED}
+C {lab_pin.sym} 20 1670 0 1 {name=l61 lab=FEEDDRAIN}
 C {lab_pin.sym} -20 1700 0 0 {name=l62 lab=PC}
 C {lab_pin.sym} 20 1730 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 20 1700 0 1 {name=l64 lab=FEED}
+C {lab_pin.sym} 20 1700 0 1 {name=l64 lab=FEEDDRAIN}
 T {Gate on PC, so it turns on where the mirror cascodes leave saturation} 60 1750 0 0 0.2 0.2 {}

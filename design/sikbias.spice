@@ -9,7 +9,7 @@ xcore VDD VSS RE IREF ptat_core
 xtrim VDD VSS RE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ptat_trim
 
 * Distribution
-xmirror VDD VSS IREF ISENSE FEED IAMP IFOL PC bias_mirror
+xmirror VDD VSS IREF ISENSE FEED IAMP IFOL PC FEED_D bias_mirror
 
 * Servo loop
 xamp VDD VSS X XREF OPOUT IAMP servo_amp
@@ -49,7 +49,7 @@ xcouple9 RFIN B9 VSS rf_couple
 
 * Replica target, the DC level of the collectors
 * Keep this instance last, because mismatch is drawn in instance order and a change of its device count would otherwise redraw the array
-xload VDD VSS IAMP COLLSENSE X XREF XREF FEED PC replica_load
+xload VDD VSS IAMP COLLSENSE X XREF XREF FEED PC FEED_D replica_load
 
 * Wire-load estimates
 * The base line runs past all eleven switches, about 400 um of Metal2

@@ -14,8 +14,8 @@ cx x 0 1p
 
 * Break the buffer loop at its inverting input
 vinj feedback xref dc 0 ac 1
-* Tie the feed clamp's drain to X and the diverter's gate to VDD, since this bench has no feed current
-xload vdd 0 iamp sense x xref feedback x vdd replica_load
+* Tie the feed clamp's drain and the diverter to X and its gate to VDD, since this bench has no feed current
+xload vdd 0 iamp sense x xref feedback x vdd x replica_load
 
 .control
 foreach level 1.118 1.2
