@@ -54,7 +54,7 @@ C {lab_pin.sym} 920 270 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 880 300 0 0 {name=l20 lab=BIASP}
 C {lab_pin.sym} 920 330 0 1 {name=l21 lab=XREF}
 C {lab_pin.sym} 920 300 0 1 {name=l22 lab=VDD}
-T {20 uA pull-up, sources the R_X current of an op-amp offset up to 3 mV} 960 250 0 0 0.2 0.2 {}
+T {20 uA pull-up, sources the R_X current of an op-amp offset up to 2.4 mV} 960 250 0 0 0.2 0.2 {}
 T {Buffer input stage} -20 500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MP4 w=20u l=1u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l23 lab=TAIL}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 600 870 0 1 {name=l45 lab=XREF}
 C {lab_pin.sym} 600 930 0 1 {name=l46 lab=ZERO}
 T {0.3 pF, buffer unity gain near 30 MHz, so XREF stays low-ohmic at the servo crossover} 640 910 0 0 0.2 0.2 {}
 T {Feed clamp} -20 1100 0 0 0.3 0.3 {}
-T {MNS is a closed switch while the loop holds X on XREF. Before the loop closes it becomes a follower and holds X below XREF + RD x 12.5 uA, because IFEED x R_X alone reaches 0.4 V hot with wcs resistors} -20 1130 0 0 0.2 0.2 {}
+T {MNS is a closed switch while the loop holds X on XREF. Before the loop closes it becomes a follower and holds X below XREF + RD x 12.5 uA, because IFEED x R_X alone reaches 0.4 V hot with wcs resistors at code 22} -20 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=MP6 w=2u l=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} -20 1300 0 0 {name=l48 lab=BIASP}
@@ -109,7 +109,7 @@ T {Copy of MNS at 1/80 of its width, wide enough to leave MP6 headroom at 3.0 V}
 C {sg13g2_pr/rhigh.sym} 600 1300 0 0 {name=RD w=1u l=14u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1270 0 1 {name=l55 lab=CLAMPREF}
 C {lab_pin.sym} 600 1330 0 1 {name=l56 lab=XREF}
-T {rhigh, whose falling TC keeps the clamp near 0.3 V while IFEED x R_X rises with T. The clamp so acts mainly hot} 640 1310 0 0 0.2 0.2 {}
+T {rhigh, whose falling TC keeps the clamp near 0.25 V while IFEED x R_X rises with T. The clamp so acts mainly hot} 640 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=MNS w=160u l=0.45u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1270 0 1 {name=l57 lab=FEED}
 C {lab_pin.sym} 880 1300 0 0 {name=l58 lab=CLAMPGATE}

@@ -251,8 +251,8 @@ ran 16 reduced copies of the start-up and macro decks at the crossings. It found
      - A feed clamp in ``replica_load``. IFEED reaches X through an NMOS that is a
        closed switch in operation and a follower before the loop closes, with its
        gate one Vgs of a 1/80 copy plus 12.5 uA through rhigh above XREF. It holds X
-       about 0.3 V above XREF, mainly hot. With R_X of 120 ohm (case 27) X now peaks
-       at 1.425 V (3.0 V) and 1.492 V (3.6 V). R_X of 125 ohm alone, without the
+       about 0.25 V above XREF, mainly hot. With R_X of 120 ohm (case 27) X now peaks
+       at 1.420 V (3.0 V) and 1.487 V (3.6 V). R_X of 125 ohm alone, without the
        clamp, had given 1.603 V.
      - ``x_startup_hot_wcs``: ``startup`` at the slow corner moved to 85 C, both
        supply ends, codes 22 and 31
@@ -261,8 +261,8 @@ ran 16 reduced copies of the start-up and macro decks at the crossings. It found
        current is a copy of IREF through rhigh, so it follows the trim code and the
        rhigh spread of 25%. X reached 1.603 V at ss and 1.618 V at ff.
      - serious
-     - R_X 120 ohm instead of 150 ohm, so IFEED x R_X is a fifth lower, and RD 16 um
-       instead of 19 um. X now peaks at 1.528 V at ss and code 31. The servo offset
+     - R_X 120 ohm instead of 150 ohm, so IFEED x R_X is a fifth lower, and RD 14 um
+       instead of 19 um. X now peaks at 1.526 V at ss and code 31. The servo offset
        is under 1% of the mismatch spread, so the lower R_X costs 0.05% of the
        mean-against-sense figure.
      - ``x_startup_hot_wcs`` at code 31
@@ -272,9 +272,11 @@ ran 16 reduced copies of the start-up and macro decks at the crossings. It found
        overshoot: the mean unit current peaked at 1.61 mA against 0.87 mA settled
        (1.21 mA with the clamp shorted), and X fell to 0.1 V.
      - minor (no row fails)
-     - A feed diverter, a PMOS from FEED to VSS with its gate on the mirror's
-       cascode gate PC, keeps the mirror in saturation. The peak is now 1.18 mA. The
-       rest is older than the clamp, because the buffer can source only 20 uA.
+     - A feed diverter, a PMOS from the mirror's feed output ahead of its isolation
+       switch to VSS, with its gate on the mirror's cascode gate PC, keeps the mirror
+       in saturation. In the startup bench the peak at ff with bcs passives and -40 C
+       is now 1.22 mA (1.12 mA without the clamp). The rest is older than the clamp,
+       because the loop slews and the buffer can source only 20 uA.
      - ``startup_unit_peak`` at every corner and ``startup_unit_peak_cold_fast``
        at the fast corner moved to -40 C
    * - 29

@@ -2,7 +2,7 @@
 
 sikbias is a trimmed PTAT bias macro for the ten-unit npn13G2 driver stage of a 1.92 to 1.98 GHz handset radio on IHP SG13G2. It sets a collector current of 1.00 mA per unit at 27 C, proportional to absolute temperature from -40 to 85 C, and is trimmed once in production through a sense pin. The MODE pin turns eight of the ten units fully on or off, so every unit that is on keeps its current density and its fT, and the stage gain stays nearly flat when the driver backs off. A unit that is off is held off through its ballast and its base floats at RF, so it burns almost none of the RF input.
 
-A delta-Vbe reference sets IREF. A cascoded mirror feeds 200 x IREF into a replica of two units, and a two-stage op-amp servoes the replica's collector X to the DC level of the array collectors through an NMOS source follower that drives the base line of all the units. Every unit has its own base ballast, series switch, clamp at the ballast's line end and RF coupling capacitor, and the replica has a ballast and a switch for each of its two halves. IFEED reaches X through a feed clamp, a switch in operation that holds X about 0.3 V above XREF while the loop is still open at start-up, so the replica stays below its VCE limit of 1.6 V.
+A delta-Vbe reference sets IREF. A cascoded mirror feeds 200 x IREF into a replica of two units, and a two-stage op-amp servoes the replica's collector X to the DC level of the array collectors through an NMOS source follower that drives the base line of all the units. Every unit has its own base ballast, series switch, clamp at the ballast's line end and RF coupling capacitor, and the replica has a ballast and a switch for each of its two halves. IFEED reaches X through a feed clamp, a switch in operation that holds X about 0.25 V above XREF while the loop is still open at start-up, so the replica stays below its VCE limit of 1.6 V.
 
 ```
  TRIM[4:0] -> ptat_trim --R-- ptat_core --IREF 10 uA--> bias_mirror --x10--> ISENSE (100 uA)
@@ -29,22 +29,22 @@ The figures below come from the whole sign-off run, `signoff run signoff/sikbias
 
 | Row | Limit | Worst | Corner | Margin | Bench |
 |---|---|---|---|---|---|
-| Unit current at code 16, error against 1.00 mA x T/300 K, tt | within 4% | +0.04% | tt | 3.96% | macro |
+| Unit current at code 16, error against 1.00 mA x T/300 K, tt | within 4% | +0.02% | tt | 3.98% | macro |
 | Unit current at code 16, within reach of the trim | within 25% | +10.9% | fast | 14.1% | macro |
 | Unit current after 1 us, 10 us and 1 ms supply ramps | within 25% | +10.9% | fast | 14.1% | startup |
 | Mean unit current after trim, at 27 C | 0.96 to 1.04 mA | 0.992 mA | slow | 0.032 mA | trim |
-| Mean unit current after trim, at -40 and 85 C, against 1.00 mA x T/300 K | within 10% | -1.25% | slow, 85 C | 8.75% | trim |
+| Mean unit current after trim, at -40 and 85 C, against 1.00 mA x T/300 K | within 10% | -1.29% | slow, 85 C | 8.71% | trim |
 | Mean unit current error before trim, at code 16 (reported) | none | -9.3% to +11.3% | slow, fast | | trim |
-| PTAT tracking after trim (stretch) | within 3% | -0.46% | slow, 85 C | 2.54% | trim |
+| PTAT tracking after trim (stretch) | within 3% | -0.47% | slow, 85 C | 2.53% | trim |
 | Unit-to-unit sigma, mean of 30 mismatch samples | at most 4% | 0.97% | fast | 3.03% | mismatch |
 | Unit-to-unit sigma of the drawn array alone, mean of 30 samples | at most 4% | 0.80% | tt | 3.20% | array (`signoff/array_core.toml`) |
-| Low mode against high mode | within 3% | +0.017% | fast | 2.98% | macro |
-| Base-line impedance, DC to 5 MHz | at most 30 ohm | 22.9 ohm | slow | 7.1 ohm | zbl |
-| Base-line impedance (stretch) | at most 10 ohm | 22.9 ohm, missed | slow | | zbl |
-| Servo phase margin, both modes | at least 50 deg | 55.1 deg | fast | 5.1 deg | loop |
-| Settling after a 10 us supply ramp | under 5 us | 1.29 us | slow | 3.71 us | macro |
+| Low mode against high mode | within 3% | +0.015% | fast | 2.98% | macro |
+| Base-line impedance, DC to 5 MHz | at most 30 ohm | 21.5 ohm | slow | 8.5 ohm | zbl |
+| Base-line impedance (stretch) | at most 10 ohm | 21.5 ohm, missed | slow | | zbl |
+| Servo phase margin, both modes | at least 50 deg | 62.0 deg | fast | 12.0 deg | loop |
+| Settling after a 10 us supply ramp | under 5 us | 2.13 us | slow | 2.87 us | macro |
 | Settling after a mode change | under 2 us | 1.51 us | slow | 0.49 us | macro |
-| Supply current, replica included, array excluded, tt | at most 5 mA | 4.92 mA | tt | 0.08 mA | macro |
+| Supply current, replica included, array excluded, tt | at most 5 mA | 4.93 mA | tt | 0.07 mA | macro |
 | Model against transistors | within 2% | not built | | | model |
 
 The project adds rows of its own, from the same run:
@@ -54,42 +54,44 @@ The project adds rows of its own, from the same run:
 | Current of each unit that is off, low mode | under 1 uA | 0.11 nA | fast | | macro |
 | Peak COLL through both mode edges | at most 1.6 V | 1.19 V | slow | 0.41 V | macro |
 | Largest current of units 0 and 1 through each mode edge | within 25% | +11.9% | slow | 13.1% | macro |
-| Least current of units 0 and 1 through each mode edge | within 25% | -16.1% | slow | 8.9% | macro |
-| Unit error with a choke of 0.2 ohm DC resistance, tt | within 4% | +0.04% | tt | 3.96% | macro |
+| Least current of units 0 and 1 through each mode edge | within 25% | -17.2% | slow | 7.8% | macro |
+| Unit error with a choke of 0.2 ohm DC resistance, tt | within 4% | +0.02% | tt | 3.98% | macro |
 | Unit error with a choke of 0.2 ohm, every corner | within 25% | +10.9% | fast | 14.1% | macro |
 | Mode match with a choke of 0.2 ohm | within 3% | +0.0005% | fast | 3.00% | macro |
-| Unit current at 0.2 ohm against 8.2 ohm choke, each mode | within 1% | +0.022% | fast | 0.98% | macro |
-| Peak X through every start-up ramp | at most 1.6 V | 1.48 V | slow | 0.12 V | startup |
-| The same at ss with wcs passives, 85 C, 3.0 and 3.6 V, code 22 | at most 1.6 V | 1.56 V | slow, 85 C, 3.6 V | 0.04 V | startup |
+| Unit current at 0.2 ohm against 8.2 ohm choke, each mode | within 1% | +0.019% | fast | 0.98% | macro |
+| Peak X through every start-up ramp | at most 1.6 V | 1.42 V | slow | 0.18 V | startup |
+| The same at ss with wcs passives, 85 C, 3.0 and 3.6 V, codes 22 and 31 | at most 1.6 V | 1.53 V | slow, 85 C, 3.6 V, code 31 | 0.07 V | startup |
+| Largest mean unit current through every start-up ramp | at most 2 mA | 1.61 mA | fast | 0.39 mA | startup |
+| The same at ff with bcs passives, -40 C | at most 2 mA | 1.22 mA | fast, -40 C | 0.78 mA | startup |
 | VCC current while VDD is at zero | under 1 uA | 0.20 uA | slow | 0.80 uA | startup |
-| Largest unit current, VCC late, removed and restored | at most 2 mA | 1.40 mA | fast | 0.60 mA | sequence |
+| Largest unit current, VCC late, removed and restored | at most 2 mA | 1.39 mA | fast | 0.61 mA | sequence |
 | Largest VCC current in the same sequence | at most 25 mA | 14.0 mA | fast | 11.0 mA | sequence |
 | Unit current after VCC returns | within 25% | +10.9% | fast | 14.1% | sequence |
 | Code chosen by the trim | 1 to 30 | 9 to 22 | fast, slow | 8 codes | trim |
 | Mean of units 0 and 1 after trim, low mode, at 27 C | 0.96 to 1.04 mA | 0.992 mA | slow | 0.032 mA | trim |
-| Trimmed mean, high mode, mean and three sigma of 30 mismatch samples, tt | 0.96 to 1.04 mA | 0.968 to 1.027 mA | tt | 0.008 mA | trim |
+| Trimmed mean, high mode, mean and three sigma of 30 mismatch samples, tt | 0.96 to 1.04 mA | 0.968 to 1.028 mA | tt | 0.008 mA | trim |
 | The same in low mode, tt | 0.96 to 1.04 mA | 0.962 to 1.031 mA | tt | 0.002 mA | trim |
-| Mean unit current against 10 x ISENSE, high mode, mean and three sigma of 30 samples | within 3.2% | -2.95% to +2.44% | fast | 0.25% | mismatch |
-| The same in low mode | within 3.2% | -3.80% to +2.89%, missed | fast | | mismatch |
-| RFIN conductance in low mode, 1.92 to 1.98 GHz | at most 1 mS | 1.35 mS, missed | slow | | rf |
+| Mean unit current against 10 x ISENSE, high mode, mean and three sigma of 30 samples | within 3.2% | -3.00% to +2.42% | fast | 0.20% | mismatch |
+| The same in low mode | within 3.2% | -3.84% to +2.86%, missed (out of reach) | fast | | mismatch |
+| RFIN conductance in low mode, 1.92 to 1.98 GHz | at most 1 mS | 1.32 mS, missed (out of reach) | slow | | rf |
 | IREF at the AC benches' operating point | within 25% | +11.1% | fast | 13.9% | loop, zbl, rf |
 
-Two rows of the project's own are missed after three recorded attempts each and stay in `signoff/pending`, printed with their best figures. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean against ISENSE meets 3.2% at tt and misses at slow (-3.38%) and fast, because the array's own draws of units 0 and 1 and of the replica alone spread that far (design notes, "Spread at every corner"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, reaches 0.958 mA at the low end against 0.96 mA (design notes, "Whole trim with mismatch"). X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
+Two rows of the project's own are missed after three recorded attempts each, and stay in `signoff/pending`. Each row names the records of its three attempts in `out_of_reach`, so it may stand at a release as unmet. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean against ISENSE meets 3.2% at tt (-3.12%) and slow (-3.17%) and misses at fast, because the array's own draws of units 0 and 1 and of the replica alone spread that far (design notes, "Spread at every corner"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, meets 0.96 to 1.04 mA in high mode and reaches 0.951 mA in low mode (design notes, "Whole trim with mismatch"). The macro bench at one crossing (ff with bcs passives, -40 C, 3.0 V) misses `edge_dip` and is listed too. X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
 
-Without trim the unit current sits -9.3% (slow), +0.04% (tt) and +11.3% (fast) from 1.00 mA at 27 C (`trim`). The trim chose codes 22, 16 and 9.
+Without trim the unit current sits -9.3% (slow), +0.01% (tt) and +11.3% (fast) from 1.00 mA at 27 C (`trim`). The trim chose codes 22, 16 and 9.
 
 The RF bench reports the RFIN admittance and the transducer gain from a 50 ohm source to the 50 ohm next stage in each mode, on the extracted core, from the same run. The range is over 1.92, 1.95 and 1.98 GHz. The gain between modes also moves with the input match and the collector load, so no row is put on it.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| RFIN conductance, high mode | 1.76 to 2.03 mS | 2.10 to 2.40 mS | 1.41 to 1.65 mS |
+| RFIN conductance, high mode | 1.75 to 2.02 mS | 2.09 to 2.39 mS | 1.40 to 1.63 mS |
 | RFIN capacitance, high mode | 2.43 pF | 2.52 pF | 2.32 pF |
-| RFIN conductance, low mode | 1.11 to 1.23 mS | 1.22 to 1.35 mS | 1.00 to 1.11 mS |
+| RFIN conductance, low mode | 1.08 to 1.20 mS | 1.20 to 1.32 mS | 0.96 to 1.07 mS |
 | RFIN capacitance, low mode | 1.17 pF | 1.22 pF | 1.13 pF |
 | Transducer gain, high mode | 18.4 to 18.6 dB | 17.7 to 17.9 dB | 19.1 to 19.3 dB |
 | Transducer gain, low mode | 11.1 to 11.2 dB | 10.2 to 10.3 dB | 12.0 to 12.1 dB |
 | Lowest RFIN conductance, 0.1 to 10 GHz, high mode | -1.75 mS | -1.88 mS | -1.63 mS |
-| The same, low mode | -0.39 mS | -0.40 mS | -0.38 mS |
+| The same, low mode | -0.40 mS | -0.41 mS | -0.40 mS |
 
 The RFIN conductance is negative below the band, near 0.66 to 0.74 GHz, so a source whose real admittance there lies under about 2 mS can make the stage oscillate.
 

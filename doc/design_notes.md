@@ -115,15 +115,15 @@ The mean unit current rises by 27% up to -10 dBm through rectification in the ba
 
 **Units 1% high with the two-unit replica.** The first cut gave the doubled replica one series switch, which then carried twice a unit's base current and dropped 2 mV where a unit's switch drops 1 mV. The units sat +1.07% above target at tt. The replica now has a series switch for each ballast, and the error is +0.04% (`macro`, tt).
 
-**Spread at every corner.** On the extracted core, 30 samples a corner, from the mismatch runs of the CI run (`signoff run signoff/sikbias.toml`):
+**Spread at every corner.** On the extracted core, 30 samples a corner, from the mismatch runs of the last CI run (`signoff run signoff/sikbias.toml`, commit 1a02fbd, with the feed clamp and R_X of 120 ohm):
 
 | Corner | Unit sigma, mean | Mean against 10 x ISENSE, high mode, mean and three sigma | The same, low mode |
 |---|---|---|---|
-| tt | 0.78% | -2.50% to +2.18% | -3.09% to +2.44% |
-| slow | 0.79% | -2.58% to +2.29% | -3.38% to +2.54% |
-| fast | 0.97% | -2.95% to +2.44% | -3.80% to +2.89% |
+| tt | 0.78% | -2.55% to +2.19% | -3.12% to +2.45% |
+| slow | 0.79% | -2.66% to +2.35% | -3.17% to +2.51% |
+| fast | 0.97% | -3.00% to +2.42% | -3.84% to +2.86% |
 
-The high-mode row holds at every corner. The low-mode row, which the project adds, misses at slow and fast. It stays in the pending list after three attempts.
+The high-mode row holds at every corner. The low-mode row, which the project adds, misses at fast (before the feed clamp it missed at slow too, at -3.38%). It stays in the pending list after three attempts, each with a record of its own that the row names in `out_of_reach`.
 
 **What spreads the low-mode mean.** A copy of the mismatch bench with an ammeter in IFEED, which gives the same 30 draws as the bench, split the fast figure (mean -0.46%, sigma 1.12%) by sample. The replica's own draw is 0.84% sigma (59% of the variance) and the draw of units 0 and 1 is 0.71% (37%). The servo offset over R_X (0.74 mV sigma) and the mirror's IFEED against ISENSE (0.16%) are 1% between them. With those two taken out of every sample the figure would still read -3.71% to +3.10%. Of the mean, -0.14% is the servo's systematic offset of 0.59 mV at fast, and the rest is the seed set, whose draws put units 0 and 1 low at every corner.
 
@@ -220,7 +220,7 @@ The reduced servo loop of `servo_loop` keeps 53.5 degrees at ss with bcs passive
 
 **X above 1.6 V at ss, wcs and 85 C.** The review of the repairs (design review, case 26) ran a copy of the startup deck with the extracted core at ss with wcs passives, 85 C and code 22, with a 1 us ramp and VCC already up. X peaked at 1.638 V (3.0 V) and 1.642 V (3.6 V) for about 55 ns. At that corner the reference starts about 2 us after the ramp, and IFEED arrives within 0.3 us, long before the op-amp has slewed the gate up to turn the replica on. Until then all of IFEED flows through R_X into the buffer, so X sits at XREF + IFEED x R_X, which is 0.39 V hot with wcs resistors. On top of that the buffer let XREF overshoot to 1.40 V while it took up IFEED. Once the buffer had settled X still sat at 1.577 V for about 0.9 us at code 22, so a faster buffer alone would leave almost no margin, and none at the codes that the trim can pick with mismatch.
 
-**Feed clamp.** IFEED now reaches X through MNS, a 160/0.45 um NMOS in `replica_load`. Its gate CLAMPGATE sits one Vgs of a 1/80 copy (MNR, 12.5 uA from the buffer's bias) plus 12.5 uA through 16 um of rhigh above XREF. While the loop holds X on XREF, MNS is a closed switch that drops 40 to 80 mV, and the unit current moved by less than 0.001%. Before the loop closes MNS becomes a follower and holds X about 0.3 V above XREF. It adds 12.5 uA of supply current. R_X is now 120 ohm. A feed diverter, an 80/0.45 um PMOS from FEED to VSS with its gate on PC, the gate of the feed mirror's output cascodes, takes the excess of IFEED while MNS holds X. It turns on where those cascodes leave saturation, so it is off by about 0.5 V or more in operation. A row of the project's own, `x_startup_hot_wcs`, runs the startup bench at the slow corner moved to 85 C, at both supply ends, at code 22 (the code that the trim picks at slow) and at code 31, and the startup bench took a `code` parameter for it.
+**Feed clamp.** IFEED now reaches X through MNS, a 160/0.45 um NMOS in `replica_load`. Its gate CLAMPGATE sits one Vgs of a 1/80 copy (MNR, 12.5 uA from the buffer's bias) plus 12.5 uA through 14 um of rhigh above XREF. While the loop holds X on XREF, MNS is a closed switch that drops 40 to 80 mV, and the unit current moved by less than 0.001%. Before the loop closes MNS becomes a follower and holds X about 0.25 V above XREF. It adds 12.5 uA of supply current. R_X is now 120 ohm. A feed diverter, an 80/0.45 um PMOS from the mirror's feed output ahead of its isolation switch (FEED_D) to VSS, with its gate on PC, the gate of the feed mirror's output cascodes, takes the excess of IFEED while MNS holds X. It turns on where those cascodes leave saturation, so it is off by about 0.5 V or more in operation. A row of the project's own, `x_startup_hot_wcs`, runs the startup bench at the slow corner moved to 85 C, at both supply ends, at code 22 (the code that the trim picks at slow) and at code 31, and the startup bench took a `code` parameter for it.
 
 | Attempt | What was changed | X, case 26, 3.0 V | X, case 26, 3.6 V | Side effect | Run |
 |---|---|---|---|---|---|
@@ -230,13 +230,21 @@ The reduced servo loop of `servo_loop` keeps 53.5 degrees at ss with bcs passive
 | 4 | rhigh 13 to 15.5 um, MNR 2 um | 1.44 V | 1.44 to 1.50 V | settling 3.4 to 3.6 us at slow, replica collector down to 0.14 V | the same |
 | 5 | rhigh 19 um, MNR 2 um | 1.460 V | 1.560 V | settling 1.51 us at slow; 1.603 V at code 31 (design review, case 27) | `signoff sim signoff/sikbias.toml startup --corner slow,fast,tt` and `macro sequence --corner slow,fast` |
 | 6 | rhigh 16 um and R_X 120 ohm | 1.425 V (code 22), 1.433 V (code 31) | 1.492 V (code 22), 1.528 V (code 31) | settling 1.66 us at slow | `signoff sim signoff/sikbias.toml startup --corner slow` |
-| 7 | the same with a feed diverter (built) | 1.425 V (code 31 the highest, 3.0 V) | 1.528 V (code 31) | start-up unit peak at ff with bcs passives, -40 C, 1.18 mA (1.51 mA without the diverter) | `signoff sim signoff/sikbias.toml startup --corner slow,fast`, and `ngspice -b` on the review's copies of the startup deck |
+| 7 | the same with a feed diverter on FEED, after the isolation switch | 1.425 V (code 22) | 1.528 V (code 31) | start-up unit peak 1.91 mA at fast (1.83 mA without the clamp) and 1.51 mA at fast moved to -40 C (1.12 mA without the clamp), because the isolation switch, whose gate is VDD, still separates the diverter from the mirror while VDD ramps | `signoff run signoff/sikbias.toml` in a clean clone, and `ngspice -b` on copies of its startup decks with MNS's gate on VDD |
+| 8 | the diverter on FEED_D, ahead of the isolation switch, and rhigh 14 um (built) | 1.420 V (code 22), 1.429 V (code 31) | 1.487 V (code 22), 1.526 V (code 31) | start-up unit peak 1.61 mA at fast and 1.22 mA at fast moved to -40 C; settling after the 10 us ramp 2.13 us at slow | `signoff sim signoff/sikbias.toml startup --corner fast,slow` and `macro --corner slow,fast,tt` |
 
-A clamp that acts cold made the loop overshoot at start-up. With X held, MNS throttles IFEED, and the feed mirror's 80 output devices are driven into triode at their compliance (FEED near 1.72 V at slow). When the replica then takes over, the mirror recovers with a surge, the gate overshoots to 1.83 V, the replica draws 1.86 mA against 1.41 mA, and the buffer, which can source only 20 uA into R_X, lets X and XREF fall to 0.14 V for about 1 us. A trial with FEED held at 1.56 V by an ideal bias on a PMOS diverter removed the overshoot completely (settling 1.54 us, unit peak +1%). A diverter biased from the clamp's own reference leaked 0.2 to 0.5% of IFEED in operation at fast, and was not kept. The built diverter takes its gate from PC, so its threshold tracks the mirror cascodes' own, it leaks nothing in operation, and the unit current at fast was unchanged to four digits. The falling TC of rhigh keeps the clamp near 0.3 V from -40 to 85 C, while IFEED x R_X rises with T, so the clamp acts mainly hot. The price is the rhigh spread of 25%. The clamp current also follows the trim code, as IFEED does.
+A clamp that acts cold made the loop overshoot at start-up. With X held, MNS throttles IFEED, and the feed mirror's 80 output devices are driven into triode at their compliance (FEED near 1.72 V at slow). When the replica then takes over, the mirror recovers with a surge, the gate overshoots to 1.83 V, the replica draws 1.86 mA against 1.41 mA, and the buffer, which can source only 20 uA into R_X, lets X and XREF fall to 0.14 V for about 1 us. A trial with FEED held at 1.56 V by an ideal bias on a PMOS diverter removed the overshoot completely (settling 1.54 us, unit peak +1%). A diverter biased from the clamp's own reference leaked 0.2 to 0.5% of IFEED in operation at fast, and was not kept. The built diverter takes its gate from PC, so its threshold tracks the mirror cascodes' own, it leaks nothing in operation, and the unit current at fast was unchanged to four digits. It must sit ahead of the isolation switch: behind it, the switch is still weak while VDD ramps and the diverter helped little (attempt 7). The falling TC of rhigh keeps the clamp near 0.25 V from -40 to 85 C, while IFEED x R_X rises with T, so the clamp acts mainly hot. The price is the rhigh spread of 25%. The clamp current also follows the trim code, as IFEED does.
 
-R_X of 120 ohm lowers IFEED x R_X by a fifth, so the clamp acts less often, and it costs little accuracy because the servo offset is under 1% of the mismatch spread. The effect on the other rows, each from one bench at one corner (`signoff sim signoff/sikbias.toml BENCH --corner CORNER`): servo margin at fast 62.0 degrees (was 55.1), settling after the 10 us ramp 1.66 us at slow (was 1.29), settle_mode 1.50 us at slow, base-line impedance 21.5 ohm at slow (was 22.9), supply current 4.93 mA at tt (was 4.92), and the mean against ten times ISENSE at fast -3.00% to +2.42% in high mode and -3.84% to +2.86% in low mode (was -2.95% and -3.80% at the low end).
+R_X of 120 ohm lowers IFEED x R_X by a fifth, so the clamp acts less often, and it costs little accuracy because the servo offset is under 1% of the mismatch spread. The rows that moved, from the last whole CI run (`signoff run signoff/sikbias.toml` in a clean clone, commit 1a02fbd), against the run before the feed clamp: servo margin at fast 62.0 degrees (was 55.1), settling after the 10 us ramp 2.13 us at slow (was 1.29), base-line impedance 21.5 ohm at slow (was 22.9), supply current 4.93 mA at tt (was 4.92), and the mean against ten times ISENSE at fast -3.00% to +2.42% in high mode and -3.84% to +2.86% in low mode (was -2.95% to +2.44% and -3.80% to +2.89%).
 
-**Start-up overshoot, cold.** The review of the clamp (design review, cases 27 and 28) ran copies of the startup deck at the crossings. At ff with bcs passives, -40 C and 3.6 V, the clamp of attempt 5 acted and the mean unit current peaked at 1.61 mA against 0.87 mA settled on the 10 us ramp (1.21 mA with MNS shorted), and X and XREF fell to 0.1 V once the replica turned on. With the diverter the peak is 1.18 mA on the 10 us ramp and 1.15 mA on the 1 us ramp, the level of the design without a clamp. The rest of the overshoot is older than the clamp: the buffer can source only its 20 uA bias into R_X when the replica overshoots IFEED, so XREF falls with X. A catch follower from the filtered collector level onto XREF was tried and cut the fall only partly (X no lower than 0.58 V), and was not kept. Two rows of the project's own now hold the mean unit peak through every start-up ramp to 2 mA, the limit of the VCC sequence: `startup_unit_peak` at every corner and `startup_unit_peak_cold_fast` at the fast corner moved to -40 C.
+**Start-up overshoot.** The review of the clamp (design review, cases 27 and 28) ran copies of the startup deck at the crossings. At ff with bcs passives, -40 C and 3.6 V, the clamp of attempt 5 acted and the mean unit current peaked at 1.61 mA against 0.87 mA settled on the 10 us ramp (1.21 mA with MNS shorted), and X and XREF fell to 0.1 V once the replica turned on. The overshoot is older than the clamp: the loop slews the gate until the replica takes IFEED, and the buffer can source only its 20 uA bias into R_X when the replica overshoots, so XREF falls with X. The clamp made it worse where it acts, because it drives the feed mirror into triode. Two rows of the project's own now hold the mean unit peak through every start-up ramp to 2 mA, the limit of the VCC sequence: `startup_unit_peak` at every corner and `startup_unit_peak_cold_fast` at the fast corner moved to -40 C. Their figures in the startup bench, with MNS's gate on VDD as the design without a clamp, are below. A catch follower from the filtered collector level onto XREF was also tried on the review's copies and cut the fall of X only partly (to 0.58 V), and was not kept.
+
+| Start-up unit peak, 1 us and 10 us ramps | without the clamp | clamp, diverter on FEED | clamp, diverter on FEED_D (built) |
+|---|---|---|---|
+| fast | 1.41 and 1.83 mA | 1.89 and 1.91 mA | 1.58 and 1.61 mA |
+| fast moved to -40 C | 1.08 and 1.12 mA | 1.47 and 1.51 mA | 1.17 and 1.22 mA |
+
+The first two columns have R_X of 120 ohm and RD of 16 um, the last RD of 14 um. Each comes from a copy of the startup run deck of a clean-clone sign-off run with the cell edited (`ngspice -b`), or from `signoff sim signoff/sikbias.toml startup --corner fast`.
 
 Note that the review's lowest-X figures after a ramp include the time before the reference starts, when X sits at 0.3 to 0.4 V because IFEED is still zero. At the slow corner that plateau, not a fall, gave the 0.34 to 0.41 V it reported.
 
@@ -273,18 +281,19 @@ A VSS shield track beside each collector track was not used, because it would ad
 
 ## Bench run times
 
-Wall time of each run of each bench at each corner in a whole CI run (`bash .ci/run` in a clean clone, before the trim decks stopped stepping to low mode in the runs that print no low-mode figure, which saves 5 us of transient in each of those runs; `signoff run` on 8 cores, one ngspice thread a run), from the times of each run's deck and last output file. The macro bench runs twice a corner (the default choke of 8.2 ohm and the `at` value of 0.2 ohm of the choke rows), each run holding a transient at each resistance. The trim bench runs three temperatures a corner, and 30 mismatch samples at tt.
+Wall time of each run of each bench at each corner in the last whole CI run (`bash .ci/run` in a clean clone on commit 1a02fbd, `signoff run` on 8 cores, one ngspice thread a run), from the times of each run's deck and last output file. The macro bench runs twice a corner (the default choke of 8.2 ohm and the `at` value of 0.2 ohm of the choke rows). The startup bench runs once a corner, four more times at the slow corner moved to 85 C (two supplies, two codes) and once more at the fast corner moved to -40 C. The trim bench runs three temperatures a corner, and 30 mismatch samples at tt.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| macro (longest of its runs) | 60 s | 66 s | 68 s |
-| startup | 126 s | 118 s | 129 s |
-| trim (longest of three temperatures) | 114 s | 169 s | 171 s |
-| trim, 30 mismatch samples (summed) | 3413 s | | |
-| mismatch, 30 samples (summed) | 537 s | 542 s | 506 s |
-| loop | 20 s | 24 s | 20 s |
-| zbl | 11 s | 13 s | 15 s |
-| sequence | 27 s | 25 s | 26 s |
-| rf | 20 s | 26 s | 28 s |
+| macro (longest of its runs) | 77 s | 90 s | 100 s |
+| startup | 146 s | 140 s | 147 s |
+| startup, moved corners (each run) | | 151 to 174 s | 150 s |
+| trim (longest of three temperatures) | 141 s | 185 s | 176 s |
+| trim, 30 mismatch samples (summed) | 4142 s | | |
+| mismatch, 90 samples over the three corners (summed) | 1820 s | | |
+| loop | 29 s | 27 s | 28 s |
+| zbl | 16 s | 10 s | 13 s |
+| sequence | 26 s | 35 s | 28 s |
+| rf | 23 s | 33 s | 26 s |
 
-The spec check of `signoff/sikbias.toml` took 942 s and its planted fault 61 s of wall time. `signoff/array_core.toml` took about 30 s in all (drc 5 s, lvs 2 s, pex 2 s, the array bench's 30 samples 14 s, the fault 3 s). The whole CI run took 17.0 minutes of wall time and about 123 minutes of CPU, most of it in the 30 whole trims with mismatch, so a 2-core machine would take about an hour. Outside CI, `make trim-mismatch` took 49 minutes with four runs at once, `make mismatch-beta` 7 minutes with three, `make crossings` 1.6 minutes with four and `make rf-drive` 35 minutes.
+The spec check of `signoff/sikbias.toml` took 1216 s and its planted fault 71 s of wall time. The whole CI run took 21.8 minutes of wall time and about 160 minutes of CPU, most of it in the 30 whole trims with mismatch. Outside CI, `make trim-mismatch` at fast alone took about 15 minutes with eight runs at once, `make mismatch-beta` 7 minutes with three, `make crossings` 1.6 minutes with four and `make rf-drive` 35 minutes.
