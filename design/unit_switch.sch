@@ -55,10 +55,10 @@ C {lab_pin.sym} 920 -30 0 1 {name=l29 lab=SERIES}
 C {lab_pin.sym} 880 0 0 0 {name=l30 lab=CLAMP}
 C {lab_pin.sym} 920 30 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 w=13.5u l=13.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l33 lab=SERIES}
 C {lab_pin.sym} 1200 30 0 0 {name=l34 lab=VSS}
-T {Sets the gate slope} 1260 -60 0 0 0.2 0.2 {}
+T {Sets the gate slope, slow enough that units 0 and 1 stay within 25% through a mode edge at ff with bcs passives and -40 C} 1260 -60 0 0 0.2 0.2 {}
 T {Drive the clamp gate} 1460 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=MP5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 1 {name=l35 lab=VDD}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l47 lab=CLAMP}
 C {lab_pin.sym} 1780 0 0 0 {name=l48 lab=SERIES}
 C {lab_pin.sym} 1820 30 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C2 w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C2 w=13.5u l=13.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l51 lab=CLAMP}
 C {lab_pin.sym} 2100 30 0 0 {name=l52 lab=VSS}
 T {Switches} 2360 -300 0 0 0.3 0.3 {}

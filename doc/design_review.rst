@@ -284,5 +284,8 @@ ran 16 reduced copies of the start-up and macro decks at the crossings. It found
        run covers only with block benches. ``edge_dip`` reads -27.7% against 25%, the
        same with the clamp shorted.
      - minor
-     - Open. The cause is not the feed clamp.
-     - Listed in the pending list as ``edge_dip_ff_bcs_cold``
+     - The switch gate capacitors grew from 12 to 13.5 um square, so the eight bases
+       move more slowly. ``edge_dip`` at the crossing is now -23.5%, and settle_mode
+       at slow rose from 1.51 to 1.76 us. The cause is not the feed clamp.
+     - ``edge_dip_cold_fast`` and ``edge_peak_cold_fast``: ``macro`` at the fast
+       corner moved to -40 C and 3.0 V

@@ -43,7 +43,7 @@ The figures below come from the whole sign-off run, `signoff run signoff/sikbias
 | Base-line impedance (stretch) | at most 10 ohm | 21.5 ohm, missed | slow | | zbl |
 | Servo phase margin, both modes | at least 50 deg | 62.0 deg | fast | 12.0 deg | loop |
 | Settling after a 10 us supply ramp | under 5 us | 2.13 us | slow | 2.87 us | macro |
-| Settling after a mode change | under 2 us | 1.51 us | slow | 0.49 us | macro |
+| Settling after a mode change | under 2 us | 1.76 us | slow | 0.24 us | macro |
 | Supply current, replica included, array excluded, tt | at most 5 mA | 4.93 mA | tt | 0.07 mA | macro |
 | Model against transistors | within 2% | not built | | | model |
 
@@ -53,8 +53,9 @@ The project adds rows of its own, from the same run:
 |---|---|---|---|---|---|
 | Current of each unit that is off, low mode | under 1 uA | 0.11 nA | fast | | macro |
 | Peak COLL through both mode edges | at most 1.6 V | 1.19 V | slow | 0.41 V | macro |
-| Largest current of units 0 and 1 through each mode edge | within 25% | +11.9% | slow | 13.1% | macro |
-| Least current of units 0 and 1 through each mode edge | within 25% | -17.2% | slow | 7.8% | macro |
+| Largest current of units 0 and 1 through each mode edge | within 25% | +8.9% | slow | 16.1% | macro |
+| Least current of units 0 and 1 through each mode edge | within 25% | -13.0% | slow | 12.0% | macro |
+| The same two at ff with bcs passives, -40 C, 3.0 V | within 25% | +21.2% and -23.5% | fast, -40 C, 3.0 V | 1.5% | macro |
 | Unit error with a choke of 0.2 ohm DC resistance, tt | within 4% | +0.02% | tt | 3.98% | macro |
 | Unit error with a choke of 0.2 ohm, every corner | within 25% | +10.9% | fast | 14.1% | macro |
 | Mode match with a choke of 0.2 ohm | within 3% | +0.0005% | fast | 3.00% | macro |
@@ -76,7 +77,7 @@ The project adds rows of its own, from the same run:
 | RFIN conductance in low mode, 1.92 to 1.98 GHz | at most 1 mS | 1.32 mS, missed (out of reach) | slow | | rf |
 | IREF at the AC benches' operating point | within 25% | +11.1% | fast | 13.9% | loop, zbl, rf |
 
-Two rows of the project's own are missed after three recorded attempts each, and stay in `signoff/pending`. Each row names the records of its three attempts in `out_of_reach`, so it may stand at a release as unmet. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean against ISENSE meets 3.2% at tt (-3.12%) and slow (-3.17%) and misses at fast, because the array's own draws of units 0 and 1 and of the replica alone spread that far (design notes, "Spread at every corner"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, meets 0.96 to 1.04 mA in high mode and reaches 0.951 mA in low mode (design notes, "Whole trim with mismatch"). The macro bench at one crossing (ff with bcs passives, -40 C, 3.0 V) misses `edge_dip` and is listed too. X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
+Two rows of the project's own are missed after three recorded attempts each, and stay in `signoff/pending`. Each row names the records of its three attempts in `out_of_reach`, so it may stand at a release as unmet. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean against ISENSE meets 3.2% at tt (-3.12%) and slow (-3.17%) and misses at fast, because the array's own draws of units 0 and 1 and of the replica alone spread that far (design notes, "Spread at every corner"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, meets 0.96 to 1.04 mA in high mode and reaches 0.951 mA in low mode (design notes, "Whole trim with mismatch"). X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
 
 Without trim the unit current sits -9.3% (slow), +0.01% (tt) and +11.3% (fast) from 1.00 mA at 27 C (`trim`). The trim chose codes 22, 16 and 9.
 

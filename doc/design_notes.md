@@ -193,7 +193,7 @@ The design as landed also meets the range in high mode at fast and misses it in 
 
 **Reference overshoot at -40 C and 3.6 V.** The first crossings run showed IREF overshooting by 40.8% (ss, wcs) and 46.0% (ff, wcs) for about 30 ns after a 1 us ramp (`ptat_startup`). At -40 C the core starts only when VDD has reached 3.6 V, and by then START has followed VDD to 3.0 V, so MST pulls PG far down before MSD can release it. A longer MST (14 um) cut it to 25%, a wider MSD to 33% and a 25 fF capacitor on START to 33%. A diode-connected 0.5/40 um NMOS (MSC) from START to N3 now holds START one Vgs above N3, so MST mirrors about four times the pull-up current and the kick is bounded. The overshoot is 0.03 to 0.05% at every crossing. The price is a later start: the core reaches 90% at VDD = 2.51 V (was 2.34 V) at slow and -40 C with a 10 us ramp, and settling after the ramp at the slow corner grew from 1.0 to 1.5 us (`macro`, limit 5 us).
 
-After that change every block works at every crossing. The figures of the last run (`make crossings`, on the design as landed, rerun after the feed clamp and diverter were added; the clamp's 12.5 uA bias flows into XREF and raised the replica buffer's margin):
+After that change every block works at every crossing. The figures of the last run (`make crossings`, on the design as landed, rerun after the feed clamp, the diverter and the larger switch gate capacitors were added; the clamp's 12.5 uA bias flows into XREF and raised the replica buffer's margin):
 
 | Block, figure | slow, -40 C, 3.6 V | fast, 85 C, 3.0 V | ss/bcs, -40 C | ss/bcs, 85 C | ff/wcs, -40 C | ff/wcs, 85 C |
 |---|---|---|---|---|---|---|
@@ -209,7 +209,7 @@ After that change every block works at every crossing. The figures of the last r
 | servo loop, base-line impedance at 5 MHz | 19.2 ohm | 19.2 ohm | 23.7 ohm | 19.6 ohm | 18.6 ohm | 16.6 ohm |
 | replica buffer, phase margin | 71.2 deg | 62.9 deg | 61.5 deg | 62.7 deg | 71.6 deg | 72.7 deg |
 | replica buffer, offset | -0.44 mV | -0.95 mV | -0.44 mV | -0.75 mV | -0.56 mV | -0.95 mV |
-| unit_switch, overlap of the gate drives | 0.21 V | 0.17 V | 0.18 V | 0.18 V | 0.19 V | 0.19 V |
+| unit_switch, overlap of the gate drives | 0.21 V | 0.16 V | 0.18 V | 0.18 V | 0.19 V | 0.18 V |
 | unit_switch, collector peak | 1.20 V | 1.20 V | 1.20 V | 1.20 V | 1.20 V | 1.20 V |
 | array_core, ballast drop | 67 mV | 66 mV | 16 mV | 66 mV | 67 mV | 277 mV |
 | array_core, replica against the unit mean | 0.00% | 0.00% | 0.00% | 0.00% | 0.00% | 0.00% |
@@ -248,7 +248,19 @@ The first two columns have R_X of 120 ohm and RD of 16 um, the last RD of 14 um.
 
 Note that the review's lowest-X figures after a ramp include the time before the reference starts, when X sits at 0.3 to 0.4 V because IFEED is still zero. At the slow corner that plateau, not a fall, gave the 0.34 to 0.41 V it reported.
 
-**Mode edge at ff with bcs passives, cold.** The same review ran the macro bench at ff with bcs passives, -40 C and 3.0 V, a crossing that `make crossings` runs only as block benches. `edge_dip` read -27.7% against 25%, and -27.65% with MNS shorted, so the clamp is not its cause. It is listed in the pending list. The fixes are a buffer output that can source a current of the order of IFEED, or a diverter that keeps the feed mirror out of triode without a leak in operation.
+**Mode edge at ff with bcs passives, cold.** The same review ran the macro bench at ff with bcs passives, -40 C and 3.0 V, a crossing that `make crossings` runs only as block benches. `edge_dip` read -27.7% against 25%, and -27.65% with MNS shorted, so the clamp is not its cause. At that crossing the switch gates move fastest. On the low-to-high edge the eight units that turn on draw their base charge from BL, and on the high-to-low edge their bases pull RFIN through the couplings, and either moves the base of units 0 and 1 by 5 to 7 mV. Each attempt below changed the unit switch in copies of that run deck (`signoff sim signoff/sikbias.toml macro --corner fast --at temp=-40 --at vdd=3.0`, then `ngspice -b` on the copies), and the last was run at slow for settle_mode.
+
+| Attempt | What was changed | edge_dip at the crossing | settle_mode at slow |
+|---|---|---|---|
+| baseline | 12 um square gate capacitors | -28.95% | 1.51 us |
+| 1 | series-gate capacitor 17 um square | -25.96% | |
+| 2 | RFIN returns of 31 kOhm instead of 50 kOhm | -25.77% | |
+| 3 | series-gate pull-up 0.3/90 um instead of 0.3/60 um | -25.96% | |
+| 4 | both gate capacitors 17 um square | -15.37% | 2.57 us, fails |
+| 5 | both gate capacitors 15 um, 14 um and 13 um square | -19.06%, -21.25% and -25.31% | 2.08 us, 1.86 us and 1.67 us |
+| 6 | both gate capacitors 13.5 um square (built) | -23.50% | 1.76 us |
+
+Both gate capacitors are now 13.5 um square (about 270 fF each). Rows of the project's own, `edge_dip_cold_fast` and `edge_peak_cold_fast`, run the macro bench at the fast corner moved to -40 C and 3.0 V. The price is settle_mode at slow, 1.76 us against 2 us.
 ## Drawn core
 
 The layout of array_core and its sign-off are described in the array_core layout guide (`doc/layout.md`). `signoff run signoff/array_core.toml` gives zero DRC errors, an LVS match and a unit sigma of 0.796% (mean of 30 samples at tt) on the extracted core.
