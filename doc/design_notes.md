@@ -308,4 +308,4 @@ Wall time of each run of each bench at each corner in the last whole CI run (`ba
 | sequence | 26 s | 35 s | 28 s |
 | rf | 23 s | 33 s | 26 s |
 
-The spec check of `signoff/sikbias.toml` took 1216 s and its planted fault 71 s of wall time. The whole CI run took 21.8 minutes of wall time and about 160 minutes of CPU, most of it in the 30 whole trims with mismatch. Outside CI, `make trim-mismatch` at fast alone took about 15 minutes with eight runs at once, `make mismatch-beta` 7 minutes with three, `make crossings` 1.6 minutes with four and `make rf-drive` 35 minutes.
+The spec check of `signoff/sikbias.toml` took 1216 s and its planted fault 71 s of wall time. The whole CI run took 21.8 minutes of wall time and about 160 minutes of CPU, most of it in the 30 whole trims with mismatch. The final run on commit 684999a, which adds a macro run at the fast corner moved to -40 C and 3.0 V, took 19.7 minutes of wall time and about 144 minutes of CPU, with 1100 s in the spec check and 62 s in the planted fault. Outside CI, `make trim-mismatch` at fast alone took about 15 minutes with eight runs at once, `make mismatch-beta` 7 minutes with three, `make crossings` 1.6 minutes with four and `make rf-drive` 35 minutes.
