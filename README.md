@@ -109,7 +109,7 @@ The replica's target is the DC level of COLL. A 200 kOhm and 2 pF low-pass takes
 | DRC | zero errors (array_core) |
 | LVS | match (array_core) |
 | Extracted runs | every macro bench on the extracted array_core |
-| Model | not built |
+| Model | real-number model with a self-checking testbench in `make test`, not yet compared with the transistors |
 | Datasheet | not written |
 
 ![Start-up and mode steps at tt](doc/plots/macro_tt.png)
@@ -141,7 +141,7 @@ The trim runs at 27 C and 3.3 V and reads only ISENSE. `scripts/trim.tcl` steps 
 
 ## Using it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, a Python with the klayout module (`PYTHON_EXE`), Tcl, GNU make and `signoff`, the sign-off tool that this project relies on. Only a verdict of SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, a Python with the klayout module (`PYTHON_EXE`), Icarus Verilog 13, Tcl, GNU make and `signoff`, the sign-off tool that this project relies on. Only a verdict of SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -158,6 +158,48 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, a Python w
 
 CI runs `.ci/run`, which calls `make test`. A whole run takes about 17 minutes on 8 cores, most of it in the 30 whole trims with mismatch.
 
+## Model
+
+`model/sikbias_model.sv` is a real-number model of the macro (module `sikbias_model`) for system simulations and yield studies. It sets IREF from the trim ladder, the temperature and the supply, copies it through the mirror ratios into ISENSE and the replica feed, takes the servo offset across R_X off the feed, and gives every unit that is on its share of the replica current. The outputs follow the inputs without delay. An X or Z on TRIM or MODE, or a NaN on any real input, clears `valid`, sets `units_on` to -1 and makes every current NaN.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `trim` (`logic [4:0]`), `mode` (`logic`) | in | TRIM[4:0] and MODE |
+| `vdd`, `temp_c` (`real`) | in | supply in V and temperature in C |
+| `unit_dev[0:9]`, `replica_dev`, `ref_dev`, `sense_dev`, `feed_dev` (`real`) | in | relative mismatch of each unit, the replica, IREF, the sense copy and the feed copy, 0.0 for none |
+| `offset_mv` (`real`) | in | op-amp offset in mV, added to the characterised one |
+| `unit_ua[0:9]` (`real`) | out | current of each unit in uA, 0.0 when the unit is off |
+| `units_on` (`int`) | out | 10 in high mode, 2 in low mode |
+| `unit_mean_ua`, `isense_ua`, `iref_ua` (`real`) | out | mean of the units that are on, ISENSE and IREF, in uA |
+| `valid` (`logic`) | out | 1 when every input is known |
+
+The model needs Icarus Verilog 13, because earlier releases do not pass real arrays through ports. You compile and run its testbench from the project root with:
+
+```
+mkdir -p build/model_test
+iverilog -g2012 -o build/model_test/sikbias_model_tb.vvp model/sikbias_model.sv model/sikbias_model_tb.sv
+vvp build/model_test/sikbias_model_tb.vvp +params=tests/cases/model_params_known.txt
+```
+
+The testbench picks its hand-worked answers by the corner that the parameter file names, so it also runs on `tests/cases/model_params_known_offset.txt`. It prints a line for every check and exits non-zero if any fails. `tclsh tests/run.tcl` runs both files and the broken ones.
+
+The parameters are read at time 0 from the file given by `+params=FILE`, or by the module parameter `PARAMS` when no plusarg is given. Each line holds a key and a value, and `#` starts a comment. A missing file, a value that is not a number, or a key that is unknown, repeated or missing stops the simulation with `$fatal`, and vvp exits non-zero. The only parameter files so far are the testbench's, whose round numbers are not characterised values.
+
+| Key | Meaning | Unit |
+|---|---|---|
+| `corner` | name of the corner the file describes | word |
+| `char_temp_c`, `char_vdd` | temperature and supply at which the file was characterised | C, V |
+| `iref_ua_00` to `iref_ua_31` | IREF at each trim code, at `char_temp_c` and `char_vdd` | uA |
+| `iref_a1`, `iref_a2` | first- and second-order departure of IREF from PTAT, in the difference from `char_temp_c` | 1/K, 1/K² |
+| `iref_vdd_per_v` | relative change of IREF with the supply | 1/V |
+| `sense_ratio`, `feed_ratio` | ISENSE and IFEED over IREF | |
+| `servo_offset_mv` | characterised input offset of the servo op-amp | mV |
+| `r_x_ohm` | R_X, which turns the offset into current taken off the replica | ohm |
+| `replica_units` | units in the replica | |
+| `replica_char_ua` | replica current per unit at which the unit ratios were characterised | uA |
+| `unit_ratio_high`, `unit_ratio_low` | unit current over the replica current per unit, in each mode | |
+| `unit_ratio_slope` | relative change of the unit ratio for a relative change of the replica current | |
+
 ## Files
 
 | Path | Contents |
@@ -168,5 +210,6 @@ CI runs `.ci/run`, which calls `make test`. A whole run takes about 17 minutes o
 | `scripts/` | trim procedure, block runner, crossings and base-current draw runs, plots |
 | `layout/` | the array_core layout script, its EXTBlock step and its plot; `doc/layout.md` describes the drawn core |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `model/` | the real-number model and its testbench |
 | `tests/` | script tests, their cases and the planted faults |
 | `doc/` | design review, design notes, layout guide and plots |
