@@ -99,25 +99,40 @@ proc main {} {
     set collHigh [expr {$vcc - 10 * $unitGuess * $rchoke}]
     set collLow [expr {$vcc - 2 * $unitGuess * $rchoke}]
 
-    # Servo op-amp offset at its working output level
-    simulate servo [body servo.sp] [list x_level $collHigh iamp_bias $iamp16]
-    set servo [model::readTable servo_offset.txt]
-    set offset [model::crossing [model::column $servo v-sweep] [model::column $servo vout] $model::outputLevel]
-    set offsetMv [expr {$offset * 1e3}]
-
-    # Replica against the units in each mode
-    set replicaTarget [expr {$ifeed16 - $offset / $model::rx}]
-    set replicaLow [expr {[lindex $feed 0] - $offset / $model::rx}]
-    set replicaHigh [expr {[lindex $feed 31] - $offset / $model::rx}]
-    set ratios {}
-    foreach {mode level coll units} [list high $vdd $collHigh 10 low 0 $collLow 2] {
+    # Replica against the units in each mode, over the base line
+    set arrays [dict create]
+    foreach {mode level coll} [list high $vdd $collHigh low 0 $collLow] {
         simulate array_$mode [body array.sp] [list mode_level $level coll_level $coll x_level $coll]
         file rename -force array_sweep.txt array_$mode.txt
-        set table [model::readTable array_$mode.txt]
-        set replica [model::column $table replica]
+        dict set arrays $mode [model::readTable array_$mode.txt]
+    }
+
+    # Follower gate where the base line carries the replica at IFEED, high mode
+    set high [dict get $arrays high]
+    set replica [model::column $high replica]
+    set baseLine [model::whereCrosses $replica $ifeed16 [model::column $high v-sweep]]
+    set baseCurrent [model::whereCrosses $replica $ifeed16 [model::column $high base]]
+    set ifol16 [lindex [model::column $codes ifol] 16]
+    simulate follower [body follower.sp] [list ifol_bias $ifol16 base_current $baseCurrent]
+    set follower [model::readTable follower_gate.txt]
+    set gate [model::crossing [model::column $follower v-sweep] [model::column $follower vbl] $baseLine]
+
+    # Servo op-amp offset at that output level
+    simulate servo [body servo.sp] [list x_level $collHigh iamp_bias $iamp16]
+    set servo [model::readTable servo_offset.txt]
+    set offset [model::crossing [model::column $servo v-sweep] [model::column $servo vout] $gate]
+    set offsetMv [expr {$offset * 1e3}]
+    puts [format "model: base line %.4f V, gate %.4f V, op-amp offset %.4f mV" $baseLine $gate $offsetMv]
+
+    # Unit ratios at the replica's current of codes 16, 0 and 31
+    set replicaTarget [expr {$ifeed16 - $offset / $model::rx}]
+    set ratios [dict create]
+    foreach {mode units} {high 10 low 2} {
+        set table [dict get $arrays $mode]
         set mean [model::unitMean $table $units]
-        foreach current [list $replicaTarget $replicaLow $replicaHigh] {
-            dict set ratios $mode $current [model::unitRatio $replica $mean $current]
+        foreach code {16 0 31} {
+            set current [expr {[lindex $feed $code] - $offset / $model::rx}]
+            dict set ratios $mode $current [model::unitRatio [model::column $table replica] $mean $current]
         }
     }
     set ratioHigh [dict get $ratios high $replicaTarget]

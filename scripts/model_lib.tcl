@@ -8,9 +8,6 @@ namespace eval model {
     # R_X as drawn (rppd 8 um x 3.42 um)
     variable rx 120.0
 
-    # Op-amp output near the follower's working gate; the offset moves by well under 0.1 mV over a volt of it
-    variable outputLevel 2.0
-
     # Macro sweep timing: start-up, then one code a step
     variable startTime 8e-6
     variable stepTime 2e-6
@@ -55,12 +52,14 @@ proc model::at {xs ys x} {
     set count [llength $xs]
     if {$count < 2 || $count != [llength $ys]} {error "model: cannot interpolate over $count points"}
     for {set index 1} {$index < $count} {incr index} {
+        if {[lindex $xs $index] <= [lindex $xs $index-1]} {error "model: scale does not rise at point $index"}
+    }
+    for {set index 1} {$index < $count} {incr index} {
         set x0 [lindex $xs $index-1]
         set x1 [lindex $xs $index]
-        if {$x1 <= $x0} {error "model: scale does not rise at point $index"}
         if {$x >= $x0 - 1e-12 && $x <= $x1 + 1e-12} {
             set y0 [lindex $ys $index-1]
-            return [expr {$y0 + ([lindex $ys $index] - $y0) * ($x - $x0) / ($x1 - $x0)}]
+            return [expr {$y0 + ([lindex $ys $index] - $y0) * double($x - $x0) / ($x1 - $x0)}]
         }
     }
     error "model: $x lies outside [lindex $xs 0] to [lindex $xs end]"
@@ -74,7 +73,7 @@ proc model::crossing {xs ys level} {
         if {$y0 == 0} {return [lindex $xs $index-1]}
         if {($y0 < 0) != ($y1 < 0)} {
             set x0 [lindex $xs $index-1]
-            return [expr {$x0 + ([lindex $xs $index] - $x0) * $y0 / ($y0 - $y1)}]
+            return [expr {$x0 + ([lindex $xs $index] - $x0) * double($y0) / ($y0 - $y1)}]
         }
     }
     error "model: the curve never crosses $level"
@@ -122,16 +121,17 @@ proc model::unitMean {table units} {
     return $means
 }
 
+# Value of one curve where another first crosses a level, both on the same sweep points
+proc model::whereCrosses {curve level other} {
+    set indices {}
+    for {set index 0} {$index < [llength $curve]} {incr index} {lappend indices $index}
+    set point [model::crossing $indices $curve $level]
+    return [model::at $indices $other $point]
+}
+
 # Unit current over the replica's share where the replica carries a given current
 proc model::unitRatio {replica mean current} {
-    set indices {}
-    for {set index 0} {$index < [llength $replica]} {incr index} {lappend indices $index}
-    set point [model::crossing $indices $replica $current]
-    set index [expr {int($point)}]
-    if {$index >= [llength $replica] - 1} {set index [expr {[llength $replica] - 2}]}
-    set fraction [expr {$point - $index}]
-    set unit [expr {[lindex $mean $index] + ([lindex $mean $index+1] - [lindex $mean $index]) * $fraction}]
-    return [expr {$unit / ($current / 2.0)}]
+    return [expr {[model::whereCrosses $replica $current $mean] / ($current / 2.0)}]
 }
 
 # Slope of the unit ratio against the replica's current, from the ends of the trim range

@@ -57,6 +57,7 @@ set wr_singlescale
 set wr_vecnames
 dc vbl 0.7 1.1 1m
 let replica = i(vcr)
+let base = -i(vbl)
 let u0 = i(vc0)
 let u1 = i(vc1)
 let u2 = i(vc2)
@@ -67,6 +68,6 @@ let u6 = i(vc6)
 let u7 = i(vc7)
 let u8 = i(vc8)
 let u9 = i(vc9)
-wrdata array_sweep.txt replica u0 u1 u2 u3 u4 u5 u6 u7 u8 u9
+wrdata array_sweep.txt replica base u0 u1 u2 u3 u4 u5 u6 u7 u8 u9
 .endc
 .end

@@ -40,7 +40,8 @@ let iref = i(vprobe)
 let isense = i(vsense)
 let ifeed = i(vfeed)
 let iamp = i(vamp)
-wrdata reference_codes.txt iref isense ifeed iamp
+let ifol = i(vfol)
+wrdata reference_codes.txt iref isense ifeed iamp ifol
 
 * Sweep the temperature at code 16
 dc temp -40 85 0.5
