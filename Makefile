@@ -74,7 +74,7 @@ plots: netlist
 	tclsh scripts/plots.tcl
 
 # Runs outside CI, recorded in the design notes
-.PHONY: crossings mismatch-beta trim-mismatch
+.PHONY: crossings mismatch-beta trim-mismatch yield
 
 # Each block's shortest bench at the crossings of the corners
 crossings: netlist
@@ -87,3 +87,8 @@ mismatch-beta: netlist
 # Whole trim with 30 mismatch samples at slow and fast
 trim-mismatch: netlist
 	signoff sim -j $(JOBS) signoff/sikbias.toml trim --corner slow,fast --samples 30 --out build/trim_mismatch
+
+# Trimmed yield of 1000 parts on the model, with the sigmas of 30 mismatch samples of the block characterisation at tt
+yield: netlist
+	signoff sim -j $(JOBS) signoff/sikbias.toml model --corner tt --samples 30 --out build/yield/runs
+	tclsh scripts/yield.tcl build/yield/runs/spec/model/tt/model_params.txt build/yield/runs/spec/model build/yield/yield.txt

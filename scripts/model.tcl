@@ -150,8 +150,21 @@ proc main {} {
         replica_char_ua [expr {$replicaTarget / 2 * 1e6}] \
         unit_ratio_high $ratioHigh unit_ratio_low $ratioLow unit_ratio_slope $slope
     model::writeParameters model_params.txt $parameters
-    foreach {key value} [lrange $parameters 6 end] {
-        if {![string match iref_ua_* $key]} {puts "$key = $value"}
+    foreach {key value} [lrange $parameters 2 end] {
+        if {![string match iref_ua_* $key] || $key eq "iref_ua_16"} {puts "$key = $value"}
+    }
+
+    # Each unit against the replica's share, for the spread of a mismatch sample
+    set high [dict get $arrays high]
+    for {set unit 0} {$unit < 10} {incr unit} {
+        set current [model::whereCrosses [model::column $high replica] $replicaTarget [model::column $high u$unit]]
+        puts "unit_ratio_$unit = [expr {$current / ($replicaTarget / 2)}]"
+    }
+
+    # A mismatch sample characterises the blocks alone, since the comparison is made on the nominal circuit
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        puts "model: mismatch sample $::env(SIGNOFF_SEED), no macro sweep"
+        return
     }
 
     # Whole macro on transistors, every code in one transient a mode
