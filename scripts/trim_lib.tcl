@@ -4,8 +4,10 @@ namespace eval trim {
     variable codes 32
     variable middle 16
     variable senseTarget 100e-6
-    variable stepTime 1.5e-6
-    variable startTime 8e-6
+    variable trimVdd 3.3
+
+    # Widest distance of the trimmed reading from the target, as a share of the target (one step)
+    variable window 0.016
 
     # Mode pin waves: high throughout, or high then low from 10 us
     variable highMode {0 0 2u {vdd}}
@@ -47,6 +49,78 @@ proc trim::senseByCode {results} {
     return $currents
 }
 
+# Check one reading of the sense current and return it
+proc trim::checkReading {code current} {
+    if {$current eq ""} {
+        error "trim: reading of code $code is empty"
+    }
+    if {![string is double -strict $current] || [string match -nocase *nan* $current]
+            || [string match -nocase *inf* $current]} {
+        error "trim: reading of code $code is not a number: '$current'"
+    }
+    if {$current <= 0} {
+        error "trim: reading of code $code is not positive: $current"
+    }
+    return $current
+}
+
+# Search the code by successive approximation from the top bit, then take the nearer of c and c+1
+proc trim::search {reader target} {
+    variable codes
+    variable window
+    set read [dict create]
+    set order {}
+
+    # Set each bit in turn and keep it while the reading stays at or below the target
+    set code 0
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        set current [trim::readOnce $reader $trial read order]
+        if {$current <= $target} {
+            set code $trial
+        }
+    }
+
+    # Compare the code found with the one above it
+    set candidates [list $code]
+    if {$code < $codes - 1} {
+        lappend candidates [expr {$code + 1}]
+    }
+    set best -1
+    set bestDistance 0
+    foreach candidate $candidates {
+        set current [trim::readOnce $reader $candidate read order]
+        set distance [expr {abs($current - $target)}]
+        if {$best < 0 || $distance < $bestDistance} {
+            set best $candidate
+            set bestDistance $distance
+        }
+    }
+
+    # Reject a part whose nearest code still misses the window
+    set current [dict get $read $best]
+    if {$bestDistance > $window * $target} {
+        error [format "trim: code %d reads %.4g A, %.2f%% from the target %.4g A, outside the window of %.2f%%" \
+            $best $current [expr {100 * ($current - $target) / $target}] $target [expr {100 * $window}]]
+    }
+    return [dict create code $best readings [dict size $read] current $current read $order]
+}
+
+# Read one code through the reader unless it was read already
+proc trim::readOnce {reader code readName orderName} {
+    upvar 1 $readName read $orderName order
+    if {[dict exists $read $code]} {
+        return [dict get $read $code]
+    }
+    if {[catch {{*}$reader $code} current]} {
+        error "trim: reading of code $code failed: $current"
+    }
+    trim::checkReading $code $current
+    dict set read $code $current
+    lappend order [list $code $current]
+    return $current
+}
+
 # Pick the code whose sense current lies nearest the target
 proc trim::pickCode {currents target} {
     if {[llength $currents] == 0} {
@@ -79,11 +153,11 @@ proc trim::largestStep {currents target} {
     return $largest
 }
 
-# Check that a verification run repeats the swept current
-proc trim::verify {swept verified target tolerance} {
-    set difference [expr {abs($verified - $swept) / $target}]
+# Check that a verification run repeats the reading of its code
+proc trim::verify {reading verified target tolerance} {
+    set difference [expr {abs($verified - $reading) / $target}]
     if {$difference > $tolerance} {
-        error [format "trim: verification gave %.4g A against %.4g A swept" $verified $swept]
+        error [format "trim: verification gave %.4g A against %.4g A read" $verified $reading]
     }
     return $difference
 }
@@ -121,26 +195,18 @@ btemp tk 0 v=temper+273.15
 "
 }
 
-# Trim inputs stepping through every code, one code a step
-proc trim::sweepSources {} {
-    variable stepTime
-    variable startTime
-    set lines {}
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set width [expr {(1 << $bit) * $stepTime}]
-        set delay [expr {$startTime + $width}]
-        lappend lines [format "vtrim%d trim_drive%d 0 pulse(0 {vdd} %.6g 10n 10n %.6g %.6g)" \
-            $bit $bit $delay [expr {$width - 10e-9}] [expr {2 * $width}]]
-        lappend lines "rtrim$bit trim_drive$bit trim$bit 1k"
+# Fail on anything but a code from 0 to 31
+proc trim::checkCode {code} {
+    variable codes
+    if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
+        error "trim: code '$code' is outside 0 to [expr {$codes - 1}]"
     }
-    return [join $lines \n]
+    return $code
 }
 
 # Trim inputs held at one code, following VDD
 proc trim::staticSources {code} {
-    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
-        error "trim: code '$code' is outside 0 to 31"
-    }
+    trim::checkCode $code
     set lines {}
     for {set bit 0} {$bit < 5} {incr bit} {
         if {($code >> $bit) & 1} {
@@ -149,23 +215,6 @@ proc trim::staticSources {code} {
             lappend lines "rtrim$bit 0 trim$bit 1k"
         }
     }
-    return [join $lines \n]
-}
-
-# Control section of the sweep
-proc trim::sweepControl {} {
-    variable codes
-    variable stepTime
-    variable startTime
-    set stop [expr {$startTime + $codes * $stepTime}]
-    set lines [list ".control" "save i(vsense)" [format "tran 10n %.6g" $stop]]
-    for {set code 0} {$code < $codes} {incr code} {
-        set to [expr {$startTime + ($code + 1) * $stepTime - 20e-9}]
-        set from [expr {$to - 0.3e-6}]
-        lappend lines [format "meas tran isense_%d avg i(vsense) from=%.6g to=%.6g" $code $from $to]
-        lappend lines "echo \"result isense_$code = \$&isense_$code\""
-    }
-    lappend lines ".endc"
     return [join $lines \n]
 }
 
@@ -187,6 +236,43 @@ proc trim::measureControl {withLow} {
     }
     lappend lines .endc
     return [join $lines \n]
+}
+
+# Hold the supplies and pins at DC, each trim pin from a source of its own
+proc trim::readingFixture {} {
+    set lines [list "* Supplies and mode pin at DC" "vdd vdd 0 {vdd}" "vcc vcc 0 {vcc}" \
+        "vmode mode_drive 0 {vdd}" "rmode mode_drive mode 1k" "" "* Trim pins, set by alter"]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "vtrim$bit trim_drive$bit 0 0" "rtrim$bit trim_drive$bit trim$bit 1k"
+    }
+    lappend lines "" \
+        "xdut vdd 0 vcc coll rfin mode trim0 trim1 trim2 trim3 trim4 isense sikbias" \
+        ".options reltol=1e-4"
+    return [join $lines \n]
+}
+
+# Read the sense current at each code of a list, one op a code
+proc trim::readingControl {codeList level} {
+    if {[llength $codeList] == 0} {
+        error "trim: no codes to read"
+    }
+    set lines [list .control "save i(vsense)"]
+    foreach code $codeList {
+        trim::checkCode $code
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set value [expr {(($code >> $bit) & 1) ? $level : 0}]
+            lappend lines "alter vtrim$bit dc = $value"
+        }
+        lappend lines op "let current = i(vsense)" "echo \"result isense_$code = \$&current\""
+    }
+    lappend lines .endc
+    return [join $lines \n]
+}
+
+# Build a deck that reads a list of codes in one run
+proc trim::readingDeck {title header netlist topLevel loads codeList level} {
+    return [join [list "* $title" $header ".include $netlist" ".include $topLevel" ".include $loads" \
+        [trim::readingFixture] [trim::readingControl $codeList $level] ".end"] \n]
 }
 
 # Whole deck text

@@ -137,7 +137,33 @@ The first three plots are made by `make plots` (`scripts/plots.tcl` with gnuplot
 
 ## Trim
 
-The trim runs at 27 C and 3.3 V and reads only ISENSE. `scripts/trim.tcl` steps the code through all 32 values in one transient, picks the code whose ISENSE lies nearest 100 uA, and verifies it in a fresh start-up, in which the units are measured in high mode and then in low mode. Each code adds 1.56% of the nominal current, so the trimmed current lies within 0.8% of target before mismatch. ISENSE at every code is kept in the trim log.
+The trim runs at 27 C and 3.3 V and reads only ISENSE, as a tester would. Each reading is the DC operating point of the whole macro, with the trim pins and MODE driven through their 1 kOhm resistors from DC sources and the choke and loads of the transient benches. ISENSE rises with the code, and each code adds about 1.56% of the nominal current, so the trimmed current lies within 0.8% of 100 uA before mismatch.
+
+### Production search
+
+`scripts/trim.tcl` finds the code by successive approximation from TRIM4 down. Each bit is set in turn and kept when ISENSE reads at or below 100 uA. The code found this way and the code above it are then compared, and the one nearer 100 uA is chosen (the lower one on a tie). Only one of the two is new to the search, so a part takes five readings, or six when the search ends at code 0. A part is rejected when the chosen code reads more than 1.6% (one step) from 100 uA. That happens when 100 uA lies outside the trim range, or when a step of the transfer falls instead of rising.
+
+The chosen code is then verified in a fresh start-up transient, which must repeat its reading within 0.5%, and the units are measured there in high mode and then in low mode. A failed simulation or verification stops the bench.
+
+You can run the search with your own reader through `trim::search reader target` in `scripts/trim_lib.tcl`. The reader is a command prefix that is called with a code and returns ISENSE in amperes. The result is a dict:
+
+| Key | Contents |
+|---|---|
+| `code` | the chosen code |
+| `readings` | the number of readings taken |
+| `current` | ISENSE at the chosen code |
+| `read` | each code read and its ISENSE, in the order read |
+
+### Characterisation sweep
+
+In the nominal run at 27 C, the bench also reads all 32 codes with the same DC deck in one ngspice run, and picks the code nearest 100 uA over the whole sweep. Mismatch samples run the search alone. The trim log keeps ISENSE at every code.
+
+| Figure | Meaning |
+|---|---|
+| `code`, `readings` | the code chosen by the search and its number of readings |
+| `code_sweep` | the code chosen by the sweep |
+| `code_difference` | `code` less `code_sweep`, which the row `trim_search_matches_sweep` holds at 0 |
+| `isense_codeNN_ua`, `largest_step_pct` | ISENSE at each code, and the largest step between adjacent codes as a share of 100 uA |
 
 ## Using it
 

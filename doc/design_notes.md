@@ -168,7 +168,7 @@ With the proposed beta draw the unit sigma still meets 4%, but the trimmed mean 
 
 ## Whole trim with mismatch
 
-The rows `trim_mismatch` and `trim_mismatch_low` run the whole trim procedure (sweep, choice, verification and the units at 27 C) on 30 mismatch samples at tt in CI, and judge the mean and three sigma of the trimmed mean of the units that are on. `make trim-mismatch` runs the same at slow and fast (`signoff sim -j 4 signoff/sikbias.toml trim --corner slow,fast --samples 30`), on the extracted core, and took 49 minutes of wall time with other work on the machine. Its results, the miss at fast included:
+The rows `trim_mismatch` and `trim_mismatch_low` run the whole trim procedure (choice of the code, verification and the units at 27 C) on 30 mismatch samples at tt in CI, and judge the mean and three sigma of the trimmed mean of the units that are on. `make trim-mismatch` runs the same at slow and fast (`signoff sim -j 4 signoff/sikbias.toml trim --corner slow,fast --samples 30`), on the extracted core, and took 49 minutes of wall time with other work on the machine. Its results, the miss at fast included:
 
 | Corner | High mode, mean minus and plus three sigma | Low mode | Within 0.96 to 1.04 mA | Run |
 |---|---|---|---|---|
@@ -290,6 +290,10 @@ The layout of array_core and its sign-off are described in the array_core layout
 | collector lines to VSS | 109 fF | 112 fF |
 
 A VSS shield track beside each collector track was not used, because it would add about as much collector capacitance to VSS as it removes coupling, and that capacitance raises the conductance too.
+
+## Trim readings
+
+The first tt run of the DC sweep of all 32 codes stopped with "ngspice printed no result isense_9". ngspice writes its notes on gmin stepping to stderr, and the bench sent stderr into the same log as the buffered stdout, so a note landed inside a result line. The bench now writes stderr to a log of its own (`NAME.stderr.log`), checks both logs for errors and reads the results from stdout alone.
 
 ## Bench run times
 
