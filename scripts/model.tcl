@@ -26,12 +26,14 @@ proc writeText {path text} {
 # Check one ngspice log for a failed run
 proc checkLog {name} {
     set log [file join $::folder $name.log]
-    if {![file readable $log]} {error "model: ngspice left no log for $name"}
-    set text [readText $log]
-    if {[regexp -line {^.*(Error|error:|Fatal|[Tt]imestep too small|simulation\(s\) aborted).*$} $text line]} {
-        error "model: ngspice reported on $name: $line"
+    set errors [file join $::folder $name.stderr.log]
+    foreach file [list $log $errors] {
+        if {![file readable $file]} {error "model: ngspice left no [file tail $file]"}
+        if {[regexp -line {^.*(Error|error:|Fatal|[Tt]imestep too small|simulation\(s\) aborted).*$} [readText $file] line]} {
+            error "model: ngspice reported on $name: $line"
+        }
     }
-    return $text
+    return [readText $log]
 }
 
 # Write one deck around a body and run it
@@ -43,7 +45,8 @@ proc simulate {name body {parameters {}}} {
     lappend lines $body
     writeText [file join $::folder $name.sp] [join $lines \n]
     puts "model: running $name"
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
+    # Keep stderr apart, because ngspice's gmin notes can land inside a result line
+    if {[catch {exec ngspice -b $name.sp > $name.log 2> $name.stderr.log} message]} {
         error "model: ngspice failed on $name: $message"
     }
     return [checkLog $name]
@@ -176,8 +179,8 @@ proc main {} {
             ".include [file join $::root benches ammeters.spice]" $text] \n]
     }
     puts "model: running sweep_high and sweep_low"
-    if {[catch {exec sh -c {ngspice -b sweep_high.sp > sweep_high.log 2>&1 & high=$!
-            ngspice -b sweep_low.sp > sweep_low.log 2>&1; low=$?; wait $high; exit $(( $? | low ))}} message]} {
+    if {[catch {exec sh -c {ngspice -b sweep_high.sp > sweep_high.log 2> sweep_high.stderr.log & high=$!
+            ngspice -b sweep_low.sp > sweep_low.log 2> sweep_low.stderr.log; low=$?; wait $high; exit $(( $? | low ))}} message]} {
         error "model: ngspice failed on the macro sweep: $message"
     }
     set transistors [dict create]

@@ -73,7 +73,7 @@ proc yield::sigmas {records} {
     set copies {}
     foreach record $records {
         lappend senses [expr {[dict get $record reference] * [dict get $record sense]}]
-        lappend copies [expr {[dict get $record feed] / [dict get $record sense]}]
+        lappend copies [expr {double([dict get $record feed]) / [dict get $record sense]}]
     }
     dict set result reference [expr {[yield::sigma $senses] / abs([yield::mean $senses])}]
     dict set result copy [expr {[yield::sigma $copies] / abs([yield::mean $copies])}]
