@@ -33,7 +33,7 @@ btemp tk 0 v=temper+273.15
 
 .options method=gear reltol=1e-4
 .control
-save i(vcoll) i(vcc) v(xr) v(tk)
+save i(vcoll) i(vcc) v(xr) v(tk) v(vdd)
 let ramps = vector(3)
 let ramps[0] = 1u
 let ramps[1] = 10u
@@ -64,6 +64,18 @@ while index < 3
 
 * Mean unit current at its peak, ten units on
   let unit_peak = vecmax(i(vcoll))/10*1000
+
+* Keep each ramp's waveform for the datasheet
+  let unit_ma = i(vcoll)/10*1000
+  if index = 0
+    wrdata startup_1us.dat unit_ma v(vdd)
+  end
+  if index = 1
+    wrdata startup_10us.dat unit_ma v(vdd)
+  end
+  if index = 2
+    wrdata startup_1ms.dat unit_ma v(vdd)
+  end
 
   echo "ramp_us = $&ramp_now"
   echo "unit_error_pct = $&error"

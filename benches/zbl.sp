@@ -51,6 +51,7 @@ alterparam base_ac = 1
 reset
 ac dec 100 1 5meg
 let z_base = mag(v(base0))
+wrdata zbase_wave.dat z_base
 let z_base_max = vecmax(z_base)/1000
 let z_base_min = vecmin(z_base)/1000
 echo "z_base_max_kohm = $&z_base_max"

@@ -10,7 +10,7 @@ A delta-Vbe reference sets IREF. A cascoded mirror feeds 200 x IREF into a repli
                                                           |  '--> servo_amp bias, replica buffer bias
                                                           '--> follower bias
  COLL --200 kOhm--+--2 pF-- VSS
-                  '--buffer--> XREF --R_X 150 ohm-- X = replica collector
+                  '--buffer--> XREF --R_X 120 ohm-- X = replica collector
  XREF ----------------------(-) servo_amp (+)---------- X
                                       |
                                       v  gate
