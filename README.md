@@ -109,7 +109,7 @@ The replica's target is the DC level of COLL. A 200 kOhm and 2 pF low-pass takes
 | DRC | zero errors (array_core) |
 | LVS | match (array_core) |
 | Extracted runs | every macro bench on the extracted array_core |
-| Model | real-number model with a self-checking testbench in `make test`, not yet compared with the transistors |
+| Model | real-number model with a self-checking testbench in `make test`, compared with the transistors at every corner by the `model` bench, and a yield run on it (`make yield`) |
 | Datasheet | not written |
 
 ![Start-up and mode steps at tt](doc/plots/macro_tt.png)
@@ -181,6 +181,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, a Python w
 | `make crossings` | each block's shortest bench at the crossings of the corners, into `build/crossings.txt` |
 | `make mismatch-beta` | the mismatch bench with a base-current draw, 30 samples at tt and slow, into `build/mismatch_beta.txt` |
 | `make trim-mismatch` | the whole trim with 30 mismatch samples at slow and fast (`JOBS=N` cores) |
+| `make yield` | 1000 parts drawn on the model with the sigmas of 30 mismatch samples at tt, each trimmed by the production search, into `build/yield/yield.txt` |
 
 CI runs `.ci/run`, which calls `make test`. A whole run takes about 17 minutes on 8 cores, most of it in the 30 whole trims with mismatch.
 
@@ -209,7 +210,7 @@ vvp build/model_test/sikbias_model_tb.vvp +params=tests/cases/model_params_known
 
 The testbench picks its hand-worked answers by the corner that the parameter file names, so it also runs on `tests/cases/model_params_known_offset.txt`. It prints a line for every check and exits non-zero if any fails. `tclsh tests/run.tcl` runs both files and the broken ones.
 
-The parameters are read at time 0 from the file given by `+params=FILE`, or by the module parameter `PARAMS` when no plusarg is given. Each line holds a key and a value, and `#` starts a comment. A missing file, a value that is not a number, or a key that is unknown, repeated or missing stops the simulation with `$fatal`, and vvp exits non-zero. The only parameter files so far are the testbench's, whose round numbers are not characterised values.
+The parameters are read at time 0 from the file given by `+params=FILE`, or by the module parameter `PARAMS` when no plusarg is given. Each line holds a key and a value, and `#` starts a comment. A missing file, a value that is not a number, or a key that is unknown, repeated or missing stops the simulation with `$fatal`, and vvp exits non-zero. The `model` bench (`scripts/model.tcl`) writes a parameter file at each corner, `model_params.txt` in its run folder, from the blocks simulated alone, and compares the model with the whole macro on transistors at every code in both modes. On schematics the largest per-unit error was 0.234% at tt, 0.242% at slow and 0.391% at fast against the specification's 2% (`signoff sim signoff/sikbias.toml model --corner CORNER`). `make yield` draws 1000 parts on the model and trims each by the production search (see the design notes, "Yield on the model").
 
 | Key | Meaning | Unit |
 |---|---|---|
@@ -236,6 +237,8 @@ The parameters are read at time 0 from the file given by `+params=FILE`, or by t
 | `scripts/` | trim procedure, block runner, crossings and base-current draw runs, plots |
 | `layout/` | the array_core layout script, its EXTBlock step and its plot; `doc/layout.md` describes the drawn core |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `model/` | the real-number model and its testbench |
+| `model/` | the real-number model, its testbench and the harnesses that the model bench, the yield run and the temperature curves use |
+| `design/sikbias.sym` | xschem symbol of the product `sikbias`, whose netlist includes `design/sikbias.spice`; you include the cell netlists from `build/netlist/` beside it |
+| `LICENSE` | Apache License 2.0 |
 | `tests/` | script tests, their cases and the planted faults |
 | `doc/` | design review, design notes, layout guide and plots |

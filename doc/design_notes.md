@@ -295,6 +295,18 @@ A VSS shield track beside each collector track was not used, because it would ad
 
 The first tt run of the DC sweep of all 32 codes stopped with "ngspice printed no result isense_9". ngspice writes its notes on gmin stepping to stderr, and the bench sent stderr into the same log as the buffered stdout, so a note landed inside a result line. The bench now writes stderr to a log of its own (`NAME.stderr.log`), checks both logs for errors and reads the results from stdout alone.
 
+## Model against the transistors
+
+The `model` bench characterises the blocks alone at each corner (the reference, ladder and mirror over every code, temperature and supply, the array with its switches and RF couplings over the base line in each mode, the follower at the working base line, and the servo op-amp at that gate level), writes the model's parameters, then steps all 32 codes in one 72 us transient a mode on the whole macro and runs the model in Icarus at the same codes. The largest per-unit error was 0.234% at tt, 0.242% at slow and 0.391% at fast, at code 0 or 31 (`signoff sim signoff/sikbias.toml model --corner CORNER`, on schematics, about 110 s of wall time a corner). The residue follows the code, because the model holds the mirror and unit ratios at their code-16 values.
+
+**Servo offset read at the wrong output level.** The first fast run gave 2.40% against 2%. The op-amp offset was read where its output crossed 2.0 V, and at fast the output stage tops out near 2.02 V, so the bench read 5.56 mV where the loop works at 0.61 mV. The bench now finds the follower gate that holds the base line where the replica carries IFEED, and reads the offset at that level (1.48 V at fast), which gave the 0.391% above.
+
+**Planted fault.** Trim bits 1 and 2 swapped at the top level leave code 16 untouched, so the function rows and the 32-code trim still pass, but codes such as 2 and 4 trade places. The model row read 3.99% at tt on the patched copy (`signoff sim signoff/sikbias.toml model --corner tt` in a copy with `tests/faults/trim_bits_middle_swapped.patch` applied).
+
+## Yield on the model
+
+`make yield` runs the model bench at tt with 30 mismatch samples, in which each sample characterises the blocks alone and skips the macro sweep, and takes the sigmas from those samples: ISENSE at code 16 3.13% (the reference as the trim sees it through the sense copy), the feed copy against the sense copy 0.19%, the replica 0.68%, each unit about its own sample's mean 0.71%, and the op-amp offset 0.66 mV. It draws 1000 parts with these sigmas on the tt parameters, trims each by the production search, and judges the trimmed mean of the units that are on in both modes. On the run made here (`tclsh scripts/yield.tcl` on `signoff sim -j 4 signoff/sikbias.toml model --corner tt --samples 30`), every part was trimmed in 5 readings, the trimmed mean at 27 C spread from -2.81% to +2.62% in high mode and from -3.11% to +2.87% in low mode (three sigma), and 1000 of 1000 parts lay within 4% at 27 C and within 10% of the PTAT target at -40 and 85 C. These figures come from the model, on schematic sigmas at tt alone.
+
 ## Bench run times
 
 Wall time of each run of each bench at each corner in the last whole CI run (`bash .ci/run` in a clean clone on commit 1a02fbd, `signoff run` on 8 cores, one ngspice thread a run), from the times of each run's deck and last output file. The macro bench runs twice a corner (the default choke of 8.2 ohm and the `at` value of 0.2 ohm of the choke rows). The startup bench runs once a corner, four more times at the slow corner moved to 85 C (two supplies, two codes) and once more at the fast corner moved to -40 C. The trim bench runs three temperatures a corner, and 30 mismatch samples at tt.
