@@ -297,7 +297,7 @@ The first tt run of the DC sweep of all 32 codes stopped with "ngspice printed n
 
 ## Model against the transistors
 
-The `model` bench characterises the blocks alone at each corner (the reference, ladder and mirror over every code, temperature and supply, the array with its switches and RF couplings over the base line in each mode, the follower at the working base line, and the servo op-amp at that gate level), writes the model's parameters, then steps all 32 codes in one 72 us transient a mode on the whole macro and runs the model in Icarus at the same codes. The largest per-unit error was 0.234% at tt, 0.242% at slow and 0.391% at fast, at code 0 or 31 (`signoff sim signoff/sikbias.toml model --corner CORNER`, on schematics, about 110 s of wall time a corner). The residue follows the code, because the model holds the mirror and unit ratios at their code-16 values.
+The `model` bench characterises the blocks alone at each corner (the reference, ladder and mirror over every code, temperature and supply, the array with its switches and RF couplings over the base line in each mode, the follower at the working base line, and the servo op-amp at that gate level), writes the model's parameters, then steps all 32 codes in one 72 us transient a mode on the whole macro and runs the model in Icarus at the same codes. The largest per-unit error was 0.234% at tt, 0.242% at slow and 0.391% at fast, at code 0 or 31 (`signoff sim signoff/sikbias.toml model --corner CORNER`, on schematics, about 110 s of wall time a corner). The residue follows the code, because the model holds the mirror and unit ratios at their code-16 values. The whole CI run (`bash .ci/run` in a clean clone on commit f2d919f) gave 0.234%, 0.240% and 0.391% on the extracted core.
 
 **Servo offset read at the wrong output level.** The first fast run gave 2.40% against 2%. The op-amp offset was read where its output crossed 2.0 V, and at fast the output stage tops out near 2.02 V, so the bench read 5.56 mV where the loop works at 0.61 mV. The bench now finds the follower gate that holds the base line where the replica carries IFEED, and reads the offset at that level (1.48 V at fast), which gave the 0.391% above.
 
@@ -324,4 +324,4 @@ Wall time of each run of each bench at each corner in the last whole CI run (`ba
 | sequence | 26 s | 35 s | 28 s |
 | rf | 23 s | 33 s | 26 s |
 
-The spec check of `signoff/sikbias.toml` took 1216 s and its planted fault 71 s of wall time. The whole CI run took 21.8 minutes of wall time and about 160 minutes of CPU, most of it in the 30 whole trims with mismatch. The final run on commit 684999a, which adds a macro run at the fast corner moved to -40 C and 3.0 V, took 19.7 minutes of wall time and about 144 minutes of CPU, with 1100 s in the spec check and 62 s in the planted fault. Outside CI, `make trim-mismatch` at fast alone took about 15 minutes with eight runs at once, `make mismatch-beta` 7 minutes with three, `make crossings` 1.6 minutes with four and `make rf-drive` 35 minutes.
+The spec check of `signoff/sikbias.toml` took 1216 s and its planted fault 71 s of wall time. The whole CI run took 21.8 minutes of wall time and about 160 minutes of CPU, most of it in the 30 whole trims with mismatch. The final run on commit 684999a, which adds a macro run at the fast corner moved to -40 C and 3.0 V, took 19.7 minutes of wall time and about 144 minutes of CPU, with 1100 s in the spec check and 62 s in the planted fault. The run that adds the model bench, its planted fault and the production search (`bash .ci/run` in a clean clone with an empty HOME, commit f2d919f) took 17.2 minutes of wall time and about 127 minutes of CPU, with 872 s in the spec check and 140 s in the two planted faults of `signoff/sikbias.toml`. Outside CI, `make trim-mismatch` at fast alone took about 15 minutes with eight runs at once, `make mismatch-beta` 7 minutes with three, `make crossings` 1.6 minutes with four and `make rf-drive` 35 minutes.
