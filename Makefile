@@ -67,11 +67,10 @@ test: test-scripts signoff
 clean:
 	rm -rf build
 
-# Datasheet plots from the benches at tt and the last whole run
-plots: netlist
-	signoff sim signoff/sikbias.toml macro --corner tt
-	signoff sim signoff/sikbias.toml loop --corner tt
-	tclsh scripts/plots.tcl
+# Datasheet plots from the folder of a whole sign-off run, which make test leaves in build/signoff/sikbias
+RUN ?= build/signoff/sikbias
+plots:
+	tclsh scripts/plots.tcl $(RUN)
 
 # Runs outside CI, recorded in the design notes
 .PHONY: crossings mismatch-beta trim-mismatch yield

@@ -44,7 +44,9 @@ let target = 1e-3*v(tk)[0]/300.15
 * Keep the waveforms for the datasheet plots
 let unit_ma = ion*1000
 let on_ma = ilow*1000
-wrdata macro_wave.dat unit_ma on_ma v(vdd) v(mode)
+let unit0_ma = i(vc0)*1000
+let unit1_ma = i(vc1)*1000
+wrdata macro_wave.dat unit_ma on_ma v(vdd) v(mode) unit0_ma unit1_ma
 
 * Finals of each mode
 meas tran high_a avg ion from=19u to=19.9u

@@ -38,6 +38,7 @@ let units = vector(10)
 foreach unit 0 1 2 3 4 5 6 7 8 9
   meas tran unit_now avg i(vc$unit) from=7u to=8u
   let units[$unit] = unit_now
+  echo "mismatch: unit $unit $&unit_now"
 end
 meas tran replica avg i(vcr) from=7u to=8u
 meas tran sense avg i(vsense) from=7u to=8u

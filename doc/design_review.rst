@@ -26,6 +26,16 @@ the specification, the plan, the kit notes, the limits and the built netlists, a
 ran 16 reduced copies of the start-up and macro decks at the crossings. It found cases
 27 to 29.
 
+The drawn core and the model were reviewed by running the project's own loop, macro
+and zbl benches with the extracted core at crossings of process against passives
+that the three sign-off corners don't reach, the model bench at other temperatures
+and supplies, and a product-level deck of the macro with DC supplies. It found cases
+30 to 32, which are not mended yet and stand in the pending list. Two runs showed no
+fault: a plain ``.op`` of the product macro finds its operating point at tt, slow
+and fast in both modes, and the model held its per-unit error to 0.43% at -40 C,
+0.22% at 85 C, 0.17% at 3.0 V and 0.31% at 3.6 V with parameters characterised at
+27 C and 3.3 V (tt).
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 9 27 22
@@ -57,7 +67,7 @@ ran 16 reduced copies of the start-up and macro decks at the crossings. It found
        follower gm gives more than 30 ohm.
      - serious
      - Follower open-loop impedance of 20 ohm or less at the weakest corner, and
-       the loop bench prints the peak of 1/|1+T|.
+       the loop bench prints the peak of 1/\|1+T\|.
      - ``baseline_z`` with a dense sweep; ``loop`` sensitivity peak
    * - 4
      - Trimmed mean with mismatch. The trim reads a copy of IREF and can't see the
@@ -289,3 +299,32 @@ ran 16 reduced copies of the start-up and macro decks at the crossings. It found
        at slow rose from 1.51 to 1.76 us. The cause is not the feed clamp.
      - ``edge_dip_cold_fast`` and ``edge_peak_cold_fast``: ``macro`` at the fast
        corner moved to -40 C and 3.0 V
+   * - 30
+     - Servo loop at ff with bcs passives, -40 C, 3.0 and 3.6 V, and at ss with bcs
+       passives, -40 C, 3.0 V. The phase margin is 44.1 to 46.4 deg in both modes
+       against 50. The replica stage's gain falls as the ballast drop D grows
+       against VT, and D runs from 16 mV (cold, bcs) to 277 mV (hot, wcs), so the
+       crossover moves from 0.4 to 2.5 MHz and, cold, meets the pole of the
+       ballast and the base node. The reduced servo deck of ``make crossings``
+       read 53.5 deg at the same crossing, so it does not stand in for the loop.
+     - serious
+     - Open. A crossover held within a narrow band whatever D is.
+     - ``servo_pm_cold_fast`` in the pending list; a crossings run made of the
+       whole-macro benches
+   * - 31
+     - Mode change at ss with wcs passives, 85 C, 3.0 V. ``settle_mode`` is
+       2.90 us against 2 us. Each switch gate is charged through a 0.3/60 um PMOS
+       into a 13.5 um MIM capacitor, so the units that turn on start about 1 us
+       after MODE, and the loop is slowest there.
+     - serious
+     - Open. Switch edges whose slope is set by a bias current into the gate
+       capacitance, with the dead time cut.
+     - ``settle_mode_hot_slow`` in the pending list
+   * - 32
+     - Mode edges at ff with bcs passives, -40 C, 3.6 V. Units 0 and 1 reach
+       +30.1% and -30.5% against 25%. ``edge_peak_cold_fast`` and
+       ``edge_dip_cold_fast`` run at 3.0 V alone, and the gate drive and the edges
+       are larger at 3.6 V.
+     - serious
+     - Open. The controlled edges of case 31, and both rows at both supply ends.
+     - ``edge_cold_fast_high_supply`` in the pending list

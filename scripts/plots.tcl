@@ -2,89 +2,145 @@
 # Datasheet plots
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+set run [file normalize [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build signoff sikbias]}]]
 set out [file join $root doc plots]
-file mkdir $out
+set work [file join $root build plots]
+file mkdir $out $work
+set corners {tt slow fast}
+set colours {tt "#1f5fbf" slow "#c0392b" fast "#2e8b3a"}
+set terminal "set terminal pngcairo size 900,520 font 'sans,10'"
+
+proc fail {message} {
+    puts stderr "plots: $message"
+    exit 1
+}
 
 proc need {path} {
     if {![file readable $path]} {
-        puts stderr "plots: missing $path; run the benches first (make plots does)"
-        exit 1
+        fail "missing $path; give the folder of a whole signoff run"
     }
     return $path
 }
 
-proc gnuplot {script} {
-    puts "plots: gnuplot"
-    if {[catch {exec gnuplot << $script} message]} {
-        puts stderr "plots: gnuplot failed: $message"
-        exit 1
-    }
-}
-
-set sim [file join $root build signoff]
-set terminal "set terminal pngcairo size 800,480 font 'sans,10'"
-
-# Plot start-up and mode steps at tt
-set wave [need [file join $sim sikbias.sim.macro spec macro tt macro_wave.dat]]
-puts "plots: macro waveforms"
-gnuplot "$terminal
-set output '[file join $out macro_tt.png]'
-set title 'Start-up, high, low and high mode at tt (3.3 V, 27 C), trim code 16'
-set xlabel 'time (us)'
-set ylabel 'unit current (mA)'
-set y2label 'VDD, MODE (V)'
-set ytics nomirror
-set y2tics
-set yrange \[0:1.2\]
-set y2range \[0:4\]
-set key bottom right
-plot '$wave' using (\$1*1e6):2 with lines lw 2 title 'mean of ten units', \
-     '' using (\$3*1e6):4 with lines lw 2 title 'mean of units 0 and 1', \
-     '' using (\$5*1e6):6 axes x1y2 with lines dt 2 title 'VDD', \
-     '' using (\$7*1e6):8 axes x1y2 with lines dt 3 title 'MODE'"
-
-# Plot loop gain in both modes at tt
-set high [need [file join $sim sikbias.sim.loop spec loop tt loop_high.dat]]
-set low [need [file join $sim sikbias.sim.loop spec loop tt loop_low.dat]]
-puts "plots: loop gain"
-gnuplot "$terminal
-set output '[file join $out loop_tt.png]'
-set title 'Servo loop gain at tt (3.3 V, 27 C)'
-set logscale x
-set xlabel 'frequency (Hz)'
-set ylabel 'gain (dB)'
-set y2label 'phase (deg)'
-set ytics nomirror
-set y2tics
-set grid
-plot '$high' using 1:2 with lines lw 2 title 'gain, high mode', \
-     '$low' using 1:2 with lines dt 2 title 'gain, low mode', \
-     '$high' using 3:4 axes x1y2 with lines lw 2 title 'phase, high mode', \
-     '$low' using 3:4 axes x1y2 with lines dt 2 title 'phase, low mode'"
-
-# Plot the trim transfer at every corner from the last whole run
-set series {}
-foreach corner {tt slow fast} {
-    set log [need [file join $sim sikbias spec trim ${corner}_temp_27 command.log]]
-    set data [file join $root build plots trim_$corner.dat]
-    file mkdir [file dirname $data]
-    set channel [open $log]
+proc slurp {path} {
+    set channel [open [need $path]]
     set text [read $channel]
     close $channel
-    set points [regexp -all -inline -line {^isense_code(\d+)_ua = (\S+)$} $text]
-    if {[llength $points] != 96} {
-        puts stderr "plots: $log holds [expr {[llength $points] / 3}] codes, not 32"
-        exit 1
-    }
-    set channel [open $data w]
-    foreach {line code current} $points {
-        puts $channel "[scan $code %d] $current"
-    }
-    close $channel
-    lappend series "'$data' using 1:2 with linespoints title '$corner'"
+    return $text
 }
-puts "plots: trim transfer"
-gnuplot "$terminal
+
+# Read one figure that a bench printed as NAME = VALUE, exactly once
+proc figure {path name} {
+    set values [regexp -all -inline -line "^$name = (\\S+)\$" [slurp $path]]
+    if {[llength $values] != 2 || ![string is double -strict [lindex $values 1]]} {
+        fail "$path holds [expr {[llength $values] / 2}] readable values of $name, not one"
+    }
+    return [lindex $values 1]
+}
+
+proc gnuplot {name script} {
+    puts "plots: $name"
+    if {[catch {exec gnuplot << $script} message]} {
+        fail "gnuplot failed on $name: $message"
+    }
+}
+
+proc colour {corner} {
+    return [dict get $::colours $corner]
+}
+
+proc bench {name corner {file ""}} {
+    set folder [file join $::run spec $name $corner]
+    return [expr {$file eq "" ? $folder : [need [file join $folder $file]]}]
+}
+
+proc writeData {name lines} {
+    set path [file join $::work $name]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# Mean unit current against temperature, model curves with the transistor trim points
+set model [file join $work curves.vvp]
+if {[catch {exec iverilog -g2012 -o $model [file join $root model sikbias_model.sv] \
+        [file join $root model sikbias_model_curves.sv]} message]} {
+    fail "iverilog failed on the curves harness: $message"
+}
+set panels {}
+foreach corner $corners {
+    set params [bench model $corner model_params.txt]
+    set vdd [lindex [regexp -inline -line {^char_vdd\s+(\S+)} [slurp $params]] 1]
+    set log27 [bench trim ${corner}_temp_27 command.log]
+    set code [figure $log27 code]
+    if {[catch {exec vvp -n $model +params=$params +vdd=$vdd +code=$code} output]} {
+        fail "the model failed at $corner: $output"
+    }
+
+    # Split the output into its four curves, which come in the harness's order even when both codes are 16
+    set curves {}
+    set previous ""
+    foreach {line mode curveCode temp current} [regexp -all -inline -line {^curve (high|low) (\d+) (-?\d+) (\S+)$} $output] {
+        if {"$mode $curveCode" ne $previous} {
+            lappend curves {}
+            set previous "$mode $curveCode"
+        }
+        lset curves end [concat [lindex $curves end] [list "$temp [expr {$current / 1000.0}]"]]
+    }
+    if {[llength $curves] != 4} {fail "the model gave [llength $curves] curves at $corner, not 4"}
+    set series {}
+    foreach curve $curves name {high_16 low_16 high_trimmed low_trimmed} style {
+        "lw 2 dt 2" "lw 1 dt 3" "lw 2" "lw 1 dt 4"} title [list "high mode, code 16" "low mode, code 16" \
+        "high mode, code $code" "low mode, code $code"] {
+        if {[llength $curve] != 26} {fail "the model gave [llength $curve] temperatures at $corner, not 26"}
+        set file [writeData temperature_${corner}_$name.dat $curve]
+        lappend series "'$file' using 1:2 with lines $style lc rgb '[colour $corner]' title '$title'"
+    }
+
+    # Transistor points: trimmed mean at -40, 27 and 85 C, and code 16 at 27 C
+    set points {}
+    foreach temp {-40 27 85} {
+        set log [bench trim ${corner}_temp_$temp command.log]
+        set error [figure $log mean_error_pct]
+        lappend points "$temp [expr {(1 + $error / 100.0) * ($temp + 273.15) / 300.15}]"
+    }
+    set untrimmed [expr {1 + [figure $log27 untrimmed_error_pct] / 100.0}]
+    set trimmedFile [writeData temperature_${corner}_trimmed.dat $points]
+    set untrimmedFile [writeData temperature_${corner}_untrimmed.dat [list "27 $untrimmed"]]
+    lappend series "'$trimmedFile' using 1:2 with points pt 7 ps 1.2 lc rgb 'black' title 'transistors, code $code, high'"
+    lappend series "'$untrimmedFile' using 1:2 with points pt 6 ps 1.2 lc rgb 'black' title 'transistors, code 16, high'"
+    lappend series "(x + 273.15)/300.15 with lines dt 1 lc rgb 'gray' title 'target T/300 K'"
+    lappend panels "set title '$corner, [format %.1f $vdd] V'
+plot \[-40:85\] [join $series {, }]"
+}
+gnuplot "unit current against temperature" "set terminal pngcairo size 1200,440 font 'sans,9'
+set output '[file join $out temperature.png]'
+set multiplot layout 1,3 title 'Mean unit current against temperature, before trim (code 16) and after trim'
+set xlabel 'temperature (C)'
+set ylabel 'mean unit current (mA)'
+set yrange \[0.65:1.45\]
+set grid
+set key bottom right font 'sans,8'
+[join $panels \n]
+unset multiplot"
+
+# ISENSE against code at 27 C and 3.3 V
+set series {}
+foreach corner $corners {
+    set log [bench trim ${corner}_temp_27 command.log]
+    set points [regexp -all -inline -line {^isense_code(\d+)_ua = (\S+)$} [slurp $log]]
+    if {[llength $points] != 96} {
+        fail "$log holds [expr {[llength $points] / 3}] codes, not 32"
+    }
+    set lines {}
+    foreach {line code current} $points {
+        lappend lines "[scan $code %d] $current"
+    }
+    set file [writeData trim_$corner.dat $lines]
+    lappend series "'$file' using 1:2 with linespoints pt 7 ps 0.6 lc rgb '[colour $corner]' title '$corner, code [figure $log code]'"
+}
+gnuplot "trim transfer" "$terminal
 set output '[file join $out trim_transfer.png]'
 set title 'ISENSE against trim code at 27 C and 3.3 V, each process corner'
 set xlabel 'trim code'
@@ -93,4 +149,160 @@ set grid
 set key top left
 set arrow from 0,100 to 31,100 nohead dt 2
 plot [join $series {, }]"
-puts "plots: written to $out"
+
+# Base-line and base-node impedance against frequency
+set line {}
+set base {}
+foreach corner $corners {
+    set line_file [bench zbl $corner zbl_wave.dat]
+    set base_file [bench zbl $corner zbase_wave.dat]
+    lappend line "'$line_file' using 1:2 with lines lw 2 lc rgb '[colour $corner]' title '$corner'"
+    lappend base "'$base_file' using 1:(\$2/1000) with lines lw 2 lc rgb '[colour $corner]' title '$corner'"
+}
+gnuplot "impedance" "set terminal pngcairo size 1100,440 font 'sans,10'
+set output '[file join $out impedance.png]'
+set multiplot layout 1,2 title 'Impedance against frequency, high mode, trim code 16'
+set logscale x
+set format x '10^{%L}'
+set grid
+set xlabel 'frequency (Hz)'
+set key top left
+set title 'base line BL'
+set ylabel '|Z| (ohm)'
+set yrange \[0:45\]
+set arrow 1 from 1,30 to 5e6,30 nohead dt 2
+plot \[1:5e6\] [join $line {, }]
+unset arrow 1
+set title 'unit base BASE0'
+set ylabel '|Z| (kOhm)'
+set autoscale y
+plot \[1:5e6\] [join $base {, }]
+unset multiplot"
+
+# Loop gain and phase in both modes
+set gain {}
+set phase {}
+foreach corner $corners {
+    foreach mode {high low} style {"lw 2" "lw 1 dt 2"} {
+        set file [bench loop $corner loop_$mode.dat]
+        lappend gain "'$file' using 1:2 with lines $style lc rgb '[colour $corner]' title '$corner, $mode'"
+        lappend phase "'$file' using 3:4 with lines $style lc rgb '[colour $corner]' title '$corner, $mode'"
+    }
+}
+gnuplot "loop gain" "set terminal pngcairo size 1100,440 font 'sans,10'
+set output '[file join $out loop.png]'
+set multiplot layout 1,2 title 'Servo loop gain, trim code 16'
+set logscale x
+set format x '10^{%L}'
+set grid
+set xlabel 'frequency (Hz)'
+set key bottom left font 'sans,8'
+set title 'gain'
+set ylabel 'loop gain (dB)'
+plot \[1e3:1e8\] [join $gain {, }]
+set title 'phase'
+set ylabel 'phase (deg)'
+plot \[1e3:1e8\] [join $phase {, }]
+unset multiplot"
+
+# Start-up on the three ramps
+set panels {}
+foreach ramp {1us 10us 1ms} scale {1e6 1e6 1e3} unit {us us ms} {
+    set series {}
+    foreach corner $corners {
+        set file [bench startup $corner startup_$ramp.dat]
+        lappend series "'$file' using (\$1*$scale):2 with lines lw 2 lc rgb '[colour $corner]' title '$corner'"
+    }
+    set file [bench startup tt startup_$ramp.dat]
+    lappend series "'$file' using (\$3*$scale):4 axes x1y2 with lines dt 2 lc rgb 'gray' title 'VDD, tt'"
+    lappend panels "set title '[string map {us " us" ms " ms"} $ramp] ramp'
+set xlabel 'time ($unit)'
+plot [join $series {, }]"
+}
+gnuplot "start-up" "set terminal pngcairo size 1200,420 font 'sans,9'
+set output '[file join $out startup.png]'
+set multiplot layout 1,3 title 'Mean unit current through supply ramps from zero, high mode, trim code 16'
+set ylabel 'mean unit current (mA)'
+set y2label 'VDD (V)'
+set ytics nomirror
+set y2tics
+set yrange \[0:1.8\]
+set y2range \[0:4\]
+set grid
+set key bottom right font 'sans,8'
+[join $panels \n]
+unset multiplot"
+
+# Units 0 and 1 through both mode edges
+set fall {}
+set rise {}
+foreach corner $corners {
+    set file [bench macro $corner macro_wave.dat]
+    foreach unit {0 1} column {10 12} style {"lw 2" "lw 1 dt 2"} {
+        set x [expr {$column - 1}]
+        lappend fall "'$file' using ((\$$x-20e-6)*1e6):(\$$column) with lines $style lc rgb '[colour $corner]' title '$corner, unit $unit'"
+        lappend rise "'$file' using ((\$$x-30e-6)*1e6):(\$$column) with lines $style lc rgb '[colour $corner]' title '$corner, unit $unit'"
+    }
+}
+gnuplot "mode step" "set terminal pngcairo size 1100,440 font 'sans,10'
+set output '[file join $out mode_step.png]'
+set multiplot layout 1,2 title 'Units 0 and 1 through the mode edges, trim code 16'
+set grid
+set xlabel 'time after the MODE edge (us)'
+set ylabel 'unit current (mA)'
+set yrange \[0.5:1.5\]
+set key bottom right font 'sans,8'
+set title 'high to low'
+plot \[-0.5:4\] [join $fall {, }]
+set title 'low to high'
+plot \[-0.5:4\] [join $rise {, }]
+unset multiplot"
+
+# Mismatch spread of the units and of the trimmed mean
+set series {}
+foreach corner $corners {
+    set lines {}
+    set folders [glob -nocomplain -types d [file join $run spec mismatch ${corner}_sample_*]]
+    foreach folder $folders {
+        set units [regexp -all -inline -line {^mismatch: unit (\d) (\S+)$} [slurp [file join $folder run.log]]]
+        if {[llength $units] != 30} {fail "$folder holds [expr {[llength $units] / 3}] unit currents, not 10"}
+        set sum 0.0
+        foreach {line unit current} $units {set sum [expr {$sum + $current}]}
+        set mean [expr {$sum / 10}]
+        foreach {line unit current} $units {lappend lines [expr {($current / $mean - 1) * 100}]}
+    }
+    if {[llength $folders] < 2} {fail "the run holds [llength $folders] mismatch samples at $corner"}
+    set file [writeData units_$corner.dat $lines]
+    lappend series "'$file' using (bin(\$1)):(1) smooth frequency with steps lw 2 lc rgb '[colour $corner]' title '$corner, [llength $folders] samples'"
+}
+set trimmed {}
+set folders [glob -nocomplain -types d [file join $run spec trim tt_temp_27_sample_*]]
+foreach folder $folders {
+    set log [file join $folder command.log]
+    lappend trimmed "[figure $log mean_ma] [figure $log mean_low_ma]"
+}
+if {[llength $folders] < 2} {fail "the run holds [llength $folders] trim mismatch samples at tt"}
+set trimmedFile [writeData trimmed_tt.dat $trimmed]
+gnuplot "mismatch" "set terminal pngcairo size 1100,440 font 'sans,10'
+set output '[file join $out mismatch.png]'
+set multiplot layout 1,2 title 'Mismatch spread'
+set grid
+set style fill transparent solid 0.2
+set title 'each unit against its sample mean, high mode, code 16'
+set xlabel 'unit current error (%)'
+set ylabel 'units'
+binwidth = 0.5
+bin(x) = binwidth*floor(x/binwidth) + binwidth/2
+plot [join $series {, }]
+set title 'trimmed mean at 27 C, tt, [llength $folders] samples'
+set xlabel 'trimmed mean (mA)'
+set ylabel 'samples'
+binwidth = 0.005
+set boxwidth binwidth
+set arrow 1 from 0.96, graph 0 to 0.96, graph 1 nohead dt 2
+set arrow 2 from 1.04, graph 0 to 1.04, graph 1 nohead dt 2
+plot \[0.95:1.05\] '$trimmedFile' using (bin(\$1)):(1) smooth frequency with boxes lc rgb '#1f5fbf' title 'ten units, high mode', \
+     '' using (bin(\$2)):(1) smooth frequency with steps lw 2 lc rgb '#c0392b' title 'units 0 and 1, low mode'
+unset multiplot"
+
+puts "plots: written to $out from $run"
