@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-plot run test test-scripts signoff block rf-drive plots clean
+.PHONY: all netlist layout layout-plot run test test-scripts signoff block rf-drive plots datasheet-table clean
 
 all: netlist
 
@@ -71,6 +71,9 @@ clean:
 RUN ?= build/signoff/sikbias
 plots:
 	tclsh scripts/plots.tcl $(RUN)
+
+datasheet-table:
+	tclsh scripts/datasheet_table.tcl $(RUN) doc/datasheet.md
 
 # Runs outside CI, recorded in the design notes
 .PHONY: crossings mismatch-beta trim-mismatch yield

@@ -36,6 +36,12 @@ and fast in both modes, and the model held its per-unit error to 0.43% at -40 C,
 0.22% at 85 C, 0.17% at 3.0 V and 0.31% at 3.6 V with parameters characterised at
 27 C and 3.3 V (tt).
 
+The choke's DC resistance range in the datasheet was set afterwards by macro runs at
+0.2, 12, 20, 30 and 50 ohm (design notes, "Choke DC resistance range"). The replica
+holds the DC current to 30 ohm at every corner, and the mode-edge dip at the fast
+corner moved to -40 C and 3.0 V passes 25% from 20 ohm, so the datasheet gives 0.2
+to 12 ohm. This is a limit of use, stated in the datasheet, and not a new case.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 9 27 22

@@ -54,6 +54,17 @@ proc bench {name corner {file ""}} {
     return [expr {$file eq "" ? $folder : [need [file join $folder $file]]}]
 }
 
+# Start a pair of panels against log frequency
+proc frequencyPanels {file title} {
+    return "set terminal pngcairo size 1100,440 font 'sans,10'
+set output '[file join $::out $file]'
+set multiplot layout 1,2 title '$title'
+set logscale x
+set format x '10^{%L}'
+set grid
+set xlabel 'frequency (Hz)'"
+}
+
 proc writeData {name lines} {
     set path [file join $::work $name]
     set channel [open $path w]
@@ -159,13 +170,7 @@ foreach corner $corners {
     lappend line "'$line_file' using 1:2 with lines lw 2 lc rgb '[colour $corner]' title '$corner'"
     lappend base "'$base_file' using 1:(\$2/1000) with lines lw 2 lc rgb '[colour $corner]' title '$corner'"
 }
-gnuplot "impedance" "set terminal pngcairo size 1100,440 font 'sans,10'
-set output '[file join $out impedance.png]'
-set multiplot layout 1,2 title 'Impedance against frequency, high mode, trim code 16'
-set logscale x
-set format x '10^{%L}'
-set grid
-set xlabel 'frequency (Hz)'
+gnuplot "impedance" "[frequencyPanels impedance.png {Impedance against frequency, high mode, trim code 16}]
 set key top left
 set title 'base line BL'
 set ylabel '|Z| (ohm)'
@@ -176,6 +181,7 @@ unset arrow 1
 set title 'unit base BASE0'
 set ylabel '|Z| (kOhm)'
 set autoscale y
+set key bottom left
 plot \[1:5e6\] [join $base {, }]
 unset multiplot"
 
@@ -189,13 +195,7 @@ foreach corner $corners {
         lappend phase "'$file' using 3:4 with lines $style lc rgb '[colour $corner]' title '$corner, $mode'"
     }
 }
-gnuplot "loop gain" "set terminal pngcairo size 1100,440 font 'sans,10'
-set output '[file join $out loop.png]'
-set multiplot layout 1,2 title 'Servo loop gain, trim code 16'
-set logscale x
-set format x '10^{%L}'
-set grid
-set xlabel 'frequency (Hz)'
+gnuplot "loop gain" "[frequencyPanels loop.png {Servo loop gain, trim code 16}]
 set key bottom left font 'sans,8'
 set title 'gain'
 set ylabel 'loop gain (dB)'
@@ -291,12 +291,14 @@ set style fill transparent solid 0.2
 set title 'each unit against its sample mean, high mode, code 16'
 set xlabel 'unit current error (%)'
 set ylabel 'units'
+set key top left
 binwidth = 0.5
 bin(x) = binwidth*floor(x/binwidth) + binwidth/2
 plot [join $series {, }]
 set title 'trimmed mean at 27 C, tt, [llength $folders] samples'
 set xlabel 'trimmed mean (mA)'
 set ylabel 'samples'
+set yrange \[0:10\]
 binwidth = 0.005
 set boxwidth binwidth
 set arrow 1 from 0.96, graph 0 to 0.96, graph 1 nohead dt 2

@@ -25,7 +25,7 @@ A delta-Vbe reference sets IREF. A cascoded mirror feeds 200 x IREF into a repli
 
 ## Results
 
-The figures below come from the whole sign-off run, `signoff run signoff/sikbias.toml` (every bench, corners tt, slow and fast), in a clean clone. Every macro bench simulates the drawn array_core from its extraction, with the other blocks as schematics with estimated wire loads. The tool labels these figures "on the schematic" because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). Each row gives the worst value over the corners, the corner where it occurs, the margin to the nearest limit and the bench.
+The figures below come from the whole sign-off run that CI makes (`bash .ci/run` in a clean clone with an empty HOME on commit d8e8b65, which calls `signoff run signoff/sikbias.toml`, every bench at the corners tt, slow and fast). The [datasheet](doc/datasheet.md) gives the least, typical and greatest value of every row from the same run, and its curves. Every macro bench simulates the drawn array_core from its extraction, with the other blocks as schematics with estimated wire loads. The tool labels these figures "on the schematic" because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). Each row gives the worst value over the corners, the corner where it occurs, the margin to the nearest limit and the bench.
 
 | Row | Limit | Worst | Corner | Margin | Bench |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The figures below come from the whole sign-off run, `signoff run signoff/sikbias
 | Unit current at code 16, within reach of the trim | within 25% | +10.9% | fast | 14.1% | macro |
 | Unit current after 1 us, 10 us and 1 ms supply ramps | within 25% | +10.9% | fast | 14.1% | startup |
 | Mean unit current after trim, at 27 C | 0.96 to 1.04 mA | 0.992 mA | slow | 0.032 mA | trim |
-| Mean unit current after trim, at -40 and 85 C, against 1.00 mA x T/300 K | within 10% | -1.29% | slow, 85 C | 8.71% | trim |
+| Mean unit current after trim, at -40 and 85 C, against 1.00 mA x T/300 K | within 10% | -1.28% | slow, 85 C | 8.72% | trim |
 | Mean unit current error before trim, at code 16 (reported) | none | -9.3% to +11.3% | slow, fast | | trim |
 | PTAT tracking after trim (stretch) | within 3% | -0.47% | slow, 85 C | 2.53% | trim |
 | Unit-to-unit sigma, mean of 30 mismatch samples | at most 4% | 0.97% | fast | 3.03% | mismatch |
@@ -42,10 +42,10 @@ The figures below come from the whole sign-off run, `signoff run signoff/sikbias
 | Base-line impedance, DC to 5 MHz | at most 30 ohm | 21.5 ohm | slow | 8.5 ohm | zbl |
 | Base-line impedance (stretch) | at most 10 ohm | 21.5 ohm, missed | slow | | zbl |
 | Servo phase margin, both modes | at least 50 deg | 62.0 deg | fast | 12.0 deg | loop |
-| Settling after a 10 us supply ramp | under 5 us | 2.13 us | slow | 2.87 us | macro |
+| Settling after a 10 us supply ramp | under 5 us | 2.14 us | slow | 2.86 us | macro |
 | Settling after a mode change | under 2 us | 1.76 us | slow | 0.24 us | macro |
 | Supply current, replica included, array excluded, tt | at most 5 mA | 4.93 mA | tt | 0.07 mA | macro |
-| Model against transistors | within 2% | not built | | | model |
+| Model against transistors, per unit, 32 codes, both modes | within 2% | 0.391% | fast | 1.61% | model |
 
 The project adds rows of its own, from the same run:
 
@@ -69,15 +69,19 @@ The project adds rows of its own, from the same run:
 | Largest VCC current in the same sequence | at most 25 mA | 14.0 mA | fast | 11.0 mA | sequence |
 | Unit current after VCC returns | within 25% | +10.9% | fast | 14.1% | sequence |
 | Code chosen by the trim | 1 to 30 | 9 to 22 | fast, slow | 8 codes | trim |
+| Code of the production search less the code of the 32-code sweep | 0 | 0 | every corner | | trim |
+| ISENSE readings of the production search | at most 6 | 5 | every corner | 1 | trim |
 | Mean of units 0 and 1 after trim, low mode, at 27 C | 0.96 to 1.04 mA | 0.992 mA | slow | 0.032 mA | trim |
 | Trimmed mean, high mode, mean and three sigma of 30 mismatch samples, tt | 0.96 to 1.04 mA | 0.968 to 1.028 mA | tt | 0.008 mA | trim |
-| The same in low mode, tt | 0.96 to 1.04 mA | 0.962 to 1.031 mA | tt | 0.002 mA | trim |
+| The same in low mode, tt | 0.96 to 1.04 mA | 0.961 to 1.031 mA | tt | 0.001 mA | trim |
 | Mean unit current against 10 x ISENSE, high mode, mean and three sigma of 30 samples | within 3.2% | -3.00% to +2.42% | fast | 0.20% | mismatch |
-| The same in low mode | within 3.2% | -3.84% to +2.86%, missed (out of reach) | fast | | mismatch |
+| The same in low mode | within 3.2% | -3.83% to +2.86%, missed (out of reach) | fast | | mismatch |
 | RFIN conductance in low mode, 1.92 to 1.98 GHz | at most 1 mS | 1.32 mS, missed (out of reach) | slow | | rf |
 | IREF at the AC benches' operating point | within 25% | +11.1% | fast | 13.9% | loop, zbl, rf |
 
-Two rows of the project's own are missed after three recorded attempts each, and stay in `signoff/pending`. Each row names the records of its three attempts in `out_of_reach`, so it may stand at a release as unmet. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean against ISENSE meets 3.2% at tt (-3.12%) and slow (-3.17%) and misses at fast, because the array's own draws of units 0 and 1 and of the replica alone spread that far (design notes, "Spread at every corner"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, meets 0.96 to 1.04 mA in high mode and reaches 0.951 mA in low mode (design notes, "Whole trim with mismatch"). X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
+Two rows of the project's own are missed after three recorded attempts each, and stay in `signoff/pending`. Each row names the records of its three attempts in `out_of_reach`, so it may stand at a release as unmet. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean against ISENSE meets 3.2% at tt (-3.12%) and slow (-3.17%) and misses at fast (-3.83%), because the array's own draws of units 0 and 1 and of the replica alone spread that far (design notes, "Spread at every corner"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, meets 0.96 to 1.04 mA in high mode and reaches 0.951 mA in low mode (design notes, "Whole trim with mismatch"). X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
+
+The review of the drawn core ran the loop and macro benches at the crossings of the corners and found three cases that miss and have no row yet (design review, cases 30 to 32). The servo margin is 44.1 to 46.4 degrees at -40 C with bcs passives (ff at both supply ends, ss at 3.0 V), settle_mode is 2.90 us at ss with wcs passives, 85 C and 3.0 V, and units 0 and 1 move +30.1% and -30.5% through the mode edges at ff with bcs passives, -40 C and 3.6 V. They stand in `signoff/pending` as unmet.
 
 Without trim the unit current sits -9.3% (slow), +0.01% (tt) and +11.3% (fast) from 1.00 mA at 27 C (`trim`). The trim chose codes 22, 16 and 9.
 
@@ -98,29 +102,54 @@ The RFIN conductance is negative below the band, near 0.66 to 0.74 GHz, so a sou
 
 The replica's target is the DC level of COLL. A 200 kOhm and 2 pF low-pass takes it from the collectors without DC current, and a buffer copies it onto XREF, the far end of R_X and the op-amp's reference. The op-amp senses the drop across R_X, so the buffer's output impedance stays out of the servo loop. The benches model the choke as 10 nH with its DC resistance as the deck parameter `rchoke` (8.2 ohm unless a row sets it, and 0.2 ohm in the choke rows) and 1.84 kOhm in parallel for Q = 15 at 1.95 GHz. The rows of the specification run at 8.2 ohm, and the choke rows repeat the unit error and mode match at 0.2 ohm. The macro bench also runs the other resistance itself and prints the shift between them.
 
+## Key parameters
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 3.0 | 3.3 | 3.6 | V |
+| Collector supply VCC, through the choke | | 1.2 | | V |
+| Temperature | -40 | 27 | 85 | C |
+| Unit current at 27 C after trim, every corner | 0.992 | 1.000 | 1.000 | mA |
+| Unit current after trim, -40 to 85 C, tt | 0.778 | 1.000 | 1.19 | mA |
+| Supply current, high mode, replica included, array excluded | 3.48 | 4.93 | 6.53 | mA |
+
+The unit currents are from the trim bench of the CI run, and the range over temperature follows 1.00 mA x T / 300 K within -0.39% to +0.16% at tt. The supply current is 4.93 mA at tt in that run, and the specification's 5 mA limit applies at tt. The least and greatest supply currents are from the macro bench at slow and fast at code 16, where the untrimmed current is -9% and +11% (`signoff sim signoff/sikbias.toml macro --corner slow,fast --at rchoke=20,30`, whose supply current does not move with the choke).
+
+## Cells
+
+| Cell | Contents |
+|---|---|
+| `ptat_core` | delta-Vbe PTAT reference with its start-up, IREF 10 uA at 27 C |
+| `ptat_trim` | 5-bit ladder of parallel conductance legs that sets the reference's resistor, 1.56% a code |
+| `bias_mirror` | cascoded mirror of IREF into ISENSE (x10), IFEED (x200) and the bias of the other blocks, with the supply isolation switches |
+| `servo_amp` | two-stage op-amp that holds the replica's collector X on XREF, with its soft gate clamp |
+| `follower` | NMOS source follower that drives the base line BL |
+| `replica_load` | R_X, the COLL low-pass and buffer that make XREF, the feed clamp and the feed diverter |
+| `array_core` | the ten units of 12 npn13G2 each with their 68 kOhm ballasts, the replica of 24 with two ballasts, and the dummies, drawn in Magic |
+| `unit_switch` | series switch and clamp of one unit's ballast line, with their gate drive from the enable |
+| `rf_couple` | 0.5 pF MIM coupling from RFIN to one unit's base, and RFIN's 50 kOhm return |
+| `sikbias_units` | the macro with a pin for each collector, the loop break and the collector sense, for the benches |
+| `sikbias` | the product macro, with every collector on COLL |
+
 ## Status
 
 | Stage | State |
 |---|---|
 | Schematic | every block, met at tt |
-| Corners | tt, slow and fast in CI; the crossings run outside CI (`make crossings`) with every block working |
+| Corners | tt, slow and fast in CI; the crossings run outside CI (`make crossings`) with every block working, and three crossing cases of the review unmet |
 | Mismatch | 30 samples at every corner in CI; the whole trim with mismatch at tt in CI and at slow and fast outside CI; a run with a base-current draw outside CI (`make mismatch-beta`) |
-| Layout | array_core drawn in Magic Tcl, common centroid with dummies |
+| Layout | array_core drawn in Magic Tcl, common centroid with dummies; the other blocks not drawn |
 | DRC | zero errors (array_core) |
 | LVS | match (array_core) |
-| Extracted runs | every macro bench on the extracted array_core |
+| Extracted runs | every macro bench on the extracted array_core, the other blocks as schematics |
 | Model | real-number model with a self-checking testbench in `make test`, compared with the transistors at every corner by the `model` bench, and a yield run on it (`make yield`) |
-| Datasheet | not written |
+| Datasheet | [written](doc/datasheet.md), with its curves from the CI run on commit d8e8b65 |
 
-![Start-up and mode steps at tt](doc/plots/macro_tt.png)
-
-![Servo loop gain at tt](doc/plots/loop_tt.png)
-
-![Trim transfer](doc/plots/trim_transfer.png)
+![Unit current against temperature](doc/plots/temperature.png)
 
 ![Drawn array_core](doc/plots/array_core.png)
 
-The first three plots are made by `make plots` (`scripts/plots.tcl` with gnuplot), from `signoff sim signoff/sikbias.toml macro --corner tt`, `signoff sim signoff/sikbias.toml loop --corner tt` and the trim logs of the last whole run. The drawn core is made by `make layout-plot`.
+`make plots RUN=FOLDER` draws the datasheet's curves (`scripts/plots.tcl` with gnuplot) from the folder of a whole sign-off run, and `make layout-plot` draws the core. The datasheet lists every curve.
 
 ## Pins
 
@@ -130,7 +159,7 @@ The first three plots are made by `make plots` (`scripts/plots.tcl` with gnuplot
 | VSS | ground | bias ground and array emitters |
 | VCC | analog in | collector supply of the stage, 1.2 V; no connection inside the macro since the replica follows COLL |
 | COLL | analog | array collectors, to the external 10 nH choke (Q = 15) on VCC and the output match; its DC level is the replica's target |
-| RFIN | analog in | RF input, coupled to every unit base through 0.5 pF, returned to VSS through 5 kOhm |
+| RFIN | analog in | RF input, coupled to every unit base through 0.5 pF, returned to VSS through 50 kOhm |
 | MODE | digital in, VDD level | 1: ten units on (high mode), 0: two units on (low mode) |
 | TRIM[4:0] | digital in, VDD level | binary trim code, a higher code gives a higher current, code 16 nominal |
 | ISENSE | analog out | 1:10 copy of IREF (100 uA at 27 C), into a pin held between 0.5 and 1.5 V |
@@ -175,7 +204,8 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, a Python w
 | `make test` | the script tests (`tclsh tests/run.tcl`), then `signoff run` on each configuration in `signoff/` |
 | `make block BENCH=benches/blocks/NAME.sp CORNER=tt` | one block bench outside sign-off (`MISMATCH=N` draws mismatch sample N) |
 | `make rf-drive` | the DC bias of BASE0 and the mean unit current against RF input level at 1.95 GHz, high mode, tt (`benches/rf_drive.sp`) |
-| `make plots` | the plots above |
+| `make plots RUN=FOLDER` | the datasheet's curves from a whole sign-off run (default `build/signoff/sikbias`), into `doc/plots/`; needs gnuplot |
+| `make datasheet-table RUN=FOLDER` | the datasheet's electrical table from the same run |
 | `make layout` | draws array_core with Magic and KLayout into `build/layout/array_core.gds` |
 | `make layout-plot` | the picture of the drawn core, `doc/plots/array_core.png` |
 | `make crossings` | each block's shortest bench at the crossings of the corners, into `build/crossings.txt` |
@@ -183,7 +213,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, a Python w
 | `make trim-mismatch` | the whole trim with 30 mismatch samples at slow and fast (`JOBS=N` cores) |
 | `make yield` | 1000 parts drawn on the model with the sigmas of 30 mismatch samples at tt, each trimmed by the production search, into `build/yield/yield.txt` |
 
-CI runs `.ci/run`, which calls `make test`. A whole run took 17.2 minutes on 8 cores on commit f2d919f, most of it in the 30 whole trims with mismatch.
+CI runs `.ci/run`, which calls `make test`. A whole run took 17.8 minutes on 8 cores on commit d8e8b65, most of it in the 30 whole trims with mismatch.
 
 ## Model
 

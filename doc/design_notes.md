@@ -83,19 +83,19 @@ A return alone can't do it, because a strong clamp drops the off-going bases wit
 
 ### Bias against RF drive
 
-`make rf-drive` runs `benches/rf_drive.sp` at tt in high mode, one 500 ns transient a level from the operating point, with a 1.95 GHz sine from 50 ohm through a 10 pF block. The figures are averages over the last 100 ns, on the schematic with estimated wire loads. It took 35 minutes.
+`make rf-drive` runs `benches/rf_drive.sp` at tt in high mode, one 500 ns transient a level from the operating point, with a 1.95 GHz sine from 50 ohm through a 10 pF block. The figures are averages over the last 100 ns, on the schematics with estimated wire loads. The first run, before the replica followed COLL, took 35 minutes and gave a mean unit current of 1.046 mA at -20 dBm and 1.271 mA at -10 dBm, with COLL at 1.58 V at -15 dBm. The run on commit d8e8b65 (`make rf-drive` in the CI clone, 63 minutes with other runs on the machine) gave:
 
 | Available power | BASE0, DC | Shift of BASE0 | Mean unit current | Drift over the last 100 ns | Peak COLL |
 |---|---|---|---|---|---|
-| -30 dBm | 0.7847 V | -0.1 mV | 1.014 mA | -0.005% | 1.21 V |
-| -25 dBm | 0.7845 V | -0.4 mV | 1.022 mA | -0.001% | 1.28 V |
-| -20 dBm | 0.7836 V | -1.2 mV | 1.046 mA | -0.007% | 1.40 V |
-| -15 dBm | 0.7801 V | -4.7 mV | 1.111 mA | -0.028% | 1.58 V |
-| -10 dBm | 0.7654 V | -19.4 mV | 1.271 mA | -0.038% | 1.78 V |
-| -5 dBm | 0.7038 V | -81.0 mV | 1.267 mA | -0.014% | 1.84 V |
-| 0 dBm | 0.5400 V | -244.9 mV | 1.021 mA | +0.14% | 1.71 V |
+| -30 dBm | 0.7844 V | -0.1 mV | 1.004 mA | +0.002% | 1.21 V |
+| -25 dBm | 0.7842 V | -0.4 mV | 1.012 mA | -0.003% | 1.28 V |
+| -20 dBm | 0.7832 V | -1.3 mV | 1.035 mA | +0.002% | 1.39 V |
+| -15 dBm | 0.7795 V | -5.0 mV | 1.100 mA | -0.002% | 1.57 V |
+| -10 dBm | 0.7645 V | -20.0 mV | 1.264 mA | -0.025% | 1.76 V |
+| -5 dBm | 0.6991 V | -85.4 mV | 1.242 mA | -0.002% | 1.80 V |
+| 0 dBm | 0.5282 V | -256.3 mV | 0.989 mA | -0.070% | 1.68 V |
 
-The mean unit current rises by 27% up to -10 dBm through rectification in the base-emitter junctions, and then the ballast drop pulls BASE0 down, so the current falls back. Note that COLL swings above the model's VCE limit of 1.6 V from about -15 dBm with the benches' collector load.
+The mean unit current rises by 26% up to -10 dBm through rectification in the base-emitter junctions, and then the ballast drop pulls BASE0 down, so the current falls back. Note that COLL swings above the model's VCE limit of 1.6 V above -15 dBm with the benches' collector load.
 
 ### Replica against the choke
 
@@ -307,21 +307,40 @@ The `model` bench characterises the blocks alone at each corner (the reference, 
 
 `make yield` runs the model bench at tt with 30 mismatch samples, in which each sample characterises the blocks alone and skips the macro sweep, and takes the sigmas from those samples: ISENSE at code 16 3.13% (the reference as the trim sees it through the sense copy), the feed copy against the sense copy 0.19%, the replica 0.68%, each unit about its own sample's mean 0.71%, and the op-amp offset 0.66 mV. It draws 1000 parts with these sigmas on the tt parameters, trims each by the production search, and judges the trimmed mean of the units that are on in both modes. On the run made here (`tclsh scripts/yield.tcl` on `signoff sim -j 4 signoff/sikbias.toml model --corner tt --samples 30`), every part was trimmed in 5 readings, the trimmed mean at 27 C spread from -2.81% to +2.62% in high mode and from -3.11% to +2.87% in low mode (three sigma), and 1000 of 1000 parts lay within 4% at 27 C and within 10% of the PTAT target at -40 and 85 C. These figures come from the model, on schematic sigmas at tt alone.
 
+## Choke DC resistance range
+
+The datasheet gives the range of the choke's DC resistance over which the replica keeps the units on target. The macro bench was run at code 16 with `--at rchoke=...`, on the extracted core, and the runs show where the range ends.
+
+| Run | Resistance | Result |
+|---|---|---|
+| `signoff sim signoff/sikbias.toml macro --corner tt --at rchoke=20,50` | 20 and 50 ohm, tt | unit error within 0.04% and the modes within 0.044%, supply current 4.935 mA |
+| `signoff sim signoff/sikbias.toml macro --corner slow,fast --at rchoke=50` | 50 ohm | slow holds (modes 0.013% apart); fast misses, with the modes 6.78% apart and the shift against 8.2 ohm 6.80%, because the ten units draw 13 mA at the untrimmed +11% and COLL falls to about 0.58 V, so the units saturate |
+| `signoff sim -j 4 signoff/sikbias.toml macro --corner slow,fast --at rchoke=20,30` (in the CI clone, commit d8e8b65) | 20 and 30 ohm | the DC rows hold at slow and fast (shift at most 0.068%, modes at most 0.053%, at fast 30 ohm), but the mode-edge dip at the fast corner moved to -40 C and 3.0 V reads -25.3% at 20 ohm and -26.6% at 30 ohm against 25% |
+| `signoff sim -j 4 signoff/sikbias.toml macro --corner fast --at rchoke=0.2,12` (the same clone) | 0.2 and 12 ohm | every row holds; the cold-fast dip reads -22.9% at 0.2 ohm and -24.1% at 12 ohm (-23.5% at 8.2 ohm in the CI run) |
+
+The dip at the cold-fast crossing grows by about 0.15% an ohm, because the choke's drop lowers COLL and so the headroom of units 0 and 1 while the other units turn on or off. The datasheet gives 0.2 to 12 ohm as the covered range. That crossing at 3.6 V already misses at 8.2 ohm (design review, case 32), so the range is set at 3.0 V and is open with that case.
+
+## Datasheet and its curves
+
+`doc/datasheet.md` takes every figure of its electrical table from the CI run on commit d8e8b65 (`bash .ci/run` in a clean clone with an empty HOME). `make datasheet-table RUN=FOLDER` writes the table from `spec/values.csv` of such a run, and `make plots RUN=FOLDER` draws the curves from the benches' wave files and logs in the same folder. The macro bench now writes the mean of units 0 and 1, unit 0 and unit 1 beside the mean of all ten, VDD and MODE, and the mismatch bench prints each unit's current, so that the mode step and the spread of the units can be drawn from a CI run. The temperature curves are the model at each corner's characterised parameters, because the transistor trim runs cover only -40, 27 and 85 C, and the transistor points are drawn over them. The bias against RF input level was rerun on the design as it stands (see "Bias against RF drive").
+
 ## Bench run times
 
-Wall time of each run of each bench at each corner in the last whole CI run (`bash .ci/run` in a clean clone on commit 1a02fbd, `signoff run` on 8 cores, one ngspice thread a run), from the times of each run's deck and last output file. The macro bench runs twice a corner (the default choke of 8.2 ohm and the `at` value of 0.2 ohm of the choke rows). The startup bench runs once a corner, four more times at the slow corner moved to 85 C (two supplies, two codes) and once more at the fast corner moved to -40 C. The trim bench runs three temperatures a corner, and 30 mismatch samples at tt.
+Wall time of each run of each bench at each corner in the last whole CI run (`bash .ci/run` in a clean clone with an empty HOME on commit d8e8b65, `signoff run` on 8 cores, one ngspice thread a run), from the times of each run's first and last file. The macro bench runs at the default choke of 8.2 ohm, at 0.2 ohm for the choke rows, and once more at the fast corner moved to -40 C and 3.0 V. The startup bench runs once a corner, four more times at the slow corner moved to 85 C (two supplies, two codes) and once more at the fast corner moved to -40 C. The trim bench runs three temperatures a corner, and 30 mismatch samples at tt that run the production search alone.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| macro (longest of its runs) | 77 s | 90 s | 100 s |
-| startup | 146 s | 140 s | 147 s |
-| startup, moved corners (each run) | | 151 to 174 s | 150 s |
-| trim (longest of three temperatures) | 141 s | 185 s | 176 s |
-| trim, 30 mismatch samples (summed) | 4142 s | | |
-| mismatch, 90 samples over the three corners (summed) | 1820 s | | |
-| loop | 29 s | 27 s | 28 s |
-| zbl | 16 s | 10 s | 13 s |
-| sequence | 26 s | 35 s | 28 s |
-| rf | 23 s | 33 s | 26 s |
+| macro, 8.2 ohm and 0.2 ohm | 79 s and 108 s | 84 s and 111 s | 87 s and 142 s |
+| macro, fast at -40 C and 3.0 V | | | 119 s |
+| startup | 129 s | 126 s | 146 s |
+| startup, moved corners (each run) | | 152 to 185 s | 134 s |
+| trim, 27 C with the sweep, -40 C, 85 C | 161, 59, 56 s | 179, 88, 102 s | 185, 96, 96 s |
+| trim, 30 mismatch samples (summed) | 1576 s | | |
+| mismatch, 30 samples (summed) | 568 s | 628 s | 600 s |
+| model | 172 s | 173 s | 168 s |
+| loop | 33 s | 34 s | 35 s |
+| zbl | 15 s | 12 s | 14 s |
+| sequence | 29 s | 30 s | 30 s |
+| rf | 21 s | 30 s | 27 s |
 
-The spec check of `signoff/sikbias.toml` took 1216 s and its planted fault 71 s of wall time. The whole CI run took 21.8 minutes of wall time and about 160 minutes of CPU, most of it in the 30 whole trims with mismatch. The final run on commit 684999a, which adds a macro run at the fast corner moved to -40 C and 3.0 V, took 19.7 minutes of wall time and about 144 minutes of CPU, with 1100 s in the spec check and 62 s in the planted fault. The run that adds the model bench, its planted fault and the production search (`bash .ci/run` in a clean clone with an empty HOME, commit f2d919f) took 17.2 minutes of wall time and about 127 minutes of CPU, with 872 s in the spec check and 140 s in the two planted faults of `signoff/sikbias.toml`. Outside CI, `make trim-mismatch` at fast alone took about 15 minutes with eight runs at once, `make mismatch-beta` 7 minutes with three, `make crossings` 1.6 minutes with four and `make rf-drive` 35 minutes.
+The spec check of `signoff/sikbias.toml` took 914 s and its two planted faults 127 s. The whole CI run took 1068 s (17.8 minutes) of wall time. The 30 trim samples took 1576 s, against 4142 s in the run on commit 1a02fbd, before the production search. Earlier whole runs took 21.8 minutes (commit 1a02fbd), 19.7 minutes (commit 684999a) and 17.2 minutes (commit f2d919f). Outside CI, `make trim-mismatch` at fast alone took about 15 minutes with eight runs at once, `make mismatch-beta` 7 minutes with three, `make crossings` 1.6 minutes with four and `make rf-drive` 35 minutes.

@@ -1,0 +1,7 @@
+# Table
+
+<!-- electrical table: begin -->
+| old | table |
+<!-- electrical table: end -->
+
+After the table.

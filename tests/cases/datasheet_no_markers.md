@@ -1,0 +1,3 @@
+# Table
+
+No markers here.
