@@ -58,3 +58,9 @@ C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CD w=57.7u l=57.7u m=1 model=cap_cm
 C {lab_pin.sym} 400 570 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 400 630 0 1 {name=l30 lab=D}
 T {5 pF, local loop crossover near 220 MHz, under the base-line pole} 440 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 600 0 0 {name=MP4 w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 780 600 0 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 820 630 0 1 {name=l33 lab=D}
+C {lab_pin.sym} 820 600 0 1 {name=l34 lab=VDD}
+T {A few uA that hold MP2 off until IBIAS arrives. Without it D floated low on the 1 us ramp at fast, BL rose to 2 V and the units peaked at 2.9 mA} 860 550 0 0 0.2 0.2 {}
