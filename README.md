@@ -2,7 +2,7 @@
 
 sikbias is a trimmed PTAT bias macro for the ten-unit npn13G2 driver stage of a 1.92 to 1.98 GHz handset radio on IHP SG13G2. It sets a collector current of 1.00 mA per unit at 27 C, proportional to absolute temperature from -40 to 85 C, and is trimmed once in production through a sense pin. The MODE pin turns eight of the ten units fully on or off, so every unit that is on keeps its current density and its fT, and the stage gain stays nearly flat when the driver backs off. A unit that is off is held off through its ballast and its base floats at RF, so it burns almost none of the RF input.
 
-A delta-Vbe reference sets IREF. A cascoded mirror feeds 200 x IREF into a replica of two units, and a two-stage op-amp servoes the replica's collector X to the DC level of the array collectors through an NMOS source follower that drives the base line of all the units. Every unit has its own base ballast, series switch, clamp at the ballast's line end and RF coupling capacitor, and the replica has a ballast and a switch for each of its two halves. IFEED reaches X through a feed clamp, a switch in operation that holds X about 0.25 V above XREF while the loop is still open at start-up, so the replica stays below its VCE limit of 1.6 V.
+A delta-Vbe reference sets IREF. A cascoded mirror feeds 200 x IREF into a replica of two units, and a two-stage op-amp servoes the replica's collector X to the DC level of the array collectors through a super source follower that drives the base line of all the units. The follower is an NMOS at a fixed 0.5 mA, and a PMOS shunt on its output takes the rest of the 2.6 mA sink, which holds the base line under 5 ohm to 5 MHz. Every unit has its own base ballast, series switch, clamp at the ballast's line end and RF coupling capacitor, and the replica has a ballast and a switch for each of its two halves. IFEED reaches X through a feed clamp, a switch in operation that holds X about 0.25 V above XREF while the loop is still open at start-up, so the replica stays below its VCE limit of 1.6 V.
 
 ```
  TRIM[4:0] -> ptat_trim --R-- ptat_core --IREF 10 uA--> bias_mirror --x10--> ISENSE (100 uA)
@@ -123,7 +123,7 @@ The unit currents are from the trim bench of the CI run, and the range over temp
 | `ptat_trim` | 5-bit ladder of parallel conductance legs that sets the reference's resistor, 1.56% a code |
 | `bias_mirror` | cascoded mirror of IREF into ISENSE (x10), IFEED (x200) and the bias of the other blocks, with the supply isolation switches |
 | `servo_amp` | two-stage op-amp that holds the replica's collector X on XREF, with its soft gate clamp |
-| `follower` | NMOS source follower that drives the base line BL |
+| `follower` | super source follower that drives the base line BL, with its PTAT sink |
 | `replica_load` | R_X, the COLL low-pass and buffer that make XREF, the feed clamp and the feed diverter |
 | `array_core` | the ten units of 12 npn13G2 each with their 68 kOhm ballasts, the replica of 24 with two ballasts, and the dummies, drawn in Magic |
 | `unit_switch` | series switch and clamp of one unit's ballast line, with their gate drive from the enable |

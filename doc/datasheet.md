@@ -2,7 +2,7 @@
 
 sikbias is a trimmed PTAT bias macro for the ten-unit npn13G2 driver stage of a 1.92 to 1.98 GHz handset radio on IHP SG13G2. It sets a collector current of 1.00 mA per unit at 27 C, proportional to absolute temperature from -40 to 85 C. You trim it once in production through the ISENSE pin. The MODE pin turns eight of the ten units fully on or off, so every unit that is on keeps its current density and its fT. A unit that is off is held off through its ballast and its base floats at RF, so it takes almost nothing from the RF input.
 
-A delta-Vbe reference sets IREF (10 uA at 27 C) through a 5-bit trim ladder. A cascoded mirror sends ten times IREF to ISENSE and 200 times IREF into a replica of two units. A two-stage op-amp holds the replica's collector X on the DC level of the array collectors, and an NMOS source follower drives the base line of all the units. Each unit has its own base ballast, series switch, clamp and RF coupling capacitor, and the units share the replica's base line, ballast and collector voltage, so they carry the replica's current.
+A delta-Vbe reference sets IREF (10 uA at 27 C) through a 5-bit trim ladder. A cascoded mirror sends ten times IREF to ISENSE and 200 times IREF into a replica of two units. A two-stage op-amp holds the replica's collector X on the DC level of the array collectors, and a super source follower drives the base line of all the units. Each unit has its own base ballast, series switch, clamp and RF coupling capacitor, and the units share the replica's base line, ballast and collector voltage, so they carry the replica's current.
 
 ## Block diagram
 

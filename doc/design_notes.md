@@ -187,6 +187,18 @@ The fast corner spreads most because beta is highest there, so the ballast damps
 
 The design as landed also meets the range in high mode at fast and misses it in low mode, where the same seeds put units 0 and 1 low. Slow was not rerun after the feed clamp. The third attempt meets the range in high mode and misses further in low mode, where the mean of units 0 and 1 carries their own draw beside the replica's, and it spends the settle_mode margin at slow. It was not kept, and the miss stays in the pending list.
 
+## Base-line impedance stretch goal
+
+The plain source follower (400 x 10/0.45 um on a 2.6 mA PTAT sink) gave 16.2 ohm open-loop, and the servo loop, whose sensitivity peaks near 2.5 MHz, raised that to 19.3 ohm (tt), 21.5 ohm (slow) and 18.9 ohm (fast) at the largest, against 30 ohm and the stretch goal of 10 ohm. A follower's output conductance can't exceed Id/Vt, about 9.8 ohm at 2.65 mA at every corner because the bias is PTAT, and the supply row leaves only about 65 uA to spare. The follower is now a super source follower: MN1 (100 x 10/0.45 um) runs at a fixed 0.5 mA from MP1 (50 x 4/1 um, mirrored from a 10 uA copy of the sink's reference), and MP2 (100 x 10/0.45 um PMOS, gate on MN1's drain D) shunts the rest of the sink current from VDD into BL. A 5 pF MIM from D to VDD sets the local loop at a gain of 34 to 44 at 5 MHz, a crossover of 180 to 256 MHz and 77 to 79 degrees of margin (loop broken at MP2's gate in copies of the sign-off decks). A weak 0.3/10 um PMOS from VDD to D holds MP2 off until the sink's bias arrives. The three attempts, each run with `signoff sim -j 2 signoff/sikbias.toml zbl loop --corner tt,slow,fast` and `signoff sim signoff/sikbias.toml macro --corner tt` on its own copy of the design:
+
+| Attempt | What was changed | Base-line impedance, tt, slow, fast | Servo margin, least of both modes, tt, slow, fast | Supply current, tt | Result |
+|---|---|---|---|---|---|
+| 1 | MN1 800 instead of 400, sink 265 instead of 260 units (the spare supply current) | 17.3, 19.3, 17.2 ohm | 67.6, 68.9, 59.4 deg | 4.985 mA | missed, at the Id/Vt floor |
+| 2 | super source follower as above, without the pull-up on D | 3.11, 3.92, 2.74 ohm | 71.3, 72.7, 64.1 deg | 4.944 mA | met, but `startup_unit_peak` read 2.91 mA at fast on the 1 us ramp, because D floated low before the bias arrived and MP2 drove BL to 1.97 V |
+| 3 | attempt 2 with the 0.3/10 um pull-up on D | 3.12, 3.92, 2.75 ohm | 71.3, 72.7, 64.1 deg | 4.944 mA | met; every start-up row met (unit peak 1.589 mA at fast, 1.174 mA at fast moved to -40 C), model row 0.234% at tt; kept |
+
+At the crossings, with `signoff sim signoff/sikbias.toml loop zbl macro --corner fast --at temp=-40 --at vdd=3.0,3.6` and the same at `--corner slow --at temp=85`, attempt 3 against the design before it: base-line impedance 3.97 to 4.12 ohm at fast moved to -40 C (was 26.4 to 26.7 ohm) and 3.32 to 3.41 ohm at slow moved to 85 C; servo margin 48.1 to 50.4 degrees at fast moved to -40 C (was 44.1 to 46.4) and 82.4 degrees at slow moved to 85 C; settle_mode 2.89 us at slow moved to 85 C and 3.0 V, as before (design review, case 31); units 0 and 1 through the mode edges +29.9% and -30.6% at fast moved to -40 C and 3.6 V (was +30.1% and -30.5%, case 32). The margin at the cold-fast crossing improved by 4 degrees and still misses 50 degrees at 3.0 V (case 30). The startup, sequence and rf benches at fast moved to -40 C (both supplies) met every start-up and sequence row (unit peak 1.17 mA, X 1.37 V), and the low-mode RFIN conductance read 1.045 mS there, a row already open. The block benches of the follower and the servo loop in `benches/blocks/` were not rerun, and they still build an older array (see `signoff/pending`), so the crossings table below holds the follower's figures from before.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow, through the block runner on schematics, and writes `build/crossings.txt`. The crossings are slow and cold at high supply (ss, wcs, -40 C, 3.6 V), fast and hot at low supply (ff, bcs, 85 C, 3.0 V), and passives against transistors: process ss with resistors, capacitors and HBT at bcs (3.0 V), and process ff with them at wcs (3.6 V), each at -40 C and 85 C. The run has 54 decks, four at once, and took 1.6 minutes of wall time.
