@@ -42,6 +42,13 @@ holds the DC current to 30 ohm at every corner, and the mode-edge dip at the fas
 corner moved to -40 C and 3.0 V passes 25% from 20 ohm, so the datasheet gives 0.2
 to 12 ohm. This is a limit of use, stated in the datasheet, and not a new case.
 
+The super source follower that meets the base-line stretch goal was run at the fast
+corner moved to -40 C and the slow corner moved to 85 C, at both supply ends, with the
+loop, zbl and macro benches, and at the first of the two with the startup, sequence
+and rf benches (design notes, "Base-line impedance stretch goal"). It raised the margin of case 30 by 4 degrees, which still misses at
+3.0 V, and left cases 31 and 32 as they were. No reviewer outside these runs has
+read it.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 9 27 22

@@ -25,7 +25,7 @@ A delta-Vbe reference sets IREF. A cascoded mirror feeds 200 x IREF into a repli
 
 ## Results
 
-The figures below come from the whole sign-off run that CI makes (`bash .ci/run` in a clean clone with an empty HOME on commit d8e8b65, which calls `signoff run signoff/sikbias.toml`, every bench at the corners tt, slow and fast). The [datasheet](doc/datasheet.md) gives the least, typical and greatest value of every row from the same run, and its curves. Every macro bench simulates the drawn array_core from its extraction, with the other blocks as schematics with estimated wire loads. The tool labels these figures "on the schematic" because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). Each row gives the worst value over the corners, the corner where it occurs, the margin to the nearest limit and the bench.
+The figures below come from the whole sign-off run that CI makes (`bash .ci/run` in a clean clone with an empty HOME on commit 1fd4c68, which calls `signoff run signoff/sikbias.toml`, every bench at the corners tt, slow and fast). The [datasheet](doc/datasheet.md) gives the least, typical and greatest value of every row from the same run, and its curves. Every macro bench simulates the drawn array_core from its extraction, with the other blocks as schematics with estimated wire loads. The tool labels these figures "on the schematic" because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). Each row gives the worst value over the corners, the corner where it occurs, the margin to the nearest limit and the bench.
 
 | Row | Limit | Worst | Corner | Margin | Bench |
 |---|---|---|---|---|---|
@@ -36,16 +36,16 @@ The figures below come from the whole sign-off run that CI makes (`bash .ci/run`
 | Mean unit current after trim, at -40 and 85 C, against 1.00 mA x T/300 K | within 10% | -1.28% | slow, 85 C | 8.72% | trim |
 | Mean unit current error before trim, at code 16 (reported) | none | -9.3% to +11.3% | slow, fast | | trim |
 | PTAT tracking after trim (stretch) | within 3% | -0.47% | slow, 85 C | 2.53% | trim |
-| Unit-to-unit sigma, mean of 30 mismatch samples | at most 4% | 0.97% | fast | 3.03% | mismatch |
+| Unit-to-unit sigma, mean of 30 mismatch samples | at most 4% | 0.99% | fast | 3.01% | mismatch |
 | Unit-to-unit sigma of the drawn array alone, mean of 30 samples | at most 4% | 0.80% | tt | 3.20% | array (`signoff/array_core.toml`) |
 | Low mode against high mode | within 3% | +0.015% | fast | 2.98% | macro |
-| Base-line impedance, DC to 5 MHz | at most 30 ohm | 21.5 ohm | slow | 8.5 ohm | zbl |
-| Base-line impedance (stretch) | at most 10 ohm | 21.5 ohm, missed | slow | | zbl |
-| Servo phase margin, both modes | at least 50 deg | 62.0 deg | fast | 12.0 deg | loop |
+| Base-line impedance, DC to 5 MHz | at most 30 ohm | 3.92 ohm | slow | 26.1 ohm | zbl |
+| Base-line impedance (stretch) | at most 10 ohm | 3.92 ohm | slow | 6.08 ohm | zbl |
+| Servo phase margin, both modes | at least 50 deg | 64.1 deg | fast | 14.1 deg | loop |
 | Settling after a 10 us supply ramp | under 5 us | 2.14 us | slow | 2.86 us | macro |
 | Settling after a mode change | under 2 us | 1.76 us | slow | 0.24 us | macro |
-| Supply current, replica included, array excluded, tt | at most 5 mA | 4.93 mA | tt | 0.07 mA | macro |
-| Model against transistors, per unit, 32 codes, both modes | within 2% | 0.391% | fast | 1.61% | model |
+| Supply current, replica included, array excluded, tt | at most 5 mA | 4.94 mA | tt | 0.06 mA | macro |
+| Model against transistors, per unit, 32 codes, both modes | within 2% | 0.392% | fast | 1.61% | model |
 
 The project adds rows of its own, from the same run:
 
@@ -53,35 +53,35 @@ The project adds rows of its own, from the same run:
 |---|---|---|---|---|---|
 | Current of each unit that is off, low mode | under 1 uA | 0.11 nA | fast | | macro |
 | Peak COLL through both mode edges | at most 1.6 V | 1.19 V | slow | 0.41 V | macro |
-| Largest current of units 0 and 1 through each mode edge | within 25% | +8.9% | slow | 16.1% | macro |
+| Largest current of units 0 and 1 through each mode edge | within 25% | +9.0% | slow | 16.0% | macro |
 | Least current of units 0 and 1 through each mode edge | within 25% | -13.0% | slow | 12.0% | macro |
-| The same two at ff with bcs passives, -40 C, 3.0 V | within 25% | +21.2% and -23.5% | fast, -40 C, 3.0 V | 1.5% | macro |
+| The same two at ff with bcs passives, -40 C, 3.0 V | within 25% | +20.5% and -23.5% | fast, -40 C, 3.0 V | 1.5% | macro |
 | Unit error with a choke of 0.2 ohm DC resistance, tt | within 4% | +0.02% | tt | 3.98% | macro |
 | Unit error with a choke of 0.2 ohm, every corner | within 25% | +10.9% | fast | 14.1% | macro |
 | Mode match with a choke of 0.2 ohm | within 3% | +0.0005% | fast | 3.00% | macro |
-| Unit current at 0.2 ohm against 8.2 ohm choke, each mode | within 1% | +0.019% | fast | 0.98% | macro |
+| Unit current at 0.2 ohm against 8.2 ohm choke, each mode | within 1% | +0.020% | fast | 0.98% | macro |
 | Peak X through every start-up ramp | at most 1.6 V | 1.42 V | slow | 0.18 V | startup |
 | The same at ss with wcs passives, 85 C, 3.0 and 3.6 V, codes 22 and 31 | at most 1.6 V | 1.53 V | slow, 85 C, 3.6 V, code 31 | 0.07 V | startup |
-| Largest mean unit current through every start-up ramp | at most 2 mA | 1.61 mA | fast | 0.39 mA | startup |
-| The same at ff with bcs passives, -40 C | at most 2 mA | 1.22 mA | fast, -40 C | 0.78 mA | startup |
+| Largest mean unit current through every start-up ramp | at most 2 mA | 1.59 mA | fast | 0.41 mA | startup |
+| The same at ff with bcs passives, -40 C | at most 2 mA | 1.17 mA | fast, -40 C | 0.83 mA | startup |
 | VCC current while VDD is at zero | under 1 uA | 0.20 uA | slow | 0.80 uA | startup |
 | Largest unit current, VCC late, removed and restored | at most 2 mA | 1.39 mA | fast | 0.61 mA | sequence |
-| Largest VCC current in the same sequence | at most 25 mA | 14.0 mA | fast | 11.0 mA | sequence |
+| Largest VCC current in the same sequence | at most 25 mA | 13.9 mA | fast | 11.1 mA | sequence |
 | Unit current after VCC returns | within 25% | +10.9% | fast | 14.1% | sequence |
 | Code chosen by the trim | 1 to 30 | 9 to 22 | fast, slow | 8 codes | trim |
 | Code of the production search less the code of the 32-code sweep | 0 | 0 | every corner | | trim |
 | ISENSE readings of the production search | at most 6 | 5 | every corner | 1 | trim |
 | Mean of units 0 and 1 after trim, low mode, at 27 C | 0.96 to 1.04 mA | 0.992 mA | slow | 0.032 mA | trim |
-| Trimmed mean, high mode, mean and three sigma of 30 mismatch samples, tt | 0.96 to 1.04 mA | 0.968 to 1.028 mA | tt | 0.008 mA | trim |
-| The same in low mode, tt | 0.96 to 1.04 mA | 0.961 to 1.031 mA | tt | 0.001 mA | trim |
-| Mean unit current against 10 x ISENSE, high mode, mean and three sigma of 30 samples | within 3.2% | -3.00% to +2.42% | fast | 0.20% | mismatch |
-| The same in low mode | within 3.2% | -3.83% to +2.86%, missed (out of reach) | fast | | mismatch |
+| Trimmed mean, high mode, mean and three sigma of 30 mismatch samples, tt | 0.96 to 1.04 mA | 0.973 to 1.024 mA | tt | 0.013 mA | trim |
+| The same in low mode, tt | 0.96 to 1.04 mA | 0.976 to 1.022 mA | tt | 0.016 mA | trim |
+| Mean unit current against 10 x ISENSE, high mode, mean and three sigma of 30 samples | within 3.2% | -2.97% to +2.51% | fast | 0.23% | mismatch |
+| The same in low mode | within 3.2% | -2.70% to +2.43%, met in this draw set only | fast | 0.50% | mismatch |
 | RFIN conductance in low mode, 1.92 to 1.98 GHz | at most 1 mS | 1.32 mS, missed (out of reach) | slow | | rf |
 | IREF at the AC benches' operating point | within 25% | +11.1% | fast | 13.9% | loop, zbl, rf |
 
-Two rows of the project's own are missed after three recorded attempts each, and stay in `signoff/pending`. Each row names the records of its three attempts in `out_of_reach`, so it may stand at a release as unmet. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean against ISENSE meets 3.2% at tt (-3.12%) and slow (-3.17%) and misses at fast (-3.83%), because the array's own draws of units 0 and 1 and of the replica alone spread that far (design notes, "Spread at every corner"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, meets 0.96 to 1.04 mA in high mode and reaches 0.951 mA in low mode (design notes, "Whole trim with mismatch"). X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
+One row of the project's own is missed after three recorded attempts and stays in `signoff/pending`. It names the records of its attempts in `out_of_reach`, so it may stand at a release as unmet. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean against ISENSE meets 3.2% in this run, but two earlier runs of the same circuit, whose netlists placed the follower elsewhere and so drew other mismatch values for the array, missed it at fast (-3.83% and -4.24%), so a line in the pending list keeps it open (design notes, "Mismatch draws and the low-mode mean"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, met 0.96 to 1.04 mA in high mode and reached 0.951 mA in low mode on the earlier draws, and has not been rerun (design notes, "Whole trim with mismatch"). X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
 
-The review of the drawn core ran the loop and macro benches at the crossings of the corners and found three cases that miss and have no row yet (design review, cases 30 to 32). The servo margin is 44.1 to 46.4 degrees at -40 C with bcs passives (ff at both supply ends, ss at 3.0 V), settle_mode is 2.90 us at ss with wcs passives, 85 C and 3.0 V, and units 0 and 1 move +30.1% and -30.5% through the mode edges at ff with bcs passives, -40 C and 3.6 V. They stand in `signoff/pending` as unmet.
+The review of the drawn core ran the loop and macro benches at the crossings of the corners and found three cases that miss and have no row yet (design review, cases 30 to 32). The servo margin was 44.1 to 46.4 degrees at -40 C with bcs passives (ff at both supply ends, ss at 3.0 V) and is 48.1 to 50.4 degrees at ff with the super source follower, settle_mode is 2.89 us at ss with wcs passives, 85 C and 3.0 V, and units 0 and 1 move +29.9% and -30.6% through the mode edges at ff with bcs passives, -40 C and 3.6 V. They stand in `signoff/pending` as unmet.
 
 Without trim the unit current sits -9.3% (slow), +0.01% (tt) and +11.3% (fast) from 1.00 mA at 27 C (`trim`). The trim chose codes 22, 16 and 9.
 
@@ -111,9 +111,9 @@ The replica's target is the DC level of COLL. A 200 kOhm and 2 pF low-pass takes
 | Temperature | -40 | 27 | 85 | C |
 | Unit current at 27 C after trim, every corner | 0.992 | 1.000 | 1.000 | mA |
 | Unit current after trim, -40 to 85 C, tt | 0.778 | 1.000 | 1.19 | mA |
-| Supply current, high mode, replica included, array excluded | 3.48 | 4.93 | 6.53 | mA |
+| Supply current, high mode, replica included, array excluded | 3.48 | 4.94 | 6.53 | mA |
 
-The unit currents are from the trim bench of the CI run, and the range over temperature follows 1.00 mA x T / 300 K within -0.39% to +0.16% at tt. The supply current is 4.93 mA at tt in that run, and the specification's 5 mA limit applies at tt. The least and greatest supply currents are from the macro bench at slow and fast at code 16, where the untrimmed current is -9% and +11% (`signoff sim signoff/sikbias.toml macro --corner slow,fast --at rchoke=20,30`, whose supply current does not move with the choke).
+The unit currents are from the trim bench of the CI run, and the range over temperature follows 1.00 mA x T / 300 K within -0.39% to +0.16% at tt. The supply current is 4.94 mA at tt in that run, and the specification's 5 mA limit applies at tt. The least and greatest supply currents are from the macro bench at slow and fast at code 16, where the untrimmed current is -9% and +11% (`signoff sim signoff/sikbias.toml macro --corner slow,fast --at rchoke=20,30` on commit d8e8b65, before the super source follower, whose supply current does not move with the choke).
 
 ## Cells
 
@@ -143,7 +143,7 @@ The unit currents are from the trim bench of the CI run, and the range over temp
 | LVS | match (array_core) |
 | Extracted runs | every macro bench on the extracted array_core, the other blocks as schematics |
 | Model | real-number model with a self-checking testbench in `make test`, compared with the transistors at every corner by the `model` bench, and a yield run on it (`make yield`) |
-| Datasheet | [written](doc/datasheet.md), with its curves from the CI run on commit d8e8b65 |
+| Datasheet | [written](doc/datasheet.md), with its curves from the CI run on commit 1fd4c68 |
 
 ![Unit current against temperature](doc/plots/temperature.png)
 
@@ -213,7 +213,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, a Python w
 | `make trim-mismatch` | the whole trim with 30 mismatch samples at slow and fast (`JOBS=N` cores) |
 | `make yield` | 1000 parts drawn on the model with the sigmas of 30 mismatch samples at tt, each trimmed by the production search, into `build/yield/yield.txt` |
 
-CI runs `.ci/run`, which calls `make test`. A whole run took 17.8 minutes on 8 cores on commit d8e8b65, most of it in the 30 whole trims with mismatch.
+CI runs `.ci/run`, which calls `make test`. A whole run took 20.0 minutes on 8 cores on commit 1fd4c68, with one other simulation on the machine, most of it in the 30 whole trims with mismatch.
 
 ## Model
 
