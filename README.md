@@ -79,7 +79,7 @@ The project adds rows of its own, from the same run:
 | RFIN conductance in low mode, 1.92 to 1.98 GHz | at most 1 mS | 1.32 mS, missed (out of reach) | slow | | rf |
 | IREF at the AC benches' operating point | within 25% | +11.1% | fast | 13.9% | loop, zbl, rf |
 
-One row of the project's own is missed after three recorded attempts and stays in `signoff/pending`. It names the records of its attempts in `out_of_reach`, so it may stand at a release as unmet. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean against ISENSE meets 3.2% in this run, but two earlier runs of the same circuit, whose netlists placed the follower elsewhere and so drew other mismatch values for the array, missed it at fast (-3.83% and -4.24%), so a line in the pending list keeps it open (design notes, "Mismatch draws and the low-mode mean"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, met 0.96 to 1.04 mA in high mode and reached 0.951 mA in low mode on the earlier draws, and has not been rerun (design notes, "Whole trim with mismatch"). X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
+One row of the project's own is missed after three recorded attempts and stays in `signoff/pending`. It names the records of its attempts in `out_of_reach`, so it may stand at a release as unmet. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean against ISENSE meets 3.2% in this run, but two earlier runs of the same circuit, whose netlists placed the follower elsewhere and so drew other mismatch values for the array, missed it at fast (-3.83% and -4.24%), so a line in the pending list keeps it open (design notes, "Mismatch draws and the low-mode mean"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, gives 0.959 to 1.039 mA in high mode and 0.964 to 1.036 mA in low mode on the present draws, and reached 0.951 mA in low mode on the earlier ones (design notes, "Whole trim with mismatch"). X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
 
 The review of the drawn core ran the loop and macro benches at the crossings of the corners and found three cases that miss and have no row yet (design review, cases 30 to 32). The servo margin was 44.1 to 46.4 degrees at -40 C with bcs passives (ff at both supply ends, ss at 3.0 V) and is 48.1 to 50.4 degrees at ff with the super source follower, settle_mode is 2.89 us at ss with wcs passives, 85 C and 3.0 V, and units 0 and 1 move +29.9% and -30.6% through the mode edges at ff with bcs passives, -40 C and 3.6 V. They stand in `signoff/pending` as unmet.
 

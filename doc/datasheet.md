@@ -137,7 +137,7 @@ The nominal design lands within 0.02% of 1.00 mA at tt, and the process moves it
 
 The error after trim is against 1.00 mA x T / 300 K, and the tracking is the trimmed current over its own 27 C value against T / 300.15 K.
 
-With mismatch, the whole trim (search, check and measurement) on 30 samples at tt gives a trimmed mean of 0.973 to 1.024 mA in high mode and 0.976 to 1.022 mA in low mode (mean and three sigma, same run), against 0.96 to 1.04 mA. `make trim-mismatch` runs the same at slow and fast outside CI. At fast it gave 0.962 to 1.035 mA in high mode and 0.951 to 1.040 mA in low mode (`signoff sim -j 8 signoff/sikbias.toml trim --corner fast --samples 30`), so the low mode missed at fast. That run was made before the super source follower, on a different set of mismatch draws, and has not been repeated. At slow the run before the feed clamp gave 0.976 to 1.019 mA.
+With mismatch, the whole trim (search, check and measurement) on 30 samples at tt gives a trimmed mean of 0.973 to 1.024 mA in high mode and 0.976 to 1.022 mA in low mode (mean and three sigma, same run), against 0.96 to 1.04 mA. `make trim-mismatch` runs the same at slow and fast outside CI. At fast it gives 0.959 to 1.039 mA in high mode and 0.964 to 1.036 mA in low mode (`signoff sim -j 7 signoff/sikbias.toml trim --corner fast --samples 30` on commit 1fd4c68), so the high mode misses by 1 uA. The run before the super source follower, on another draw set, gave 0.962 to 1.035 mA and 0.951 to 1.040 mA, missing in low mode instead. At slow the run before the feed clamp gave 0.976 to 1.019 mA.
 
 ## Trim procedure
 
@@ -262,7 +262,7 @@ These cases are unmet on the design as it stands, and each stays in `signoff/pen
 |---|---|---|---|
 | RFIN conductance in low mode (`rf_low_conductance`) | 1.32 mS at slow, 1.20 mS at tt, 1.07 mS at fast | at most 1 mS | unmet after three recorded attempts, met on the schematic alone |
 | Mean of units 0 and 1 against ten times ISENSE, low mode (`mean_against_sense_low`) | -2.70% to +2.43% at fast in this run, -3.83% and -4.24% at the low end on two other draw sets | within 3.2% | met in this run's draw set only, three recorded attempts on the earlier miss |
-| Whole trim with 30 mismatch samples at fast (`make trim-mismatch`) | 0.951 to 1.040 mA in low mode, on the earlier draw set | 0.96 to 1.04 mA | unmet after three recorded attempts, high mode met, not rerun |
+| Whole trim with 30 mismatch samples at fast (`make trim-mismatch`) | 0.959 to 1.039 mA in high mode (0.951 mA in low mode on the earlier draw set) | 0.96 to 1.04 mA | unmet after three recorded attempts |
 | Servo margin at ff with bcs passives, -40 C, 3.0 and 3.6 V | 48.1 to 50.4 deg (44.1 to 46.4 deg before the super source follower, also at ss with bcs passives, -40 C, which was not rerun) | at least 50 deg | unmet, found by the review of the drawn core, no row yet |
 | settle_mode at ss with wcs passives, 85 C, 3.0 V | 2.89 us | at most 2 us | unmet, found by the same review, no row yet |
 | Units 0 and 1 through the mode edges at ff with bcs passives, -40 C, 3.6 V | +29.9% and -30.6% | within 25% | unmet, found by the same review, no row yet |

@@ -184,8 +184,9 @@ The fast corner spreads most because beta is highest there, so the ballast damps
 | 2 | op-amp input pair of four times the area | not run | not run | failed the servo margin (31 deg at fast) first, so no whole trim was run |
 | 3 | op-amp load trimmed to cancel the systematic offset | 0.964 to 1.036 mA | 0.952 to 1.041 mA | `signoff sim signoff/sikbias.toml trim --corner fast --samples 30` on that design |
 | built | the design as landed, with the feed clamp, the diverter and R_X of 120 ohm | 0.962 to 1.035 mA | 0.951 to 1.040 mA | `signoff sim -j 8 signoff/sikbias.toml trim --corner fast --samples 30` |
+| built, present draws | the super source follower placed after the array, which gives the array other mismatch draws | 0.959 to 1.039 mA | 0.964 to 1.036 mA | `signoff sim -j 7 signoff/sikbias.toml trim --corner fast --samples 30` on commit 1fd4c68, 422 s of wall time |
 
-The design as landed also meets the range in high mode at fast and misses it in low mode, where the same seeds put units 0 and 1 low. Slow was not rerun after the feed clamp. The third attempt meets the range in high mode and misses further in low mode, where the mean of units 0 and 1 carries their own draw beside the replica's, and it spends the settle_mode margin at slow. It was not kept, and the miss stays in the pending list.
+The design as landed also meets the range in high mode at fast and misses it in low mode, where the same seeds put units 0 and 1 low. Slow was not rerun after the feed clamp. The third attempt meets the range in high mode and misses further in low mode, where the mean of units 0 and 1 carries their own draw beside the replica's, and it spends the settle_mode margin at slow. It was not kept, and the miss stays in the pending list. On the present draws the miss moved from low mode to high mode, by about 1 uA, which is within the scatter of a three-sigma estimate from 30 samples (see "Mismatch draws and the low-mode mean").
 
 ## Base-line impedance stretch goal
 
