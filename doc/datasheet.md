@@ -184,17 +184,17 @@ The servo loop holds BL near zero ohm at low frequency. Above the loop's crossov
 
 ### Bias against RF input level
 
-`make rf-drive` drives RFIN with a 1.95 GHz sine from 50 ohm through a 10 pF block, in high mode at tt and code 16, one 500 ns transient a level from the operating point, and averages the last 100 ns. It runs on the schematics, the array_core schematic included, with estimated wire loads (`tclsh scripts/blocksim.tcl benches/rf_drive.sp tt` on commit d8e8b65, 63 minutes of wall time with other runs on the machine).
+`make rf-drive` drives RFIN with a 1.95 GHz sine from 50 ohm through a 10 pF block, in high mode at tt and code 16, one 500 ns transient a level from the operating point, and averages the last 100 ns. It runs on the schematics, the array_core schematic included, with estimated wire loads (`make rf-drive`, which runs `tclsh scripts/blocksim.tcl benches/rf_drive.sp tt`, on commit 1fd4c68, 66 minutes of wall time with other runs on the machine).
 
 | Available power | BASE0, DC | Shift of BASE0 | Mean unit current | Drift over the last 100 ns | Peak COLL |
 |---|---|---|---|---|---|
-| -30 dBm | 0.7844 V | -0.1 mV | 1.004 mA | +0.002% | 1.21 V |
-| -25 dBm | 0.7842 V | -0.4 mV | 1.012 mA | -0.003% | 1.28 V |
-| -20 dBm | 0.7832 V | -1.3 mV | 1.035 mA | +0.002% | 1.39 V |
-| -15 dBm | 0.7795 V | -5.0 mV | 1.100 mA | -0.002% | 1.57 V |
-| -10 dBm | 0.7645 V | -20.0 mV | 1.264 mA | -0.025% | 1.76 V |
-| -5 dBm | 0.6991 V | -85.4 mV | 1.242 mA | -0.002% | 1.80 V |
-| 0 dBm | 0.5282 V | -256.3 mV | 0.989 mA | -0.070% | 1.68 V |
+| -30 dBm | 0.7844 V | -0.1 mV | 1.004 mA | -0.002% | 1.21 V |
+| -25 dBm | 0.7842 V | -0.4 mV | 1.012 mA | -0.005% | 1.28 V |
+| -20 dBm | 0.7832 V | -1.3 mV | 1.035 mA | -0.001% | 1.39 V |
+| -15 dBm | 0.7795 V | -5.0 mV | 1.100 mA | +0.001% | 1.57 V |
+| -10 dBm | 0.7645 V | -20.0 mV | 1.264 mA | -0.011% | 1.76 V |
+| -5 dBm | 0.6991 V | -85.4 mV | 1.242 mA | -0.004% | 1.80 V |
+| 0 dBm | 0.5282 V | -256.3 mV | 0.989 mA | -0.071% | 1.68 V |
 
 The mean unit current rises with drive through rectification in the base-emitter junctions, by 3.5% at -20 dBm and 26% at -10 dBm. Beyond that the rectified base current through the 68 kOhm ballast pulls BASE0 down, so the current falls back. COLL reaches 1.57 V at -15 dBm and passes the VCE limit of 1.6 V above it, so -20 dBm is given as the absolute limit. The peak depends on the collector load, and a stage with a lower load impedance can take more drive.
 

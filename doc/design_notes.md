@@ -97,6 +97,8 @@ A return alone can't do it, because a strong clamp drops the off-going bases wit
 
 The mean unit current rises by 26% up to -10 dBm through rectification in the base-emitter junctions, and then the ballast drop pulls BASE0 down, so the current falls back. Note that COLL swings above the model's VCE limit of 1.6 V above -15 dBm with the benches' collector load.
 
+The run with the super source follower (`make rf-drive` in a clean clone of commit 1fd4c68, 66 minutes with other runs on the machine) gave the same BASE0 level, shift, mean unit current and COLL peak at every level to the digits above. Only the drift over the last 100 ns moved, by at most 0.014% (-0.011% at -10 dBm, was -0.025%). The datasheet quotes that run.
+
 ### Replica against the choke
 
 **The units moved with the choke's DC resistance.** The fixed copy of the 8.2 ohm choke drop left the units +1.32% (tt), +0.67% (slow) and +3.05% (fast) high in high mode with a 0.2 ohm choke, and the modes 1.57% apart at fast. The replica's target is now the DC level of COLL. The pin COLLSENSE of `sikbias_units` feeds a 200 kOhm rppd into a 2 pF MIM capacitor (0.4 us) inside `replica_load`, and the filtered node drives only a MOS gate, so no DC current is drawn from COLL. A two-stage buffer copies it onto XREF, the far end of R_X and the op-amp's reference. The op-amp senses the drop across R_X, so the replica current is still IFEED less the offset over R_X. The buffer adds 28 uA. The choke shift from 8.2 to 0.2 ohm is now below 0.01% at every corner and the modes agree within 0.005%. VCC has no connection inside the macro any more, and the pin is kept so that the pin order stays as it is.
