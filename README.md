@@ -213,7 +213,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, a Python w
 | `make trim-mismatch` | the whole trim with 30 mismatch samples at slow and fast (`JOBS=N` cores) |
 | `make yield` | 1000 parts drawn on the model with the sigmas of 30 mismatch samples at tt, each trimmed by the production search, into `build/yield/yield.txt` |
 
-CI runs `.ci/run`, which calls `make test`. A whole run took 20.0 minutes on 8 cores on commit 1fd4c68, with one other simulation on the machine, most of it in the 30 whole trims with mismatch.
+CI runs `.ci/run`, which calls `make test`. A whole run took 18.3 minutes on 8 cores on commit 4935386, most of it in the 30 whole trims with mismatch.
 
 ## Model
 

@@ -372,4 +372,4 @@ Wall time of each run of each bench at each corner in the last whole CI run (`ba
 | sequence | 29 s | 30 s | 30 s |
 | rf | 21 s | 30 s | 27 s |
 
-The spec check of `signoff/sikbias.toml` took 914 s and its two planted faults 127 s. The whole CI run took 1068 s (17.8 minutes) of wall time. The run with the super source follower in its final place (commit 1fd4c68), with one other simulation on the machine, took 1197 s (20.0 minutes), with 1049 s in the spec check and 118 s in the planted faults. The 30 trim samples took 1576 s, against 4142 s in the run on commit 1a02fbd, before the production search. Earlier whole runs took 21.8 minutes (commit 1a02fbd), 19.7 minutes (commit 684999a) and 17.2 minutes (commit f2d919f). Outside CI, `make trim-mismatch` at fast alone took about 15 minutes with eight runs at once, `make mismatch-beta` 7 minutes with three, `make crossings` 1.6 minutes with four and `make rf-drive` 35 minutes.
+The spec check of `signoff/sikbias.toml` took 914 s and its two planted faults 127 s. The whole CI run took 1068 s (17.8 minutes) of wall time. The run with the super source follower in its final place (commit 1fd4c68), with one other simulation on the machine, took 1197 s (20.0 minutes), with 1049 s in the spec check and 118 s in the planted faults. The final run (`bash .ci/run` in a clean clone with an empty HOME, commit 4935386, nothing else on the machine) gave the same values.csv to the last digit and took 1095 s (18.3 minutes), with 926 s in the spec check and 142 s in the planted faults. The 30 trim samples took 1576 s, against 4142 s in the run on commit 1a02fbd, before the production search. Earlier whole runs took 21.8 minutes (commit 1a02fbd), 19.7 minutes (commit 684999a) and 17.2 minutes (commit f2d919f). Outside CI, `make trim-mismatch` at fast alone took about 15 minutes with eight runs at once, `make mismatch-beta` 7 minutes with three, `make crossings` 1.6 minutes with four and `make rf-drive` 35 minutes.
