@@ -42,7 +42,7 @@ foreach config $configs {
         }
         set body [string range $text $from [expr {[lindex $starts [expr {$i + 1}] 0] - 1}]]
         set row {}
-        foreach key {name about figure unit statistic} {
+        foreach key {name about figure unit} {
             if {[regexp -line "^$key = \"(\[^\"\]*)\"" $body -> value]} {
                 dict set row $key $value
             }
@@ -130,19 +130,6 @@ foreach name $order {
     set sorted [lsort -real -index 1 $entries]
     lassign [lindex $sorted 0] lowWhere lowValue
     lassign [lindex $sorted end] highWhere highValue
-    set typical [lsort -real -unique [lmap entry $entries {
-        if {![regexp {^tt\M} [lindex $entry 0]]} continue
-        lindex $entry 1
-    }]]
-    set typ ""
-    if {[llength $typical] > 0} {
-        set typ [number [lindex $typical 0]]
-        if {[number [lindex $typical end]] ne $typ} {
-            append typ " to [number [lindex $typical end]]"
-        }
-    }
-    set low "[number $lowValue] ($lowWhere)"
-    set high "[number $highValue] ($highWhere)"
 
     # Give a lone value in the typical column, with its conditions unless it is tt alone
     if {[llength $entries] == 1} {
@@ -151,6 +138,20 @@ foreach name $order {
         set typ [number $lowValue]
         if {$lowWhere ne "tt"} {
             append typ " ($lowWhere)"
+        }
+    } else {
+        set low "[number $lowValue] ($lowWhere)"
+        set high "[number $highValue] ($highWhere)"
+        set typical [lsort -real -unique [lmap entry $entries {
+            if {![regexp {^tt\M} [lindex $entry 0]]} continue
+            lindex $entry 1
+        }]]
+        set typ ""
+        if {[llength $typical] > 0} {
+            set typ [number [lindex $typical 0]]
+            if {[number [lindex $typical end]] ne $typ} {
+                append typ " to [number [lindex $typical end]]"
+            }
         }
     }
     set parameter [dict get $row about]
