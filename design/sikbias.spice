@@ -11,9 +11,6 @@ xtrim VDD VSS RE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ptat_trim
 * Distribution
 xmirror VDD VSS IREF ISENSE FEED IAMP IFOL PC FEED_D bias_mirror
 
-* Servo loop
-xamp VDD VSS X XREF OPOUT IAMP servo_amp
-
 * Array, replica and ballast
 xarray C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CR
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 TR
@@ -46,10 +43,11 @@ xcouple7 RFIN B7 VSS rf_couple
 xcouple8 RFIN B8 VSS rf_couple
 xcouple9 RFIN B9 VSS rf_couple
 
-* Replica target, the DC level of the collectors, and the base-line follower
-* Keep these two instances last, because mismatch is drawn in instance order and a change of their device count would otherwise redraw the array
+* Replica target, servo op-amp and base-line follower
+* Keep these instances after the array, because mismatch is drawn in instance order and a change of their device count would otherwise redraw the array
 xload VDD VSS IAMP COLLSENSE X XREF XREF FEED PC FEED_D replica_load
 xfollower VDD VSS GATE BL IFOL follower
+xamp VDD VSS X XREF OPOUT IAMP servo_amp
 
 * Wire-load estimates
 * The base line runs past all eleven switches, about 400 um of Metal2
