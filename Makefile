@@ -41,8 +41,8 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/array_core.gds $(LAYERS) doc/plots/array_core.png
 
-# Whole macro at one corner
-run: netlist
+# Whole macro at one corner, on the drawn core
+run: netlist layout
 	signoff sim signoff/sikbias.toml macro --corner $(CORNER)
 
 # One block bench outside signoff: make block BENCH=benches/blocks/ptat_core.sp CORNER=tt
