@@ -78,8 +78,8 @@ datasheet-table:
 # Runs outside CI, recorded in the design notes
 .PHONY: crossings mismatch-beta trim-mismatch yield
 
-# Each block's shortest bench at the crossings of the corners
-crossings: netlist
+# Loop, macro, zbl and startup at the six crossings of process, passives and temperature
+crossings: netlist layout
 	tclsh scripts/crossings.tcl
 
 # Mismatch bench with a base-current draw, 30 samples at tt and slow

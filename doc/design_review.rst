@@ -341,3 +341,23 @@ read it.
      - serious
      - Open. The controlled edges of case 31, and both rows at both supply ends.
      - ``edge_cold_fast_high_supply`` in the pending list
+   * - 33
+     - Product-level deck with DC supplies at the slow corner, MODE and TRIM driven
+       from 3.3 V logic through 1 kOhm while VDD is 3.0 V, RFIN from a 50 ohm source
+       through 10 pF. A plain ``.op`` finds the operating point at tt, slow and fast
+       in both modes, with the untrimmed errors of the macro bench (+0.01%, -9.09%,
+       +10.86%). It failed at slow only after four transients with ``alterparam``
+       and ``reset`` in one ngspice session, which is a property of that session.
+     - no fault
+     - None. The datasheet's section "Simulating the macro" gives the options and
+       corner sections that the benches use.
+     - a plain ``.op`` deck of the product macro at the next review
+   * - 34
+     - Model at conditions that it was not compared at: parameters characterised at
+       27 C and 3.3 V (tt), transistors at -40 and 85 C and at 3.0 and 3.6 V, all 32
+       codes, both modes. The largest per-unit error is 0.43% (-40 C), 0.22% (85 C),
+       0.17% (3.0 V) and 0.31% (3.6 V), so the model's temperature and supply terms
+       hold.
+     - no fault
+     - None
+     - ``model_agreement`` at every corner; this run repeated at the next review

@@ -1,80 +1,146 @@
 #!/usr/bin/env tclsh
-# Block benches at the crossings
+# Whole macro at the crossings
 
 set root [file normalize [file dirname [file dirname [info script]]]]
+cd $root
 set jobs 4
 if {[info exists ::env(JOBS)] && $::env(JOBS) ne ""} {set jobs $::env(JOBS)}
+set config signoff/crossings/sikbias_crossings.toml
+set out build/crossings
+set benches {loop macro zbl startup}
 
-# Shortest bench of each block
-set benches {
-    ptat_core    ptat_startup
-    ptat_trim    ptat_codes
-    bias_mirror  mirror_ratio
-    servo_amp    servo_amp
-    follower     follower_impedance
-    servo_loop   servo_loop
-    replica_load replica_buffer
-    unit_switch  switch_unit
-    array_core   array_mismatch
+# Crossings by temperature, each at both supply ends
+# The temperature is set with --at as well, because some rows move their corner to the other end.
+set groups {
+    cold -40 {ss_wcs_cold ss_bcs_cold ff_wcs_cold}
+    hot   85 {ff_bcs_hot ss_bcs_hot ff_wcs_hot}
+}
+set crossings {ss_wcs_cold ff_bcs_hot ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot}
+
+proc fail {message} {
+    puts stderr "crossings: $message"
+    exit 1
 }
 
-# Crossings of process, passives, temperature and supply
-set crossings {
-    slow_cold_high  slow   -40 3.6
-    fast_hot_low    fast    85 3.0
-    ss_bcs_cold     ss_bcs -40 3.0
-    ss_bcs_hot      ss_bcs  85 3.0
-    ff_wcs_cold     ff_wcs -40 3.6
-    ff_wcs_hot      ff_wcs  85 3.6
+proc slurp {path} {
+    if {[catch {open $path} channel]} {fail "can't read $path"}
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
-source [file join $root scripts runpool.tcl]
+# Run each group
+file mkdir $out
+foreach {group temp corners} $groups {
+    puts "crossings: $benches at [join $corners {, }], $temp C, 3.0 and 3.6 V"
+    set command [list signoff sim -j $jobs $config {*}$benches --corner [join $corners ,] \
+        --at temp=$temp --at vdd=3.0,3.6 --out $out/$group]
+    if {[catch {exec {*}$command >$out/$group.log 2>@1} message]} {
+        fail "signoff sim failed for the $group crossings, see $out/$group.log ($message)"
+    }
+    if {![file exists $out/$group/spec/values.csv]} {fail "no values from the $group crossings"}
+}
 
-# Queue every run
-set jobsList {}
-set commands {}
-foreach {crossing corner temp vdd} $crossings {
-    foreach {block bench} $benches {
-        lappend jobsList [list $crossing $block $bench]
-        lappend commands [list tclsh [file join $root scripts blocksim.tcl] \
-            [file join $root benches blocks $bench.sp] $corner $temp $vdd]
+# Read the rows' limits and corners
+set limits [dict create]
+foreach file {signoff/sikbias.limits.toml signoff/sikbias.toml} {
+    foreach block [lrange [split [string map {{[[spec]]} \x01} [slurp $file]] \x01] 1 end] {
+        set block [lindex [split [string map {{[[} \x02} $block] \x02] 0]
+        if {![regexp -line {^name = "([^"]+)"} $block -> name]} {fail "a row of $file has no name"}
+        set row [dict create min "" max "" corners ""]
+        foreach key {min max} {
+            if {[regexp -line "^$key = (\\S+)" $block -> value]} {dict set row $key $value}
+        }
+        if {[regexp -line {^corners = \[(.*)\]} $block -> list]} {
+            dict set row corners [string map {\" "" , " "} $list]
+        }
+        dict set limits $name $row
     }
 }
-set total [llength $commands]
 
-proc report {index status} {
-    lassign [lindex $::jobsList $index] crossing block bench
-    puts "crossings: $crossing $bench $status"
+# Collect every value by row and crossing
+set values [dict create]
+set units [dict create]
+set order {}
+foreach {group temp corners} $groups {
+    set lines [split [string trim [slurp $out/$group/spec/values.csv]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {fail "unexpected header in $out/$group/spec/values.csv"}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {fail "can't parse '$line'"}
+        lassign $fields name where value unit
+        set crossing [lindex $where 0]
+        if {$crossing ni $crossings} {fail "unknown crossing in '$line'"}
+        if {![string is double -strict $value]} {fail "no number in '$line'"}
+        if {![dict exists $limits $name]} {fail "row $name is in no configuration"}
+        if {$name ni $order} {lappend order $name}
+        dict lappend values $name $crossing $value
+        dict set units $name $unit
+    }
 }
 
-# Run them, a few at once
-puts "crossings: $total runs, $jobs at once"
-set failed 0
-set results [dict create]
-foreach job $jobsList outcome [runpool::run $jobs $commands report] {
-    lassign $job crossing block bench
-    lassign $outcome status output
-    if {$status ne "ok"} {incr failed}
-    dict set results $crossing $block [list $bench $status $output]
+# Tabulate least and greatest, and judge each crossing
+set header "| Row | Limit |"
+set rule "|---|---|"
+foreach crossing $crossings {
+    append header " $crossing |"
+    append rule "---|"
+}
+set table [list $header $rule]
+set misses 0
+foreach name $order {
+    set row [dict get $limits $name]
+    set low [dict get $row min]
+    set high [dict get $row max]
+    set limit [string trim "[expr {$low ne "" ? "min $low" : ""}] [expr {$high ne "" ? "max $high" : ""}]"]
+    set tt [expr {[dict get $row corners] eq "tt"}]
+    set line "| $name | $limit [dict get $units $name][expr {$tt ? ", tt alone" : ""}] |"
+    foreach crossing $crossings {
+        set found {}
+        foreach {where value} [dict get $values $name] {
+            if {$where eq $crossing} {lappend found $value}
+        }
+        if {$found eq ""} {
+            append line " |"
+            continue
+        }
+        set least [tcl::mathfunc::min {*}$found]
+        set greatest [tcl::mathfunc::max {*}$found]
+        set cell [format %.4g $least]
+        if {$greatest != $least} {append cell " to [format %.4g $greatest]"}
+        set missed [expr {($low ne "" && $least < $low) || ($high ne "" && $greatest > $high)}]
+        if {$missed && !$tt} {
+            append cell " (missed)"
+            incr misses
+        }
+        append line " $cell |"
+    }
+    lappend table $line
 }
 
-# Write the summary, one line a figure
-set summary [file join $root build crossings.txt]
-set channel [open $summary w]
-foreach {crossing corner temp vdd} $crossings {
-    puts $channel "## $crossing ($corner, $temp C, $vdd V)"
-    foreach {block bench} $benches {
-        lassign [dict get $results $crossing $block] bench status output
-        puts $channel "$block $bench: $status"
-        foreach line [split $output \n] {
-            if {[regexp {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*\S+} $line]} {
-                puts $channel "    [string trim $line]"
-            } elseif {$status ne "ok" && [string match blocksim:* $line]} {
-                puts $channel "    $line"
+# Add the loop's crossover, which no row judges
+set line "| loop crossover, no row | MHz |"
+foreach crossing $crossings {
+    set found {}
+    foreach {group temp corners} $groups {
+        foreach log [glob -nocomplain $out/$group/spec/loop/${crossing}_*/run.log] {
+            foreach {match value} [regexp -all -inline -line {^crossover_mhz = (\S+)} [slurp $log]] {
+                lappend found $value
             }
         }
     }
+    if {$found eq ""} {
+        append line " |"
+        continue
+    }
+    append line " [format %.3g [tcl::mathfunc::min {*}$found]] to [format %.3g [tcl::mathfunc::max {*}$found]] |"
 }
+lappend table $line
+
+# Report
+set report [join $table \n]
+set channel [open $out/crossings.md w]
+puts $channel $report
 close $channel
-puts "crossings: $failed of $total runs failed, summary in $summary"
-if {$failed > 0} {exit 1}
+puts $report
+puts "crossings: $misses missed figures outside the rows held at tt alone; table in $out/crossings.md"

@@ -10,7 +10,7 @@ vmode mode 0 dc {vdd} pwl(0 0 10u {vdd})
 .func late() {(temper+273.15)/300.15*min(1, max(0, (v(vdd)-2)/0.3))}
 bamp vdd iamp i=10u*late()
 bfollower vdd ifollower i=10u*late()
-bfeed vdd x i=1m*late()
+bfeed vdd x i=2m*late()
 
 * Break the loop at the follower gate for injection
 vamp vdd vddamp 0
@@ -21,42 +21,25 @@ vfollower vdd vddfollower 0
 xfollower vddfollower 0 gate bl ifollower follower
 iprobe 0 bl dc 0 ac 0
 
-* Build the replica, tied to VCC through R_X
-xrx x vcc 0 rppd w=4u l=4.35u m=1 b=0
-xsr bl vdd tr 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xbr tr br 0 rppd w=0.5u l=116.8u m=1 b=0
-xqr1 x br 0 0 npn13G2 Nx=1
-xqr2 x br 0 0 npn13G2 Nx=1
-xqr3 x br 0 0 npn13G2 Nx=1
-xqr4 x br 0 0 npn13G2 Nx=1
-xqr5 x br 0 0 npn13G2 Nx=1
-xqr6 x br 0 0 npn13G2 Nx=1
-xqr7 x br 0 0 npn13G2 Nx=1
-xqr8 x br 0 0 npn13G2 Nx=1
+* Build the array from its schematic, with R_X from X to VCC
+xrx x vcc 0 rppd w=8e-6 l=3.42e-6 m=1 b=0
+xarray coll coll coll coll coll coll coll coll coll coll x
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 tr
++ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 br 0 array_core
 
-* Hang ten units on the base line, units 2 to 9 on the mode line
-.subckt unit bl coll enable
-xs bl enable t 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xb t b 0 rppd w=0.5u l=116.8u m=1 b=0
-xq1 coll b 0 0 npn13G2 Nx=1
-xq2 coll b 0 0 npn13G2 Nx=1
-xq3 coll b 0 0 npn13G2 Nx=1
-xq4 coll b 0 0 npn13G2 Nx=1
-xq5 coll b 0 0 npn13G2 Nx=1
-xq6 coll b 0 0 npn13G2 Nx=1
-xq7 coll b 0 0 npn13G2 Nx=1
-xq8 coll b 0 0 npn13G2 Nx=1
-.ends
-xu0 bl coll vdd unit
-xu1 bl coll vdd unit
-xu2 bl coll mode unit
-xu3 bl coll mode unit
-xu4 bl coll mode unit
-xu5 bl coll mode unit
-xu6 bl coll mode unit
-xu7 bl coll mode unit
-xu8 bl coll mode unit
-xu9 bl coll mode unit
+* Switch units 2 to 9 from the mode line, and hold units 0 and 1 and the replica on
+xs0 vdd 0 vdd bl t0 unit_switch
+xs1 vdd 0 vdd bl t1 unit_switch
+xs2 vdd 0 mode bl t2 unit_switch
+xs3 vdd 0 mode bl t3 unit_switch
+xs4 vdd 0 mode bl t4 unit_switch
+xs5 vdd 0 mode bl t5 unit_switch
+xs6 vdd 0 mode bl t6 unit_switch
+xs7 vdd 0 mode bl t7 unit_switch
+xs8 vdd 0 mode bl t8 unit_switch
+xs9 vdd 0 mode bl t9 unit_switch
+xsr vdd 0 vdd bl tr unit_switch
+xsr2 vdd 0 vdd bl tr unit_switch
 
 .options method=gear reltol=1e-4
 .control
