@@ -22,12 +22,12 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=IBIAS}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MN3 w=5u l=1u ng=1 m=260 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MN3 w=5u l=1u ng=1 m=253 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=BL}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=IBIAS}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
-T {PTAT sink, 2.6 mA at 27 C, 3.1 mA at 85 C} 860 -50 0 0 0.2 0.2 {}
+T {PTAT sink, 2.53 mA at 27 C, 3.0 mA at 85 C, trimmed by the 70 uA that the XREF buffer took} 860 -50 0 0 0.2 0.2 {}
 T {Follower current} 0 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MN4 w=5u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l13 lab=PBIAS}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=l26 lab=D}
 C {lab_pin.sym} 20 630 0 1 {name=l27 lab=BL}
 C {lab_pin.sym} 20 600 0 1 {name=l28 lab=VDD}
-T {Carries the sink current less 0.5 mA, about 2.1 mA} 60 550 0 0 0.2 0.2 {}
+T {Carries the sink current less 0.5 mA, about 2.0 mA} 60 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CD w=57.7u l=57.7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 400 570 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 400 630 0 1 {name=l30 lab=D}

@@ -43,18 +43,19 @@ C {lab_pin.sym} 320 270 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 280 300 0 0 {name=l12 lab=BIASP}
 C {lab_pin.sym} 320 330 0 1 {name=l13 lab=BIASP}
 C {lab_pin.sym} 320 300 0 1 {name=l14 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=MP2 w=2u l=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=MP2 w=2u l=4u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 580 300 0 0 {name=l16 lab=BIASP}
 C {lab_pin.sym} 620 330 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 620 300 0 1 {name=l18 lab=VDD}
-T {5 uA tail} 660 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 300 0 0 {name=MP3 w=2u l=4u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+T {15 uA tail} 660 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 300 0 0 {name=MP3 w=2u l=4u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 880 300 0 0 {name=l20 lab=BIASP}
 C {lab_pin.sym} 920 330 0 1 {name=l21 lab=XREF}
 C {lab_pin.sym} 920 300 0 1 {name=l22 lab=VDD}
-T {20 uA pull-up, sources the R_X current of an op-amp offset up to 2.4 mV} 960 250 0 0 0.2 0.2 {}
+T {80 uA pull-up, sources the R_X current of an op-amp offset up to 9.6 mV} 960 250 0 0 0.2 0.2 {}
+T {Bias the buffer well above its load, because the replica's collector current swings X and XREF together through the buffer's output impedance, and X reaches the replica base through its collector-base capacitance. At 20 uA and a 30 MHz crossover that cost about 8 deg of servo margin cold with bcs passives} 960 280 0 0 0.2 0.2 {}
 T {Buffer input stage} -20 500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MP4 w=20u l=1u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l23 lab=TAIL}
@@ -91,7 +92,7 @@ T {10 kOhm, above 1/gm of MN4 at its 20 uA} 340 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=CC w=14.1u l=14.1u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 600 870 0 1 {name=l45 lab=XREF}
 C {lab_pin.sym} 600 930 0 1 {name=l46 lab=ZERO}
-T {0.3 pF, buffer unity gain near 30 MHz, so XREF stays low-ohmic at the servo crossover} 640 910 0 0 0.2 0.2 {}
+T {0.3 pF, buffer unity gain near 50 MHz, so XREF stays low-ohmic at the servo crossover} 640 910 0 0 0.2 0.2 {}
 T {Feed clamp} -20 1100 0 0 0.3 0.3 {}
 T {MNS is a closed switch while the loop holds X on XREF. Before the loop closes it becomes a follower and holds X below XREF + RD x 12.5 uA, because IFEED x R_X alone reaches 0.4 V hot with wcs resistors at code 22} -20 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=MP6 w=2u l=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
