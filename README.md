@@ -2,7 +2,7 @@
 
 sikbias is a trimmed PTAT bias macro for the ten-unit npn13G2 driver stage of a 1.92 to 1.98 GHz handset radio on IHP SG13G2. It sets a collector current of 1.00 mA per unit at 27 C, proportional to absolute temperature from -40 to 85 C, and is trimmed once in production through a sense pin. The MODE pin turns eight of the ten units fully on or off, so every unit that is on keeps its current density and its fT, and the stage gain stays nearly flat when the driver backs off. A unit that is off is held off through its ballast and its base floats at RF, so it burns almost none of the RF input.
 
-A delta-Vbe reference sets IREF. A cascoded mirror feeds 200 x IREF into a replica of two units, and a two-stage op-amp servoes the replica's collector X to the DC level of the array collectors through a super source follower that drives the base line of all the units. The follower is an NMOS at a fixed 0.5 mA, and a PMOS shunt on its output takes the rest of the 2.6 mA sink, which holds the base line under 5 ohm to 5 MHz. Every unit has its own base ballast, series switch, clamp at the ballast's line end and RF coupling capacitor, and the replica has a ballast and a switch for each of its two halves. IFEED reaches X through a feed clamp, a switch in operation that holds X about 0.25 V above XREF while the loop is still open at start-up, so the replica stays below its VCE limit of 1.6 V.
+A delta-Vbe reference sets IREF. A cascoded mirror feeds 200 x IREF into a replica of two units, and a two-stage op-amp servoes the replica's collector X to the DC level of the array collectors through a super source follower that drives the base line of all the units. The follower is an NMOS at a fixed 0.5 mA, and a PMOS shunt on its output takes the rest of the 2.53 mA sink, which holds the base line under 5 ohm to 5 MHz. Every unit has its own base ballast, series switch, clamp at the ballast's line end and RF coupling capacitor, and the replica has a ballast and a switch for each of its two halves. IFEED reaches X through a feed clamp, a switch in operation that holds X about 0.25 V above XREF while the loop is still open at start-up, so the replica stays below its VCE limit of 1.6 V.
 
 ```
  TRIM[4:0] -> ptat_trim --R-- ptat_core --IREF 10 uA--> bias_mirror --x10--> ISENSE (100 uA)
@@ -100,7 +100,7 @@ The RF bench reports the RFIN admittance and the transducer gain from a 50 ohm s
 
 The RFIN conductance is negative below the band, near 0.66 to 0.74 GHz, so a source whose real admittance there lies under about 2 mS can make the stage oscillate.
 
-The replica's target is the DC level of COLL. A 200 kOhm and 2 pF low-pass takes it from the collectors without DC current, and a buffer copies it onto XREF, the far end of R_X and the op-amp's reference. The op-amp senses the drop across R_X, so the buffer's output impedance stays out of the servo loop. The benches model the choke as 10 nH with its DC resistance as the deck parameter `rchoke` (8.2 ohm unless a row sets it, and 0.2 ohm in the choke rows) and 1.84 kOhm in parallel for Q = 15 at 1.95 GHz. The rows of the specification run at 8.2 ohm, and the choke rows repeat the unit error and mode match at 0.2 ohm. The macro bench also runs the other resistance itself and prints the shift between them.
+The replica's target is the DC level of COLL. A 200 kOhm and 2 pF low-pass takes it from the collectors without DC current, and a buffer copies it onto XREF, the far end of R_X and the op-amp's reference. The op-amp senses the drop across R_X, but X still moves with XREF and reaches the replica's base through its collector-base capacitance, so the buffer runs at 80 uA with a 50 MHz crossover to hold XREF low-ohmic well above the servo crossover. The benches model the choke as 10 nH with its DC resistance as the deck parameter `rchoke` (8.2 ohm unless a row sets it, and 0.2 ohm in the choke rows) and 1.84 kOhm in parallel for Q = 15 at 1.95 GHz. The rows of the specification run at 8.2 ohm, and the choke rows repeat the unit error and mode match at 0.2 ohm. The macro bench also runs the other resistance itself and prints the shift between them.
 
 ## Key parameters
 
