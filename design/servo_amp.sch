@@ -115,14 +115,14 @@ T {Second-stage load, 30 uA} 460 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 900 0 0 {name=R7 w=1u l=25.52u m=1 b=0 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 800 870 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 800 930 0 1 {name=l70 lab=TAIL3}
-C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=R8 w=1u l=7.7u m=1 b=0 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=R8 w=1u l=30.68u m=1 b=0 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 1 {name=l71 lab=FIRST}
 C {lab_pin.sym} 1200 930 0 1 {name=l72 lab=ZERO}
-T {About 1/gm2. More lifts the loop gain above 20 MHz, where the ballast bypass leaves only 10 dB of gain margin} 1260 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=C1 w=61u l=61u m=1 model=cap_cmim spiceprefix=X}
+T {Four times 1/gm2, more costs gain margin} 1260 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=C1 w=45.4u l=45.4u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1600 870 0 1 {name=l73 lab=OUT}
 C {lab_pin.sym} 1600 930 0 1 {name=l74 lab=ZERO}
-T {5.6 pF, loop crossover 0.7 to 2.1 MHz with the replica's ballast bypass} 1660 850 0 0 0.2 0.2 {}
+T {3.1 pF, loop crossover near 1.3 MHz} 1660 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=MP8 w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 1980 900 0 0 {name=l76 lab=VSS}

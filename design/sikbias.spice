@@ -48,7 +48,6 @@ xcouple9 RFIN B9 VSS rf_couple
 xload VDD VSS IAMP COLLSENSE X XREF XREF FEED PC FEED_D replica_load
 xfollower VDD VSS GATE BL IFOL follower
 xamp VDD VSS X XREF OPOUT IAMP servo_amp
-xbypass TR BR replica_bypass
 
 * Wire-load estimates
 * The base line runs past all eleven switches, about 400 um of Metal2

@@ -125,7 +125,6 @@ The unit currents are from the trim bench of the CI run, and the range over temp
 | `servo_amp` | two-stage op-amp that holds the replica's collector X on XREF, with its soft gate clamp |
 | `follower` | super source follower that drives the base line BL, with its PTAT sink |
 | `replica_load` | R_X, the COLL low-pass and buffer that make XREF, the feed clamp and the feed diverter |
-| `replica_bypass` | 30 pF and 5 kOhm across the replica's ballasts, which hold the servo crossover as the ballast drop moves |
 | `array_core` | the ten units of 12 npn13G2 each with their 68 kOhm ballasts, the replica of 24 with two ballasts, and the dummies, drawn in Magic |
 | `unit_switch` | series switch and clamp of one unit's ballast line, with their gate drive from the enable |
 | `rf_couple` | 0.5 pF MIM coupling from RFIN to one unit's base, and RFIN's 50 kOhm return |
