@@ -26,7 +26,7 @@ build/netlist/%.spice: design/%.sch | build/netlist
 build/netlist:
 	mkdir -p $@
 
-# Drawn array core: Magic, then EXTBlock over the rppd bars in KLayout
+# Drawn array core and servo op-amp: Magic, then EXTBlock over the rppd bars in KLayout
 # Magic waits for input after a Tcl error under -noconsole, so it runs under a timeout.
 layout:
 	mkdir -p build/layout
@@ -36,10 +36,17 @@ layout:
 	@grep '^array_core:' build/layout/magic.log
 	@test -s build/layout/array_core_magic.gds || (echo "Magic wrote no GDS, see build/layout/magic.log" && exit 1)
 	$(PYTHON_EXE) layout/extblock.py build/layout/array_core_magic.gds build/layout/array_core.gds
+	rm -f build/layout/servo_amp_magic.gds build/layout/servo_amp.gds
+	cd build/layout && timeout 300 magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/servo_amp.tcl </dev/null >servo_amp_magic.log 2>&1 || (tail -20 servo_amp_magic.log; exit 1)
+	@grep '^servo_amp:' build/layout/servo_amp_magic.log
+	@test -s build/layout/servo_amp_magic.gds || (echo "Magic wrote no GDS, see build/layout/servo_amp_magic.log" && exit 1)
+	$(PYTHON_EXE) layout/extblock.py build/layout/servo_amp_magic.gds build/layout/servo_amp.gds
 
-# Picture of the drawn core for the documents
+# Pictures of the drawn cells for the documents
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/array_core.gds $(LAYERS) doc/plots/array_core.png
+	$(PYTHON_EXE) layout/plot.py build/layout/servo_amp.gds $(LAYERS) doc/plots/servo_amp.png
 
 # Whole macro at one corner
 run: netlist
