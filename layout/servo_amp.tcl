@@ -276,8 +276,16 @@ set bank [list {*}[segments dummy_left VSS VSS 51.545 1] \
                {*}[segments r9 PRECHARGE OUT 193.19 4] \
                {*}[segments dummy_right VSS VSS 51.545 1]]
 
+# The Miller capacitor and the output stage's resistors sit beside the bank, right under the output stage
+set output [list [mos nmos [dict get $mn6 w] [dict get $mn6 l] [dict get $mn6 m] OUT FIRST VSS VSS]]
+set mp6_fingers [expr {[dict get $mp6 m] / [dict get $mp6 parts]}]
+for {set part 0} {$part < [dict get $mp6 parts]} {incr part} {
+    lappend output [mos pmos [dict get $mp6 w] [dict get $mp6 l] $mp6_fingers OUT BIASP TAIL3 VDD]
+}
 set rows [list \
-    [list [bars $bank]] \
+    [list [bars $bank] [bars [list [list VDD TAIL3 $r7_length] [list FIRST ZERO $r8_length]]] \
+          [mim $c1_side OUT ZERO]] \
+    $output \
     [list [dummy_n 2 10 1] \
           [mos nmos 2 10 2 CASCODE2 MIRROR LOAD2 VSS] [mos nmos 2 10 2 CASCODE1 MIRROR LOAD1 VSS] \
           [mos nmos 2 10 2 CASCODE1 MIRROR LOAD1 VSS] [mos nmos 2 10 2 CASCODE2 MIRROR LOAD2 VSS] \
@@ -300,58 +308,68 @@ set rows [list \
           [dummy_p 10 4 1] \
           [mos pmos 0.3 10 1 CLAMP VSS VDD VDD] [mos pmos 0.3 10 1 RELEASE VSS VDD VDD] \
           [mos pmos 10 0.45 1 VSS CLAMP OUT OUT]]]
-set output [list [mos nmos [dict get $mn6 w] [dict get $mn6 l] [dict get $mn6 m] OUT FIRST VSS VSS]]
-set mp6_fingers [expr {[dict get $mp6 m] / [dict get $mp6 parts]}]
-for {set part 0} {$part < [dict get $mp6 parts]} {incr part} {
-    lappend output [mos pmos [dict get $mp6 w] [dict get $mp6 l] $mp6_fingers OUT BIASP TAIL3 VDD]
+
+# Item positions in each row
+set gap 3.0
+set track 0.6
+set row_count [llength $rows]
+set keep_out {}
+for {set r 0} {$r < $row_count} {incr r} {
+    set x 0
+    set positions {}
+    foreach item [lindex $rows $r] {
+        lappend positions $x
+        foreach terminal [lindex $item 3] {
+            dict lappend seen [lindex $terminal 2] $r
+            dict lappend seen_x [lindex $terminal 2] [expr {$x + [lindex $terminal 0]}]
+        }
+        if {[lindex $item 2 0] eq "mim_draw"} {
+            lappend keep_out [list [expr {$x - 1.0}] [expr {$x + [lindex $item 0] + 1.0}]]
+        }
+        set x [expr {$x + [lindex $item 0] + $gap}]
+    }
+    lappend row_positions $positions
 }
-lappend output [bars [list [list VDD TAIL3 $r7_length] [list FIRST ZERO $r8_length]]] \
-               [mim $c1_side OUT ZERO]
-lappend rows $output
 
 # Nets that leave their channel: ports and every net seen in two rows
-set row_count [llength $rows]
-for {set r 0} {$r < $row_count} {incr r} {
-    foreach item [lindex $rows $r] {
-        foreach terminal [lindex $item 3] { dict lappend seen [lindex $terminal 2] $r }
-    }
-}
 set trunk_nets {}
 dict for {net found} $seen {
     if {[lsearch $ports $net] >= 0 || [llength [lsort -unique $found]] > 1} { lappend trunk_nets $net }
 }
 puts "servo_amp: [llength $trunk_nets] trunk nets: $trunk_nets"
 
-# Place the rows, each with its own channel above
-set gap 3.0
-set track 0.6
-set right 0
-foreach row $rows {
-    set width [expr {-$gap}]
-    foreach item $row { set width [expr {$width + [lindex $item 0] + $gap}] }
-    set right [expr {max($right, $width)}]
-}
-set index 0
+# Put each trunk near the middle of its terminals, clear of the others and of the Miller capacitor
+# The trunks are on Metal5, which the capacitor's bottom plate also uses.
+set wanted {}
 foreach net $trunk_nets {
-    set trunk_x($net) [expr {$right + 2.0 + $index*$track}]
-    incr index
+    set xs [dict get $seen_x $net]
+    lappend wanted [list $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs])/2.0}]]
+}
+set last -1e9
+foreach entry [lsort -real -index 1 $wanted] {
+    lassign $entry net x
+    set x [expr {max($x, $last + $track)}]
+    foreach span $keep_out {
+        lassign $span low high
+        if {$x > $low - 0.3 && $x < $high} { set x $high }
+    }
+    set trunk_x($net) [expr {round($x/0.005)*0.005}]
+    set last $x
 }
 
 set y 0
 for {set r 0} {$r < $row_count} {incr r} {
     set row [lindex $rows $r]
     puts "servo_amp: row $r, [llength $row] items"
-    set x 0
     set height 0
     set terminals {}
-    foreach item $row {
+    foreach item $row x [lindex $row_positions $r] {
         lassign $item width item_height draw item_terminals
         {*}[lindex $draw 0] $x $y {*}[lrange $draw 1 end]
         foreach terminal $item_terminals {
             lassign $terminal tx ty net kind
             lappend terminals [list [expr {$x+$tx}] [expr {$y+$ty}] $net $kind]
         }
-        set x [expr {$x + $width + $gap}]
         set height [expr {max($height, $item_height)}]
     }
 
@@ -366,14 +384,18 @@ for {set r 0} {$r < $row_count} {incr r} {
             dict set spans $net [list $tx $tx]
         }
     }
-    set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
+    dict for {net span} $spans {
+        lassign $span low high
+        if {[info exists trunk_x($net)]} {
+            set low [expr {min($low, $trunk_x($net))}]
+            set high [expr {max($high, $trunk_x($net))}]
+        }
+        dict set spans $net [list [expr {$low - 0.15}] [expr {$high + 0.3}]]
+    }
     set levels {}
-    foreach entry $order {
+    foreach entry [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]] {
         set net [lindex $entry 0]
         lassign [dict get $spans $net] low high
-        if {[info exists trunk_x($net)]} { set high [expr {$trunk_x($net)}] }
-        set low [expr {$low - 0.15}]
-        set high [expr {$high + 0.3}]
         set level 0
         while {$level < [llength $levels] && [lindex $levels $level] > $low - 0.6} { incr level }
         if {$level == [llength $levels]} { lappend levels $high } else { lset levels $level $high }
