@@ -132,7 +132,7 @@ proc mos {type w l nf drain gate source bulk} {
     return [list $width $height $draw $terminals]
 }
 
-# Widen each gate bar away from the channel only, so that short gates keep their space to the
+# Widen each gate bar away from the diffusion only, so that short gates keep their space to the
 # columns and their Metal2 meets the minimum area. Narrow columns are widened outwards on Metal1
 # and Metal2 for the same reason, and take their via beside the gate bars.
 proc mos_draw {x y cell dx dy gates bar_y stub_x tab_x ring_x narrow} {

@@ -1,4 +1,4 @@
-# array_core layout
+# Layout
 
 array_core is drawn by one Magic script, `layout/array_core.tcl`, from the kit's own npn13G2 and ptap1 cells and Magic's rppd generator. `make layout` runs it into `build/layout/` and then `layout/extblock.py`, which adds EXTBlock (111/0) over every rppd bar, because Magic never writes that layer and LVS sees no resistor without it. The GDS is built, never committed.
 
@@ -70,3 +70,114 @@ You can list the coupling from the extraction that `signoff extract signoff/arra
 - The collector lines carry about 110 fF to VSS, most of it where the collector pads and stubs run beside the Metal2 emitter straps. It raises the low-mode RF input conductance, which the extracted core misses (design notes, "Low-mode RF input conductance").
 - The pins lie inside the channels and at the top of the bank. No LEF is written and no pin is brought to the cell edge, which the level above will need.
 - Density and antenna rules are not run.
+
+## Servo op-amp
+
+servo_amp is drawn by `layout/servo_amp.tcl` from Magic's MOS and rppd generators, the kit's npn13G2 and ptap1 cells and the kit's own MIM drawing routine. `make layout` runs it after array_core into `build/layout/servo_amp_magic.gds`, and `layout/extblock.py` then adds EXTBlock over its rppd bars as for the array. The sizes of the second stage and the compensation (`mn6`, `mp6`, `r7_length`, `r8_length` and `c1_side`) and the list of ports are variables at the top of the script. If the capacitor's far plate (ZERO) becomes a pin, you only add it to `ports`.
+
+![Drawn servo_amp](plots/servo_amp.png)
+
+### Floorplan
+
+The devices stand in six rows, each with a routing channel above it. Every terminal leaves upwards on a Metal3 stub to a Metal4 track of its net in the channel above its row, and the tracks of a channel are packed into as few levels as their spans allow. A net that reaches more than one channel, and every port, also has a vertical Metal5 trunk midway between its outermost terminals, joined to each of its tracks. No trunk crosses the Miller capacitor, because its bottom plate is on Metal5 too.
+
+| Row, from the bottom | Contents |
+|---|---|
+| 0 | resistor bank, then R7 and R8, then C1 |
+| 1 | MN6, MP6 in two cells of six fingers |
+| 2 | MN4 and MN5 as ABBA halves between dummies, MN1, MN2, MN3 |
+| 3 | MN9 and MN10 as ABBA halves between dummies, MN7, MN8, Q1 with its ptap1 |
+| 4 | dummy, MP4, MP5, dummy, then MP1, MP2, MP3 |
+| 5 | dummy, MP5, MP4, dummy, then MP8, MP7, MP9 |
+
+The output stage thus sits right above C1 and its nulling resistor R8, and the first-stage output FIRST runs from the input pair down to MN6 and R8.
+
+### Devices and matching
+
+A MOS device with m greater than 1 is drawn as fingers of generator cells, one finger for each unit of m, and LVS merges the parallel fingers. Every MOS cell has its own guard ring, so every PMOS has its own well, and MP4, MP5 and MP9 have theirs tied to the bulk net of the schematic (SOURCE1, SOURCE2 and OUT). Both ends of each gate keep their contacts, because without the top one the ring comes too close to the gate for pSD.i. The bottom gate bars are strapped on Metal3 and leave left of the ring. The two 0.3 um wide pull-ups (MP7, MP8) have their columns widened outwards to meet the minimum metal areas.
+
+The input pair is a cross-coupled quad: MP4 and MP5 are split into cells of four fingers, placed as MP4 MP5 in row 4 and MP5 MP4 in row 5, with a dummy PMOS of the same length at each row end. The load mirror (MN4, MN5) and its self-cascodes (MN9, MN10) are each split into cells of two fingers in the order ABBA, between dummies. Every dummy has its gate, source, drain and well on its own rail.
+
+Every resistor but R7 and R8 is a series of 1 um wide bars in one bank at a pitch of 2 um, with their tops level. LVS merges each series, and the extra heads add the same share to matched resistors.
+
+| Resistor | Segments | Segment length |
+|---|---|---|
+| R2 and R3, interleaved ABBA | 6 each | 51.545 um |
+| R5 and R6, interleaved ABBA | 6 each | 51.545 um |
+| R4 | 8 | 48.33 um |
+| R1 | 3 | 51.5 um |
+| R9 | 4 | 48.30 um |
+| R7, R8 | 1 each | 25.52 um, 30.68 um |
+
+Four dummy bars, shorted to VSS, stand at the ends of the bank and between its groups. R4 and R9 each differ from the schematic by 0.01 um of length, well within the LVS tolerance.
+
+C1 (45.4 um square) is drawn by the kit's `cap_cmim_draw` straight away, because the generator's dialog stops at 30 um. Its top plate leaves on a TopMetal1 tab to the right and comes down through TopVia1 beside the bottom plate, which has its own Metal5 tab on the left. Q1 is the kit's npn13G2 with its base strapped to the collector on Metal1, and a ptap1 beside it ties the substrate.
+
+### Pins
+
+| Pin | Layer | Place |
+|---|---|---|
+| VDD, VSS, INP, INN, OUT, IBIAS | Metal5 | top end of each port's trunk |
+
+### Sign-off
+
+Run `make netlist layout`, then `signoff run -j 2 signoff/servo_amp.toml` (kind analog, corners in `signoff/servo_amp.limits.toml`).
+
+| Check | Result | Wall time |
+|---|---|---|
+| drc (kit KLayout deck) | no violation | 9 s |
+| lvs (Magic and netgen) | 30 devices and 6 ports match | 1 s |
+| pex | 1677 fF of wiring capacitance | 1 s |
+| spec, input offset sigma over 30 mismatch samples at tt | 0.907 mV (limit 1 mV) | 15 s |
+| planted fault | caught by lvs | 4 s |
+| whole run | SIGNOFF PASS | 19 s |
+
+The area is 29,525 um2 (199.2 um by 148.3 um).
+
+### Offset bench
+
+`benches/servo_amp.sp` feeds IBIAS from VDD with 10 uA x T / 300 K, as the mirror's IAMP output does, and holds INN at the collector level {vcc} (1.2 V), where XREF sits in the macro. INP is driven from the output through an inverting unity shift about 1.9 V, which stands in for the replica's inversion in the servo loop, so the loop settles with the output at the follower's gate level and the bench prints the input offset (`offset_mv`, INP less INN) and the output level (`out_v`).
+
+| Corner | Offset without mismatch, drawn | Without mismatch, schematic | Sigma of 30 samples, drawn |
+|---|---|---|---|
+| tt | 0.287 mV | 0.286 mV | 0.907 mV |
+| slow | 0.199 mV | 0.197 mV | 0.877 mV |
+| fast | 0.708 mV | 0.700 mV | 0.919 mV |
+
+The schematic gives a sigma of 0.656 mV at tt. The two netlists hold their devices in a different order, so their samples differ, and with 30 samples the sigma itself is uncertain by about 13%. An earlier draft of this layout gave 0.723 mV at tt with the same circuit. You can rerun the table with `signoff sim -j 2 signoff/servo_amp.toml servo_amp --corner tt,slow,fast` (add `--samples 0` or `--schematic`).
+
+### In the macro
+
+`signoff/sikbias.toml` simulates the extracted op-amp in every macro bench. The wire-load estimate on the op-amp output (`cwire_opout`, 20 fF) is dropped from `design/sikbias.spice`, because that wiring is now part of the extraction, which gives OUT 127 fF. The route from the op-amp to the follower gate keeps its estimate.
+
+| Loop, `signoff sim -j 2 signoff/sikbias.toml loop` | Schematic op-amp | Drawn op-amp |
+|---|---|---|
+| tt, high mode | 72.4 deg at 1.07 MHz, peak 1.23 | 69.9 deg at 1.02 MHz, peak 1.39 |
+| tt, low mode | 71.3 deg at 1.05 MHz, peak 1.21 | 68.9 deg at 1.00 MHz, peak 1.35 |
+| slow, high mode | 73.4 deg at 0.96 MHz, peak 1.20 | 70.8 deg at 0.92 MHz, peak 1.34 |
+| slow, low mode | 72.7 deg at 0.95 MHz, peak 1.19 | 70.1 deg at 0.91 MHz, peak 1.32 |
+| fast, high mode | 66.1 deg at 1.44 MHz, peak 1.27 | 64.0 deg at 1.36 MHz, peak 1.48 |
+| fast, low mode | 64.1 deg at 1.37 MHz, peak 1.30 | 62.0 deg at 1.30 MHz, peak 1.39 |
+
+The peak is that of 1/|1+T|. The drawn op-amp costs about 2.5 degrees and 5% of crossover at every corner. Its wiring capacitance is largest on MIRROR (201 fF), OUT (127 fF) and FIRST (107 fF).
+
+| Macro at tt, `signoff sim signoff/sikbias.toml macro --corner tt` | Schematic op-amp | Drawn op-amp |
+|---|---|---|
+| unit error, high mode | 0.0167% | 0.0161% |
+| settle after the ramp | 0.63 us | 1.47 us |
+| settle after a mode change | 1.50 us | 1.51 us |
+| supply current | 4.944 mA | 4.944 mA |
+| edge peak, edge dip | 6.01%, -9.19% | 6.00%, -9.21% |
+| edge dip and peak at -40 C and 3.0 V | -17.95%, 13.26% | -19.21%, 13.04% |
+
+The unit current rings once after the supply ramp with either op-amp. With the drawn op-amp the ring comes about 0.3 us later and its undershoot (-1.7%) still touches the 2% band, which moves the settling time to 1.47 us against a limit of 5 us.
+
+### Planted fault
+
+`tests/faults/servo_pair_gate_slip.patch` puts the gates of MP5's cell in row 5 on INP instead of INN, so four of MP5's eight fingers take the other input. Its `[[fault]]` in `signoff/servo_amp.toml` rebuilds the GDS with `make layout`, and lvs catches it.
+
+### Open
+
+- The metal fill, density and antenna rules are not run.
+- The pins lie inside the cell on the Metal5 trunks, and no LEF is written.
+- The offset sigma at tt (0.907 mV) is close to its 1 mV limit on this draw set.
