@@ -5,7 +5,7 @@ set mn6 {w 10 l 1 m 8}
 set mp6 {w 2 l 10 m 12 parts 2}
 set r7_length 25.52
 set r8_length 30.68
-set c1_side 45.4
+set c1 {w 45.4 l 45.4}
 
 # Ports, in the order of the schematic
 set ports {VDD VSS INP INN OUT IBIAS}
@@ -71,10 +71,10 @@ proc generate {device args} {
 }
 
 # Capacitor drawn straight from the kit's routine, because the gencell dialog stops at 30 um
-proc mim_cell {side} {
-    set cell cmim_[string map {. p} $side]
+proc mim_cell {w l} {
+    set cell cmim_[string map {. p} ${w}_$l]
     load $cell -force
-    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $side l $side]]
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l]]
     load servo_amp
     return $cell
 }
@@ -241,15 +241,15 @@ proc diode_draw {x y dx dy} {
 
 # Miller capacitor with a tab on each plate
 # The top plate leaves on TopMetal1 and comes down beside the bottom plate, which has its own tab.
-proc mim {side top bottom} {
-    set cell [mim_cell $side]
-    set half [expr {$side/2.0 + 0.6}]
+proc mim {size top bottom} {
+    set cell [mim_cell [dict get $size w] [dict get $size l]]
+    set half [expr {[dict get $size w]/2.0 + 0.6}]
     set dx [expr {$half + 3.0}]
-    set dy $half
-    set tab_y [expr {$dy + $half - 2.0}]
+    set dy [expr {[dict get $size l]/2.0 + 0.6}]
+    set tab_y [expr {2*$dy - 2.0}]
     set terminals [list [list [expr {$dx + $half + 1.6}] $tab_y $top m5] \
                         [list [expr {$dx - $half - 1.6}] $tab_y $bottom m5]]
-    return [list [expr {2*$dx}] [expr {2*$half}] [list mim_draw $cell $dx $dy $half $tab_y] $terminals]
+    return [list [expr {2*$dx}] [expr {2*$dy}] [list mim_draw $cell $dx $dy $half $tab_y] $terminals]
 }
 
 proc mim_draw {x y cell dx dy half tab_y} {
@@ -278,13 +278,14 @@ set bank [list {*}[segments dummy_left VSS VSS 51.545 1] \
 
 # The Miller capacitor and the output stage's resistors sit beside the bank, right under the output stage
 set output [list [mos nmos [dict get $mn6 w] [dict get $mn6 l] [dict get $mn6 m] OUT FIRST VSS VSS]]
-set mp6_fingers [expr {[dict get $mp6 m] / [dict get $mp6 parts]}]
-for {set part 0} {$part < [dict get $mp6 parts]} {incr part} {
-    lappend output [mos pmos [dict get $mp6 w] [dict get $mp6 l] $mp6_fingers OUT BIASP TAIL3 VDD]
+set parts [dict get $mp6 parts]
+for {set part 0} {$part < $parts} {incr part} {
+    set fingers [expr {[dict get $mp6 m]/$parts + ($part < [dict get $mp6 m] % $parts)}]
+    lappend output [mos pmos [dict get $mp6 w] [dict get $mp6 l] $fingers OUT BIASP TAIL3 VDD]
 }
 set rows [list \
     [list [bars $bank] [bars [list [list VDD TAIL3 $r7_length] [list FIRST ZERO $r8_length]]] \
-          [mim $c1_side OUT ZERO]] \
+          [mim $c1 OUT ZERO]] \
     $output \
     [list [dummy_n 2 10 1] \
           [mos nmos 2 10 2 CASCODE2 MIRROR LOAD2 VSS] [mos nmos 2 10 2 CASCODE1 MIRROR LOAD1 VSS] \
