@@ -276,7 +276,7 @@ set bank [list {*}[segments dummy_left VSS VSS 51.545 1] \
                {*}[segments r9 PRECHARGE OUT 193.19 4] \
                {*}[segments dummy_right VSS VSS 51.545 1]]
 
-# The Miller capacitor and the output stage's resistors sit beside the bank, right under the output stage
+# Output stage, placed right above C1, R7 and R8 at the end of the bank
 set output [list [mos nmos [dict get $mn6 w] [dict get $mn6 l] [dict get $mn6 m] OUT FIRST VSS VSS]]
 set parts [dict get $mp6 parts]
 for {set part 0} {$part < $parts} {incr part} {

@@ -170,6 +170,8 @@ The peak is that of 1/|1+T|. The drawn op-amp costs about 2.5 degrees and 5% of 
 | edge peak, edge dip | 6.01%, -9.19% | 6.00%, -9.21% |
 | edge dip and peak at -40 C and 3.0 V | -17.95%, 13.26% | -19.21%, 13.04% |
 
+At the fast corner moved to -40 C and 3.0 V (`signoff sim signoff/sikbias.toml macro --corner fast --at temp=-40 --at vdd=3.0`), where `edge_dip_cold_fast` and `edge_peak_cold_fast` are judged, the drawn op-amp gives an edge dip of -23.82% and a peak of 20.23% against -23.47% and 20.54% with the schematic op-amp, and the settling after the ramp moves from 1.69 us to 2.03 us. The startup bench at the same corner and -40 C (`signoff sim signoff/sikbias.toml startup --corner fast --at temp=-40`) gives a mean unit peak of 1.214 mA against 1.174 mA (limit 2 mA) and X peaks at 1.370 V against 1.370 V.
+
 The unit current rings once after the supply ramp with either op-amp. With the drawn op-amp the ring comes about 0.3 us later and its undershoot (-1.7%) still touches the 2% band, which moves the settling time to 1.47 us against a limit of 5 us.
 
 ### Planted fault
@@ -181,3 +183,4 @@ The unit current rings once after the supply ramp with either op-amp. With the d
 - The metal fill, density and antenna rules are not run.
 - The pins lie inside the cell on the Metal5 trunks, and no LEF is written.
 - The offset sigma at tt (0.907 mV) is close to its 1 mV limit on this draw set.
+- At ff with bcs passives and -40 C (3.0 and 3.6 V), the loop bench finds no operating point with the drawn op-amp: gmin and source stepping and the transient operating point all fail, in both modes (`signoff sim -j 2 signoff/sikbias.toml loop --corner fast --at temp=-40 --at vdd=3.0,3.6`). The schematic op-amp converges there (48.1 to 50.4 deg). The failure stays when every parasitic capacitor of the op-amp is removed, and it does not come with the split resistors, the split fingers or the dummies alone, each of which converges when added to the schematic op-amp. The macro bench, which starts from a supply ramp, runs at that crossing. None of the three sign-off corners is affected.
