@@ -170,9 +170,9 @@ The peak is that of 1/|1+T|. The drawn op-amp costs about 2.5 degrees and 5% of 
 | edge peak, edge dip | 6.01%, -9.19% | 6.00%, -9.21% |
 | edge dip and peak at -40 C and 3.0 V | -17.95%, 13.26% | -19.21%, 13.04% |
 
-At the fast corner moved to -40 C and 3.0 V (`signoff sim signoff/sikbias.toml macro --corner fast --at temp=-40 --at vdd=3.0`), where `edge_dip_cold_fast` and `edge_peak_cold_fast` are judged, the drawn op-amp gives an edge dip of -23.82% and a peak of 20.23% against -23.47% and 20.54% with the schematic op-amp, and the settling after the ramp moves from 1.69 us to 2.03 us. The startup bench at the same corner and -40 C (`signoff sim signoff/sikbias.toml startup --corner fast --at temp=-40`) gives a mean unit peak of 1.214 mA against 1.174 mA (limit 2 mA) and X peaks at 1.370 V against 1.370 V.
+The unit current overshoots once after the supply ramp with either op-amp. With the drawn op-amp it peaks at +10.0% instead of +8.3% and then undershoots to -3.7% at 11.3 us, where the schematic op-amp stays within -1.9%, so the settling time to 2% moves from 0.63 us to 1.47 us against a limit of 5 us.
 
-The unit current rings once after the supply ramp with either op-amp. With the drawn op-amp the ring comes about 0.3 us later and its undershoot (-1.7%) still touches the 2% band, which moves the settling time to 1.47 us against a limit of 5 us.
+At the fast corner moved to -40 C and 3.0 V (`signoff sim signoff/sikbias.toml macro --corner fast --at temp=-40 --at vdd=3.0`), where `edge_dip_cold_fast` and `edge_peak_cold_fast` are judged, the drawn op-amp gives an edge dip of -23.82% and a peak of 20.23% against -23.47% and 20.54% with the schematic op-amp, and the settling after the ramp moves from 1.69 us to 2.03 us. The startup bench at the same corner and -40 C (`signoff sim signoff/sikbias.toml startup --corner fast --at temp=-40`) gives a mean unit peak of 1.214 mA against 1.174 mA (limit 2 mA) and X peaks at 1.370 V against 1.370 V.
 
 ### Planted fault
 
