@@ -33,6 +33,10 @@ btemp tk 0 v=temper+273.15
 * Start the operating point with X and XREF near the collectors, because without it gmin and source stepping fail in low mode at the fast corner
 .nodeset v(xr)=1.19 v(xdut.xref)=1.19
 
+* Solve the operating point at the tolerance of the transient decks
+* At the default the drawn op-amp's operating point fails at ff with bcs passives and -40 C.
+.options method=gear reltol=1e-4
+
 .control
 foreach mode 1 0
 

@@ -29,6 +29,10 @@ xdut vdd 0 vcc rfin mode trim0 trim1 trim2 trim3 trim4 isense
 
 btemp tk 0 v=temper+273.15
 
+* Solve the operating point at the tolerance of the transient decks
+* At the default the drawn op-amp's operating point fails at ff with bcs passives and -40 C.
+.options method=gear reltol=1e-4
+
 .control
 
 * Check the reference at this operating point
