@@ -2,7 +2,7 @@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
-CELLS := ptat_core ptat_trim bias_mirror servo_amp follower array_core unit_switch rf_couple replica_load
+CELLS := ptat_core ptat_trim bias_mirror servo_amp follower array_core unit_switch switch_bias rf_couple replica_load
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

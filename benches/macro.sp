@@ -97,6 +97,20 @@ echo "idd_ma = $&idd"
 echo "off_unit_ua = $&off_ua"
 echo "vce_peak_v = $&vce_peak"
 
+* Delay of the switched units from each MODE edge to half way between their settled currents
+let iswitch = (i(vc2)+i(vc3)+i(vc4)+i(vc5)+i(vc6)+i(vc7)+i(vc8)+i(vc9))/8
+meas tran switch_high avg iswitch from=19u to=19.9u
+meas tran switch_low avg iswitch from=29u to=29.9u
+meas tran switch_back avg iswitch from=39u to=39.9u
+let half_off = (switch_high + switch_low)/2
+let half_on = (switch_low + switch_back)/2
+meas tran cross_off when iswitch=$&half_off fall=1 td=20u
+meas tran cross_on when iswitch=$&half_on rise=1 td=30u
+let delay_off = (cross_off - 20u)*1e6
+let delay_on = (cross_on - 30u)*1e6
+echo "mode_delay_us = $&delay_off"
+echo "mode_delay_us = $&delay_on"
+
 * Units 0 and 1 through each mode edge, against the value each settles to
 let win_fall = (time ge 19.9u) * (time le 29.9u)
 let win_rise = (time ge 29.9u) * (time le 39.9u)

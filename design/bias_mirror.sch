@@ -14,7 +14,9 @@ C {opin.sym} -400 -300 0 0 {name=p6 lab=IAMP}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=IFOL}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=PC}
 C {opin.sym} -400 -240 0 0 {name=p9 lab=FEED_D}
-T {PC and FEED_D, the cascode gate and the feed output ahead of its isolation switch, go out to the feed diverter in replica_load} -400 -220 0 0 0.2 0.2 {}
+C {opin.sym} -400 -220 0 0 {name=p10 lab=PG}
+T {PG goes out to switch_bias as a gate alone} -400 -160 0 0 0.2 0.2 {}
+T {PC and FEED_D, the cascode gate and the feed output ahead of its isolation switch, go out to the feed diverter in replica_load} -400 -180 0 0 0.2 0.2 {}
 T {NMOS input, 1 : 5} 0 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -200 500 0 0 {name=RN w=1u l=100u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} -200 470 0 1 {name=l1 lab=IREF}

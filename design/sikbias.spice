@@ -9,7 +9,7 @@ xcore VDD VSS RE IREF ptat_core
 xtrim VDD VSS RE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ptat_trim
 
 * Distribution
-xmirror VDD VSS IREF ISENSE FEED IAMP IFOL PC FEED_D bias_mirror
+xmirror VDD VSS IREF ISENSE FEED IAMP IFOL PC FEED_D PG bias_mirror
 
 * Array, replica and ballast
 xarray C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CR
@@ -18,18 +18,18 @@ xarray C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CR
 
 * Unit switches, units 0 and 1 and the replica held on
 * The replica has a switch for each of its two ballasts, so each drops what a unit's switch does
-xswitch0 VDD VSS VDD BL T0 unit_switch
-xswitch1 VDD VSS VDD BL T1 unit_switch
-xswitch2 VDD VSS MODE BL T2 unit_switch
-xswitch3 VDD VSS MODE BL T3 unit_switch
-xswitch4 VDD VSS MODE BL T4 unit_switch
-xswitch5 VDD VSS MODE BL T5 unit_switch
-xswitch6 VDD VSS MODE BL T6 unit_switch
-xswitch7 VDD VSS MODE BL T7 unit_switch
-xswitch8 VDD VSS MODE BL T8 unit_switch
-xswitch9 VDD VSS MODE BL T9 unit_switch
-xswitchr VDD VSS VDD BL TR unit_switch
-xswitchr2 VDD VSS VDD BL TR unit_switch
+xswitch0 VDD VSS VDD BL T0 PB NB NC unit_switch
+xswitch1 VDD VSS VDD BL T1 PB NB NC unit_switch
+xswitch2 VDD VSS MODE BL T2 PB NB NC unit_switch
+xswitch3 VDD VSS MODE BL T3 PB NB NC unit_switch
+xswitch4 VDD VSS MODE BL T4 PB NB NC unit_switch
+xswitch5 VDD VSS MODE BL T5 PB NB NC unit_switch
+xswitch6 VDD VSS MODE BL T6 PB NB NC unit_switch
+xswitch7 VDD VSS MODE BL T7 PB NB NC unit_switch
+xswitch8 VDD VSS MODE BL T8 PB NB NC unit_switch
+xswitch9 VDD VSS MODE BL T9 PB NB NC unit_switch
+xswitchr VDD VSS VDD BL TR PB NB NC unit_switch
+xswitchr2 VDD VSS VDD BL TR PB NB NC unit_switch
 
 * RF coupling to each unit base
 xcouple0 RFIN BASE0 VSS rf_couple
@@ -43,11 +43,12 @@ xcouple7 RFIN B7 VSS rf_couple
 xcouple8 RFIN B8 VSS rf_couple
 xcouple9 RFIN B9 VSS rf_couple
 
-* Replica target, servo op-amp and base-line follower
+* Replica target, servo op-amp, base-line follower and the switches' gate bias
 * Keep these instances after the array, because mismatch is drawn in instance order and a change of their device count would otherwise redraw the array
 xload VDD VSS IAMP COLLSENSE X XREF XREF FEED PC FEED_D replica_load
 xfollower VDD VSS GATE BL IFOL follower
 xamp VDD VSS X XREF OPOUT IAMP servo_amp
+xswbias VDD VSS PG PB NB NC switch_bias
 
 * Wire-load estimates
 * The base line runs past all eleven switches, about 400 um of Metal2
@@ -65,6 +66,10 @@ cwire_gate GATE VSS 20f
 cwire_opout OPOUT VSS 20f
 * Mode line to eight switch drivers, about 500 um
 cwire_mode MODE VSS 100f
+* Switch bias lines past all twelve switches, about 400 um each
+cwire_pb PB VSS 80f
+cwire_nb NB VSS 80f
+cwire_nc NC VSS 80f
 .ends sikbias_units
 
 * Product level

@@ -4,7 +4,7 @@ PTAT reference chain over all trim codes
 xcore vdd 0 re irefcore ptat_core
 vprobe irefcore iref 0
 xtrim vdd 0 re trim0 trim1 trim2 trim3 trim4 ptat_trim
-xmirror vdd 0 iref isense ifeed iamp ifol pc feed_d bias_mirror
+xmirror vdd 0 iref isense ifeed iamp ifol pc feed_d pg bias_mirror
 vdd vdd 0 {vdd}
 
 * decode one swept code onto the trim pins

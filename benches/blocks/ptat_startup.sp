@@ -4,7 +4,7 @@ PTAT reference chain start-up
 xcore vddcore 0 re irefcore ptat_core
 vprobe irefcore iref 0
 xtrim vddtrim 0 re trim0 trim1 trim2 trim3 trim4 ptat_trim
-xmirror vddmirror 0 iref isense ifeed iamp ifol pc feed_d bias_mirror
+xmirror vddmirror 0 iref isense ifeed iamp ifol pc feed_d pg bias_mirror
 .param ramp=10u
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vcore vdd vddcore 0

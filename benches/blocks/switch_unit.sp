@@ -13,12 +13,17 @@ ven drive 0 pwl(0 0 {en_on} 0 {en_on + 10n} {vdd} {en_off} {vdd} {en_off + 10n} 
 ren drive en 1k
 
 * Place unit 0 with its switch and coupling, and hold the other units off
-xswitch vdd 0 en bl t0 unit_switch
+xswitch vdd 0 en bl t0 pb nb nc unit_switch
 xcouple rfin b0 0 rf_couple
 rrfin rfin 0 50
 xarray c0 vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc
 + t0 0 0 0 0 0 0 0 0 0 0
 + b0 0 0 0 0 0 0 0 0 0 0 0 array_core
+
+* Gate bias for the switches, from a copy of the mirror gate at 25 uA per 40 um device
+xmpg pg pg vdd vdd sg13_hv_pmos w=40u l=2u ng=1 m=1
+bpg pg 0 i=25u*(temper + 273.15)/300.15
+xswbias vdd 0 pg pb nb nc switch_bias
 
 * Feed the collector through the choke (Q of 15) and load it with the next stage
 vsense coll c0 0

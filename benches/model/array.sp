@@ -5,23 +5,28 @@ vmode mode 0 {mode_level}
 vbl bl 0 0.9
 
 * Switches, units 0 and 1 and the replica held on
-xswitch0 vdd 0 vdd bl t0 unit_switch
-xswitch1 vdd 0 vdd bl t1 unit_switch
-xswitch2 vdd 0 mode bl t2 unit_switch
-xswitch3 vdd 0 mode bl t3 unit_switch
-xswitch4 vdd 0 mode bl t4 unit_switch
-xswitch5 vdd 0 mode bl t5 unit_switch
-xswitch6 vdd 0 mode bl t6 unit_switch
-xswitch7 vdd 0 mode bl t7 unit_switch
-xswitch8 vdd 0 mode bl t8 unit_switch
-xswitch9 vdd 0 mode bl t9 unit_switch
-xswitchr vdd 0 vdd bl tr unit_switch
-xswitchr2 vdd 0 vdd bl tr unit_switch
+xswitch0 vdd 0 vdd bl t0 pb nb nc unit_switch
+xswitch1 vdd 0 vdd bl t1 pb nb nc unit_switch
+xswitch2 vdd 0 mode bl t2 pb nb nc unit_switch
+xswitch3 vdd 0 mode bl t3 pb nb nc unit_switch
+xswitch4 vdd 0 mode bl t4 pb nb nc unit_switch
+xswitch5 vdd 0 mode bl t5 pb nb nc unit_switch
+xswitch6 vdd 0 mode bl t6 pb nb nc unit_switch
+xswitch7 vdd 0 mode bl t7 pb nb nc unit_switch
+xswitch8 vdd 0 mode bl t8 pb nb nc unit_switch
+xswitch9 vdd 0 mode bl t9 pb nb nc unit_switch
+xswitchr vdd 0 vdd bl tr pb nb nc unit_switch
+xswitchr2 vdd 0 vdd bl tr pb nb nc unit_switch
 
 * Array with an ammeter on every collector
 xarray c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cr
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 tr
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 br 0 array_core
+
+* Gate bias for the switches, from a copy of the mirror gate at 25 uA per 40 um device
+xmpg pg pg vdd vdd sg13_hv_pmos w=40u l=2u ng=1 m=1
+bpg pg 0 i=25u*(temper + 273.15)/300.15
+xswbias vdd 0 pg pb nb nc switch_bias
 vc0 coll c0 0
 vc1 coll c1 0
 vc2 coll c2 0

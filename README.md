@@ -126,7 +126,8 @@ The unit currents are from the trim bench of the CI run, and the range over temp
 | `follower` | super source follower that drives the base line BL, with its PTAT sink |
 | `replica_load` | R_X, the COLL low-pass and buffer that make XREF, the feed clamp and the feed diverter |
 | `array_core` | the ten units of 12 npn13G2 each with their 68 kOhm ballasts, the replica of 24 with two ballasts, and the dummies, drawn in Magic |
-| `unit_switch` | series switch and clamp of one unit's ballast line, with their gate drive from the enable |
+| `unit_switch` | series switch and clamp of one unit's ballast line, with gate ramps from the switch bias and a pre-charge of the series gate |
+| `switch_bias` | copy of IREF into the gate bias lines of the unit switches, about 1.9 uA |
 | `rf_couple` | 0.5 pF MIM coupling from RFIN to one unit's base, and RFIN's 50 kOhm return |
 | `sikbias_units` | the macro with a pin for each collector, the loop break and the collector sense, for the benches |
 | `sikbias` | the product macro, with every collector on COLL |
