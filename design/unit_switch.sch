@@ -84,12 +84,12 @@ C {lab_pin.sym} 1520 -430 0 1 {name=l47 lab=CPU}
 C {lab_pin.sym} 1480 -400 0 0 {name=l48 lab=ON}
 C {lab_pin.sym} 1520 -370 0 1 {name=l49 lab=CEN}
 C {lab_pin.sym} 1520 -400 0 1 {name=l50 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=MP9 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=MP9 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l51 lab=CEN}
 C {lab_pin.sym} 1480 -200 0 0 {name=l52 lab=PB}
 C {lab_pin.sym} 1520 -170 0 1 {name=l53 lab=CLAMP}
 C {lab_pin.sym} 1520 -200 0 1 {name=l54 lab=VDD}
-T {Ramps the clamp on at I / C2 after the series switch opens, so an off-going base falls slowly} 1560 -260 0 0 0.2 0.2 {}
+T {Half the ramp current into C2 once the series switch is open, so an off-going base falls slowly enough to hold units 0 and 1 within 2% at ss and -40 C} 1560 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l55 lab=CLAMP}
 C {lab_pin.sym} 1480 0 0 0 {name=l56 lab=ON}
