@@ -33,7 +33,7 @@ cblock coll load 10p
 rload load 0 50
 
 .options method=gear reltol=1e-4
-.save i(vsense) i(vbl) v(bl) v(c0) v(t0) v(b0) v(xswitch.series) v(xswitch.clamp) v(temp)
+.save i(vsense) i(vbl) v(bl) v(c0) v(t0) v(b0) v(xswitch.series) v(xswitch.clamp) v(xswitch.enb) v(xswitch.tc) v(temp)
 
 .control
 set noaskquit
@@ -82,7 +82,10 @@ meas tran base_peak_off max v(b0) from=7.5u to=9u
 
 * Find the worst overlap of series and clamp drive
 let vgs_series = v(xswitch.series) - v(t0)
-let vgs_clamp = v(xswitch.clamp)
+* The clamp path conducts only while both its ENB switch and its CLAMP device are on
+let vgs_break = v(xswitch.enb) - v(xswitch.tc)
+let vgs_resistor = v(xswitch.clamp)
+let vgs_clamp = (vgs_break + vgs_resistor - abs(vgs_break - vgs_resistor))/2
 let overlap = (vgs_series + vgs_clamp - abs(vgs_series - vgs_clamp))/2
 let overlap_peak = vecmax(overlap)
 
