@@ -13,12 +13,17 @@ ven drive 0 pwl(0 0 {en_on} 0 {en_on + 10n} {vdd} {en_off} {vdd} {en_off + 10n} 
 ren drive en 1k
 
 * Place unit 0 with its switch and coupling, and hold the other units off
-xswitch vdd 0 en bl t0 unit_switch
+xswitch vdd 0 en bl t0 pb nb nc unit_switch
 xcouple rfin b0 0 rf_couple
 rrfin rfin 0 50
 xarray c0 vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc
 + t0 0 0 0 0 0 0 0 0 0 0
 + b0 0 0 0 0 0 0 0 0 0 0 0 array_core
+
+* Gate bias for the switches, from a copy of the mirror gate at 25 uA per 40 um device
+xmpg pg pg vdd vdd sg13_hv_pmos w=40u l=2u ng=1 m=1
+bpg pg 0 i=25u*(temper + 273.15)/300.15
+xswbias vdd 0 pg pb nb nc switch_bias
 
 * Feed the collector through the choke (Q of 15) and load it with the next stage
 vsense coll c0 0
@@ -28,7 +33,7 @@ cblock coll load 10p
 rload load 0 50
 
 .options method=gear reltol=1e-4
-.save i(vsense) i(vbl) v(bl) v(c0) v(t0) v(b0) v(xswitch.series) v(xswitch.clamp) v(temp)
+.save i(vsense) i(vbl) v(bl) v(c0) v(t0) v(b0) v(xswitch.series) v(xswitch.clamp) v(xswitch.enb) v(xswitch.tc) v(temp)
 
 .control
 set noaskquit
@@ -77,7 +82,10 @@ meas tran base_peak_off max v(b0) from=7.5u to=9u
 
 * Find the worst overlap of series and clamp drive
 let vgs_series = v(xswitch.series) - v(t0)
-let vgs_clamp = v(xswitch.clamp)
+* The clamp path conducts only while both its ENB switch and its CLAMP device are on
+let vgs_break = v(xswitch.enb) - v(xswitch.tc)
+let vgs_resistor = v(xswitch.clamp)
+let vgs_clamp = (vgs_break + vgs_resistor - abs(vgs_break - vgs_resistor))/2
 let overlap = (vgs_series + vgs_clamp - abs(vgs_series - vgs_clamp))/2
 let overlap_peak = vecmax(overlap)
 
