@@ -30,8 +30,9 @@ xdut vdd 0 vcc rfin mode trim0 trim1 trim2 trim3 trim4 isense
 
 btemp tk 0 v=temper+273.15
 
-* Start the operating point with X and XREF near the collectors, because without it gmin and source stepping fail in low mode at the fast corner
-.nodeset v(xr)=1.19 v(xdut.xref)=1.19
+* Start the operating point with X and XREF near the collectors, because without it gmin and source stepping fail in low mode at the fast corner,
+* and with the base line and the follower gate near their levels, because without them the operating point fails at ss with bcs passives, -40 C and 3.0 V
+.nodeset v(xr)=1.19 v(xdut.xref)=1.19 v(bl)=0.88 v(gate)=1.7 v(opout)=1.7
 
 * Solve the operating point at the tolerance of the transient decks
 * At the default the drawn op-amp's operating point fails at ff with bcs passives and -40 C.

@@ -23,18 +23,23 @@ xarray coll coll coll coll coll coll coll coll coll coll x
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 br 0 array_core
 
 * Switch units 2 to 9 from the mode line, and hold units 0 and 1 and the replica on
-xs0 vdd 0 vdd bl t0 unit_switch
-xs1 vdd 0 vdd bl t1 unit_switch
-xs2 vdd 0 mode bl t2 unit_switch
-xs3 vdd 0 mode bl t3 unit_switch
-xs4 vdd 0 mode bl t4 unit_switch
-xs5 vdd 0 mode bl t5 unit_switch
-xs6 vdd 0 mode bl t6 unit_switch
-xs7 vdd 0 mode bl t7 unit_switch
-xs8 vdd 0 mode bl t8 unit_switch
-xs9 vdd 0 mode bl t9 unit_switch
-xsr vdd 0 vdd bl tr unit_switch
-xsr2 vdd 0 vdd bl tr unit_switch
+xs0 vdd 0 vdd bl t0 pb nb nc unit_switch
+xs1 vdd 0 vdd bl t1 pb nb nc unit_switch
+xs2 vdd 0 mode bl t2 pb nb nc unit_switch
+xs3 vdd 0 mode bl t3 pb nb nc unit_switch
+xs4 vdd 0 mode bl t4 pb nb nc unit_switch
+xs5 vdd 0 mode bl t5 pb nb nc unit_switch
+xs6 vdd 0 mode bl t6 pb nb nc unit_switch
+xs7 vdd 0 mode bl t7 pb nb nc unit_switch
+xs8 vdd 0 mode bl t8 pb nb nc unit_switch
+xs9 vdd 0 mode bl t9 pb nb nc unit_switch
+xsr vdd 0 vdd bl tr pb nb nc unit_switch
+xsr2 vdd 0 vdd bl tr pb nb nc unit_switch
+
+* Gate bias for the switches, from a copy of the mirror gate at 25 uA per 40 um device
+xmpg pg pg vdd vdd sg13_hv_pmos w=40u l=2u ng=1 m=1
+bpg pg 0 i=25u*(temper + 273.15)/300.15
+xswbias vdd 0 pg pb nb nc switch_bias
 
 .options method=gear reltol=1e-4
 .control
