@@ -89,7 +89,24 @@ C {lab_pin.sym} 1520 -230 0 1 {name=l51 lab=CEN}
 C {lab_pin.sym} 1480 -200 0 0 {name=l52 lab=PB}
 C {lab_pin.sym} 1520 -170 0 1 {name=l53 lab=CLAMP}
 C {lab_pin.sym} 1520 -200 0 1 {name=l54 lab=VDD}
-T {Half the ramp current into C2 once the series switch is open, so an off-going base falls slowly enough to hold units 0 and 1 within 2% at ss and -40 C} 1560 -260 0 0 0.2 0.2 {}
+T {A quarter of the bias current into C2 and MN14 once the series switch is open, so the clamp gate rises over a few hundred ns and settles one Vgs up} 1560 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -400 0 0 {name=MP10 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -430 0 1 {name=l101 lab=CEN}
+C {lab_pin.sym} 2980 -400 0 0 {name=l102 lab=PB}
+C {lab_pin.sym} 3020 -370 0 1 {name=l103 lab=CPRE}
+C {lab_pin.sym} 3020 -400 0 1 {name=l104 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -200 0 0 {name=MN13 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -230 0 1 {name=l105 lab=CPRE}
+C {lab_pin.sym} 2980 -200 0 0 {name=l106 lab=NC}
+C {lab_pin.sym} 3020 -170 0 1 {name=l107 lab=CLAMP}
+C {lab_pin.sym} 3020 -200 0 1 {name=l108 lab=VSS}
+T {Fast pre-charge of the clamp gate to about one Vgs, cut off by MN13 as MP6 and MN9 do for SERIES, so the clamp starts soon after the series switch opens and an off-going base has settled within 2 us when cold} 3060 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=MN14 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l109 lab=CLAMP}
+C {lab_pin.sym} 2980 0 0 0 {name=l110 lab=CLAMP}
+C {lab_pin.sym} 3020 30 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 3020 0 0 1 {name=l112 lab=VSS}
+T {Diode that stops the clamp gate at the level where MN11 sinks a set current, so the off-going base falls at a constant rate and its fall does not speed up late, when its coupling through RFIN would kick units 0 and 1} 3060 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l55 lab=CLAMP}
 C {lab_pin.sym} 1480 0 0 0 {name=l56 lab=ON}
@@ -123,9 +140,9 @@ C {lab_pin.sym} 2420 130 0 1 {name=l75 lab=TC}
 C {lab_pin.sym} 2420 100 0 1 {name=l76 lab=VSS}
 T {Clamp on T and not on the base, so an off unit is held off through its ballast and its base floats at RF} 2460 40 0 0 0.2 0.2 {}
 T {Short and driven from ENB, so it lets T go before MN11 does and puts almost no channel charge on T} 2460 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=MN11 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=MN11 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l77 lab=TC}
 C {lab_pin.sym} 2380 300 0 0 {name=l78 lab=CLAMP}
 C {lab_pin.sym} 2420 330 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 2420 300 0 1 {name=l80 lab=VSS}
-T {About 250 kOhm when on, so an off-going base falls over 500 ns or more} 2460 270 0 0 0.2 0.2 {}
+T {Mirrors MN14 at four times its current, so T and the off-going base fall at a set rate of about 1 V/us, and are down within about 1 us of the series switch opening whatever the base current} 2460 270 0 0 0.2 0.2 {}
