@@ -35,8 +35,18 @@ foreach {group temp corners} $groups {
     puts "crossings: $benches at [join $corners {, }], $temp C, 3.0 and 3.6 V"
     set command [list signoff sim -j $jobs $config {*}$benches --corner [join $corners ,] \
         --at temp=$temp --at vdd=3.0,3.6 --out $out/$group]
-    if {[catch {exec {*}$command >$out/$group.log 2>@1} message]} {
-        fail "signoff sim failed for the $group crossings, see $out/$group.log ($message)"
+    # signoff sim exits 1 when a row misses, which rows that hold at tt alone always do
+    # here; any other failure, and any run that gave no value, stops the crossings run
+    if {[catch {exec {*}$command >$out/$group.log 2>@1} message options]} {
+        set code [dict get $options -errorcode]
+        set log [slurp $out/$group.log]
+        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1
+                || ![regexp -line {^row \S+, missed } $log]} {
+            fail "signoff sim failed for the $group crossings, see $out/$group.log ($message)"
+        }
+        if {[regexp -line {^row \S+, not measured.*$} $log line]} {
+            fail "a row gave no value at the $group crossings, see $out/$group.log: $line"
+        }
     }
     if {![file exists $out/$group/spec/values.csv]} {fail "no values from the $group crossings"}
 }
@@ -118,24 +128,28 @@ foreach name $order {
     lappend table $line
 }
 
-# Add the loop's crossover, which no row judges
-set line "| loop crossover, no row | MHz |"
-foreach crossing $crossings {
-    set found {}
-    foreach {group temp corners} $groups {
-        foreach log [glob -nocomplain $out/$group/spec/loop/${crossing}_*/run.log] {
-            foreach {match value} [regexp -all -inline -line {^crossover_mhz = (\S+)} [slurp $log]] {
-                lappend found $value
+# Add the figures that the benches print and no row judges: the loop's crossover,
+# and the delay from MODE's edge to half the final current of the units that switch
+foreach {bench figure label unit} {
+    loop crossover_mhz "loop crossover" MHz
+    macro mode_delay_us "mode delay, both edges" us
+} {
+    set line "| $label, no row | $unit |"
+    foreach crossing $crossings {
+        set found {}
+        foreach {group temp corners} $groups {
+            foreach log [glob -nocomplain $out/$group/spec/$bench/${crossing}_*/run.log] {
+                foreach {match value} [regexp -all -inline -line "^$figure = (\\S+)" [slurp $log]] {
+                    if {![string is double -strict $value]} {fail "no number for $figure in $log"}
+                    lappend found $value
+                }
             }
         }
+        if {$found eq ""} {fail "no $figure at $crossing"}
+        append line " [format %.3g [tcl::mathfunc::min {*}$found]] to [format %.3g [tcl::mathfunc::max {*}$found]] |"
     }
-    if {$found eq ""} {
-        append line " |"
-        continue
-    }
-    append line " [format %.3g [tcl::mathfunc::min {*}$found]] to [format %.3g [tcl::mathfunc::max {*}$found]] |"
+    lappend table $line
 }
-lappend table $line
 
 # Report
 set report [join $table \n]

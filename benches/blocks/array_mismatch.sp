@@ -45,6 +45,9 @@ vcr vcc cr 0
 
 .save i(vc0) i(vc1) i(vc2) i(vc3) i(vc4) i(vc5) i(vc6) i(vc7) i(vc8) i(vc9) i(vcr) v(bl) v(temp)
 
+* rshunt gives the floating gate nodes of the off switches a DC path, as the configuration does for the macro benches
+.options rshunt=1e12
+
 .control
 set noaskquit
 

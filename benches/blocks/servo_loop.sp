@@ -48,7 +48,8 @@ xswbias vdd 0 pg pb nb nc switch_bias
 
 * Start the operating point near the levels the supply ramp reaches, as the macro's loop deck does
 .nodeset v(x)=1.2 v(gate)=1.66 v(out)=1.66 v(bl)=0.88
-.options method=gear reltol=1e-4
+* rshunt gives the floating gate nodes of the off switches a DC path, as the configuration does for the macro benches
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(x) v(vcc) v(out) v(gate) v(bl) i(vcoll) i(vamp) i(vfollower) i(vinject)
 + @n.xamp.xmn6.nsg13_hv_nmos[gm] @c.xamp.xc1.c1[capacitance]

@@ -41,6 +41,9 @@ xmpg pg pg vdd vdd sg13_hv_pmos w=40u l=2u ng=1 m=1
 bpg pg 0 i=25u*(temper + 273.15)/300.15
 xswbias vdd 0 pg pb nb nc switch_bias
 
+* rshunt gives the floating gate nodes of the off switches a DC path, as the configuration does for the macro benches
+.options rshunt=1e12
+
 .control
 save v(x) v(vcc)
 

@@ -32,7 +32,8 @@ rchoke choke coll 8.2
 cblock coll load 10p
 rload load 0 50
 
-.options method=gear reltol=1e-4
+* rshunt gives the floating gate nodes of the off switches a DC path, as the configuration does for the macro benches
+.options method=gear reltol=1e-4 rshunt=1e12
 .save i(vsense) i(vbl) v(bl) v(c0) v(t0) v(b0) v(xswitch.series) v(xswitch.clamp) v(xswitch.enb) v(xswitch.tc) v(temp)
 
 .control
