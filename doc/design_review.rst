@@ -30,7 +30,10 @@ The drawn core and the model were reviewed by running the project's own loop, ma
 and zbl benches with the extracted core at crossings of process against passives
 that the three sign-off corners don't reach, the model bench at other temperatures
 and supplies, and a product-level deck of the macro with DC supplies. It found cases
-30 to 32, which are not mended yet and stand in the pending list. Two runs showed no
+30 to 32. Their mends (a stronger XREF buffer, switch gates ramped by bias
+currents, and a clamp current set by a diode) were then run with the loop, macro,
+zbl and startup benches at the six crossings (``make crossings``), and each case
+has a row of the project's own at a crossing that ``at`` reaches. Two runs showed no
 fault: a plain ``.op`` of the product macro finds its operating point at tt, slow
 and fast in both modes, and the model held its per-unit error to 0.43% at -40 C,
 0.22% at 85 C, 0.17% at 3.0 V and 0.31% at 3.6 V with parameters characterised at
@@ -321,26 +324,42 @@ read it.
        ballast and the base node. The reduced servo deck of ``make crossings``
        read 53.5 deg at the same crossing, so it does not stand in for the loop.
      - serious
-     - Open. A crossover held within a narrow band whatever D is.
-     - ``servo_pm_cold_fast`` in the pending list; a crossings run made of the
-       whole-macro benches
+     - The XREF buffer runs at 80 uA with a 15 uA tail, and the follower's sink
+       gives up the current (2.53 mA), so the supply current stays. The margin is
+       56.2 deg at ss with bcs passives, -40 C, 3.0 V, and at least 66 deg at
+       the other crossings where the loop bench finds its operating point. The
+       crossover still runs from 0.40 to 2.15 MHz over the crossings, so the
+       plan's narrow band stays open in the pending list, as does the loop's
+       operating point at ff, 85 C, 3.0 V (design notes, "Crossings").
+     - ``servo_pm_cold_fast``: ``loop`` at the fast corner moved to -40 C at
+       3.0 and 3.6 V; ``make crossings``
    * - 31
      - Mode change at ss with wcs passives, 85 C, 3.0 V. ``settle_mode`` is
        2.90 us against 2 us. Each switch gate is charged through a 0.3/60 um PMOS
        into a 13.5 um MIM capacitor, so the units that turn on start about 1 us
        after MODE, and the loop is slowest there.
      - serious
-     - Open. Switch edges whose slope is set by a bias current into the gate
-       capacitance, with the dead time cut.
-     - ``settle_mode_hot_slow`` in the pending list
+     - A new cell, switch_bias, copies IREF into the gate currents of every
+       unit switch, and each gate is pre-charged to one Vgs, so the ramp starts
+       without a dead time. The units that turn on reach half their current
+       0.60 to 1.44 us after MODE over the crossings, and settle_mode at ss with
+       wcs passives and 85 C is at most 1.62 us.
+     - ``settle_mode_hot_slow``: ``macro`` at the slow corner moved to 85 C at
+       3.0 and 3.6 V; ``mode_delay_us`` printed by ``macro``
    * - 32
      - Mode edges at ff with bcs passives, -40 C, 3.6 V. Units 0 and 1 reach
        +30.1% and -30.5% against 25%. ``edge_peak_cold_fast`` and
        ``edge_dip_cold_fast`` run at 3.0 V alone, and the gate drive and the edges
        are larger at 3.6 V.
      - serious
-     - Open. The controlled edges of case 31, and both rows at both supply ends.
-     - ``edge_cold_fast_high_supply`` in the pending list
+     - The controlled edges of case 31. The macro bench at ff with bcs passives,
+       -40 C reads +14.1% and -15.0% at 3.6 V. The cold turn-off then settled
+       late (3.12 us at tt, -40 C), because the eight off-going bases fell fast
+       at the end of the clamp's square-law turn-on and kicked units 0 and 1
+       through RFIN. The clamp now sinks a current that a diode on its gate sets,
+       and settle_mode is at most 1.93 us at every corner and crossing.
+     - ``edge_peak_cold_fast`` and ``edge_dip_cold_fast``: ``macro`` at the
+       fast corner moved to -40 C at 3.0 and 3.6 V
    * - 33
      - Product-level deck with DC supplies at the slow corner, MODE and TRIM driven
        from 3.3 V logic through 1 kOhm while VDD is 3.0 V, RFIN from a 50 ohm source
