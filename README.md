@@ -21,11 +21,12 @@ A delta-Vbe reference sets IREF. A cascoded mirror feeds 200 x IREF into a repli
        rf_couple (x10): RFIN --0.5 pF MIM--> base, RFIN --50 kOhm--> VSS
        array_core: 12 npn13G2 a unit (x10), replica of 24, dummies; collectors -> COLL
  MODE -> unit_switch drivers (units 2 to 9; units 0, 1 and the replica held on)
+ bias_mirror PG --> switch_bias --> PB, NB, NC: gate ramp currents and pre-charge level of every unit_switch
 ```
 
 ## Results
 
-The figures below come from the whole sign-off run that CI makes (`bash .ci/run` in a clean clone with an empty HOME on commit 1fd4c68, which calls `signoff run signoff/sikbias.toml`, every bench at the corners tt, slow and fast). The [datasheet](doc/datasheet.md) gives the least, typical and greatest value of every row from the same run, and its curves. Every macro bench simulates the drawn array_core from its extraction, with the other blocks as schematics with estimated wire loads. The tool labels these figures "on the schematic" because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). Each row gives the worst value over the corners, the corner where it occurs, the margin to the nearest limit and the bench.
+The figures below come from the whole sign-off run that CI makes (`bash .ci/run` in a clean clone with an empty HOME on commit 1fd4c68, which calls `signoff run signoff/sikbias.toml`, every bench at the corners tt, slow and fast). The [datasheet](doc/datasheet.md) gives the least, typical and greatest value of every row from the same run, and its curves. Every macro bench simulates the drawn array_core and servo_amp from their extraction, with the other blocks as schematics with estimated wire loads. The tool labels these figures "on the schematic" because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). Each row gives the worst value over the corners, the corner where it occurs, the margin to the nearest limit and the bench.
 
 | Row | Limit | Worst | Corner | Margin | Bench |
 |---|---|---|---|---|---|
@@ -79,9 +80,9 @@ The project adds rows of its own, from the same run:
 | RFIN conductance in low mode, 1.92 to 1.98 GHz | at most 1 mS | 1.32 mS, missed (out of reach) | slow | | rf |
 | IREF at the AC benches' operating point | within 25% | +11.1% | fast | 13.9% | loop, zbl, rf |
 
-One row of the project's own is missed after three recorded attempts and stays in `signoff/pending`. It names the records of its attempts in `out_of_reach`, so it may stand at a release as unmet. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean against ISENSE meets 3.2% in this run, but two earlier runs of the same circuit, whose netlists placed the follower elsewhere and so drew other mismatch values for the array, missed it at fast (-3.83% and -4.24%), so a line in the pending list keeps it open (design notes, "Mismatch draws and the low-mode mean"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, gives 0.959 to 1.039 mA in high mode and 0.964 to 1.036 mA in low mode on the present draws, and reached 0.951 mA in low mode on the earlier ones (design notes, "Whole trim with mismatch"). X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
+Two rows are missed after three recorded attempts and stay in `signoff/pending`. Each names the records of its attempts in `out_of_reach`, so it may stand at a release as unmet. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean of units 0 and 1 against ten times ISENSE reads @@MASL@@ at fast in this run against 3.2%. It met the row in one of the five draw sets that the netlist order of the blocks has given so far, and missed it in four (design notes, "Mismatch draws and the low-mode mean"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, gave 0.959 to 1.039 mA in high mode and 0.964 to 1.036 mA in low mode on an earlier draw set, and reached 0.951 mA in low mode on another (design notes, "Whole trim with mismatch"); it was not rerun on the present one. X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
 
-The review of the drawn core ran the loop and macro benches at the crossings of the corners and found three cases that miss and have no row yet (design review, cases 30 to 32). The servo margin was 44.1 to 46.4 degrees at -40 C with bcs passives (ff at both supply ends, ss at 3.0 V) and is 48.1 to 50.4 degrees at ff with the super source follower, settle_mode is 2.89 us at ss with wcs passives, 85 C and 3.0 V, and units 0 and 1 move +29.9% and -30.6% through the mode edges at ff with bcs passives, -40 C and 3.6 V. They stand in `signoff/pending` as unmet.
+The review of the drawn core ran the loop and macro benches at the crossings of the corners and found three cases (design review, cases 30 to 32): the servo margin at -40 C with bcs passives, settle_mode hot with wcs passives, and the mode edges at ff with bcs passives, -40 C, 3.6 V. Each is mended and has a row at a crossing (`servo_pm_cold_fast`, `settle_mode_hot_slow`, and the two cold-fast edge rows at both supply ends), all met in this run. `make crossings` runs the loop, macro, zbl and startup benches at the six crossings of process against passives, and there every judged row meets its limit where it was measured (design notes, "Crossings"). The loop and zbl benches find no operating point at ff with 85 C and 3.0 V, so the servo margin and base-line impedance are not measured there, and the servo crossover still moves from 0.40 to 2.15 MHz over the crossings, where the plan asks for a narrow band. Both stay open in the pending list.
 
 Without trim the unit current sits -9.3% (slow), +0.01% (tt) and +11.3% (fast) from 1.00 mA at 27 C (`trim`). The trim chose codes 22, 16 and 9.
 
@@ -122,11 +123,11 @@ The unit currents are from the trim bench of the CI run, and the range over temp
 | `ptat_core` | delta-Vbe PTAT reference with its start-up, IREF 10 uA at 27 C |
 | `ptat_trim` | 5-bit ladder of parallel conductance legs that sets the reference's resistor, 1.56% a code |
 | `bias_mirror` | cascoded mirror of IREF into ISENSE (x10), IFEED (x200) and the bias of the other blocks, with the supply isolation switches |
-| `servo_amp` | two-stage op-amp that holds the replica's collector X on XREF, with its soft gate clamp |
+| `servo_amp` | two-stage op-amp that holds the replica's collector X on XREF, with its soft gate clamp, drawn in Magic |
 | `follower` | super source follower that drives the base line BL, with its PTAT sink |
 | `replica_load` | R_X, the COLL low-pass and buffer that make XREF, the feed clamp and the feed diverter |
 | `array_core` | the ten units of 12 npn13G2 each with their 68 kOhm ballasts, the replica of 24 with two ballasts, and the dummies, drawn in Magic |
-| `unit_switch` | series switch and clamp of one unit's ballast line, with gate ramps from the switch bias and a pre-charge of the series gate |
+| `unit_switch` | series switch and clamp of one unit's ballast line, with gate ramps from the switch bias, a pre-charge of both gates, and a clamp current that a diode sets |
 | `switch_bias` | copy of IREF into the gate bias lines of the unit switches, about 1.9 uA |
 | `rf_couple` | 0.5 pF MIM coupling from RFIN to one unit's base, and RFIN's 50 kOhm return |
 | `sikbias_units` | the macro with a pin for each collector, the loop break and the collector sense, for the benches |
@@ -139,10 +140,10 @@ The unit currents are from the trim bench of the CI run, and the range over temp
 | Schematic | every block, met at tt |
 | Corners | tt, slow and fast in CI; the crossings run outside CI (`make crossings`) with every block working, and three crossing cases of the review unmet |
 | Mismatch | 30 samples at every corner in CI; the whole trim with mismatch at tt in CI and at slow and fast outside CI; a run with a base-current draw outside CI (`make mismatch-beta`) |
-| Layout | array_core drawn in Magic Tcl, common centroid with dummies; the other blocks not drawn |
-| DRC | zero errors (array_core) |
-| LVS | match (array_core) |
-| Extracted runs | every macro bench on the extracted array_core, the other blocks as schematics |
+| Layout | array_core and servo_amp drawn in Magic Tcl, common centroid with dummies; the other blocks not drawn |
+| DRC | zero errors (array_core, servo_amp) |
+| LVS | match (array_core, servo_amp) |
+| Extracted runs | every macro bench on the extracted array_core and servo_amp, the other blocks as schematics |
 | Model | real-number model with a self-checking testbench in `make test`, compared with the transistors at every corner by the `model` bench, and a yield run on it (`make yield`) |
 | Datasheet | [written](doc/datasheet.md), with its curves from the CI run on commit 1fd4c68 |
 
@@ -150,7 +151,9 @@ The unit currents are from the trim bench of the CI run, and the range over temp
 
 ![Drawn array_core](doc/plots/array_core.png)
 
-`make plots RUN=FOLDER` draws the datasheet's curves (`scripts/plots.tcl` with gnuplot) from the folder of a whole sign-off run, and `make layout-plot` draws the core. The datasheet lists every curve.
+![Drawn servo_amp](doc/plots/servo_amp.png)
+
+`make plots RUN=FOLDER` draws the datasheet's curves (`scripts/plots.tcl` with gnuplot) from the folder of a whole sign-off run, and `make layout-plot` draws the layouts. The datasheet lists every curve.
 
 ## Pins
 
@@ -207,9 +210,9 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, a Python w
 | `make rf-drive` | the DC bias of BASE0 and the mean unit current against RF input level at 1.95 GHz, high mode, tt (`benches/rf_drive.sp`) |
 | `make plots RUN=FOLDER` | the datasheet's curves from a whole sign-off run (default `build/signoff/sikbias`), into `doc/plots/`; needs gnuplot |
 | `make datasheet-table RUN=FOLDER` | the datasheet's electrical table from the same run |
-| `make layout` | draws array_core with Magic and KLayout into `build/layout/array_core.gds` |
-| `make layout-plot` | the picture of the drawn core, `doc/plots/array_core.png` |
-| `make crossings` | each block's shortest bench at the crossings of the corners, into `build/crossings.txt` |
+| `make layout` | draws array_core and servo_amp with Magic and KLayout into `build/layout/` |
+| `make layout-plot` | the pictures of the drawn cells, `doc/plots/array_core.png` and `doc/plots/servo_amp.png` |
+| `make crossings` | the loop, macro, zbl and startup benches at the six crossings of process against passives (`signoff/crossings/sikbias_crossings.toml`), each at -40 or 85 C and at 3.0 and 3.6 V, into `build/crossings/crossings.md` (`JOBS=N` cores) |
 | `make mismatch-beta` | the mismatch bench with a base-current draw, 30 samples at tt and slow, into `build/mismatch_beta.txt` |
 | `make trim-mismatch` | the whole trim with 30 mismatch samples at slow and fast (`JOBS=N` cores) |
 | `make yield` | 1000 parts drawn on the model with the sigmas of 30 mismatch samples at tt, each trimmed by the production search, into `build/yield/yield.txt` |
@@ -266,7 +269,7 @@ The parameters are read at time 0 from the file given by `+params=FILE`, or by t
 | `design/sikbias.spice` | the top level, `sikbias_units` (a pin for each collector, the loop break and the collector sense) and the product `sikbias` |
 | `benches/` | the sign-off benches, and `benches/blocks/` for the blocks alone |
 | `scripts/` | trim procedure, block runner, crossings and base-current draw runs, plots |
-| `layout/` | the array_core layout script, its EXTBlock step and its plot; `doc/layout.md` describes the drawn core |
+| `layout/` | the array_core and servo_amp layout scripts, their EXTBlock step and their plots; `doc/layout.md` describes the drawn cells |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `model/` | the real-number model, its testbench and the harnesses that the model bench, the yield run and the temperature curves use |
 | `design/sikbias.sym` | xschem symbol of the product `sikbias`, whose netlist includes `design/sikbias.spice`; you include the cell netlists from `build/netlist/` beside it |

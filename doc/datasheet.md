@@ -23,6 +23,7 @@ A delta-Vbe reference sets IREF (10 uA at 27 C) through a 5-bit trim ladder. A c
        rf_couple (x10): RFIN --0.5 pF MIM--> base, RFIN --50 kOhm--> VSS
        array_core: 12 npn13G2 a unit (x10), replica of 24, dummies; collectors -> COLL
  MODE -> unit_switch drivers (units 2 to 9; units 0, 1 and the replica held on)
+ bias_mirror PG --> switch_bias --> PB, NB, NC: gate ramp currents and pre-charge level of every unit_switch
 ```
 
 ## Pins
@@ -228,7 +229,7 @@ The project's own limit is 3.2%, and both modes meet it in this run. Note that t
 
 ## Simulating the macro
 
-The product cell is `sikbias` in `design/sikbias.spice`, and its xschem symbol is `design/sikbias.sym`. Include the cell netlists that `make netlist` writes into `build/netlist/` beside it, and the kit's ngspice models with the corner sections that you need (`mos_tt`, `res_typ`, `cap_typ`, `hbt_typ` and their `ss`, `ff`, `wcs` and `bcs` forms). The benches run with `num_threads=1`, `rshunt=1e12` (a 1 TOhm path from every node, which gives RFIN and the off units' bases a DC solution and moves IREF by 0.001%), `method=gear` and `reltol=1e-4`. At the default tolerance a DC sweep of the reference jumps between solutions a few percent apart. Take operating points from the end of a transient that starts from zero supply, or check IREF at the operating point, because a self-biased reference can settle at zero current.
+The product cell is `sikbias` in `design/sikbias.spice`, and its xschem symbol is `design/sikbias.sym`. Include the cell netlists that `make netlist` writes into `build/netlist/` beside it, and the kit's ngspice models with the corner sections that you need (`mos_tt`, `res_typ`, `cap_typ`, `hbt_typ` and their `ss`, `ff`, `wcs` and `bcs` forms). The benches run with `num_threads=1`, `rshunt=1e12` (a 1 TOhm path from every node, which gives RFIN and the off units' bases a DC solution and moves IREF by 0.001%), `method=gear` and `reltol=1e-4`. At the default tolerance a DC sweep of the reference jumps between solutions a few percent apart. Take operating points from the end of a transient that starts from zero supply, or check IREF at the operating point, because a self-biased reference can settle at zero current. The loop and base-line benches need nodesets on X, XREF, the base line and the follower gate to find their operating point at -40 C, and at ff with 85 C and 3.0 V they find none at all, with bcs or wcs passives (see "Open cases"); the transient benches run there.
 
 ## Model
 
@@ -271,7 +272,7 @@ The last three lie at crossings of process, passives, temperature and supply tha
 
 ## Curves
 
-`make plots RUN=FOLDER` draws every curve below with gnuplot (`scripts/plots.tcl`) from the folder of a whole sign-off run. The ones here come from the CI run named above. `make layout-plot` draws the core.
+`make plots RUN=FOLDER` draws every curve below with gnuplot (`scripts/plots.tcl`) from the folder of a whole sign-off run. The ones here come from the CI run named above. `make layout-plot` draws the layouts.
 
 Mean unit current against temperature in both modes at every corner, before trim (code 16) and after trim (the code that the corner's trim chose). The lines are the model with the parameters that the model bench characterised at that corner, and the dots are the transistor runs of the trim bench.
 
@@ -304,3 +305,7 @@ Spread of each unit about its sample's mean at every corner, and of the trimmed 
 The drawn array_core, common centroid with dummies (see the layout guide).
 
 ![Drawn array_core](plots/array_core.png)
+
+The drawn servo_amp, its input pair a cross-coupled quad with dummies (see the layout guide).
+
+![Drawn servo_amp](plots/servo_amp.png)

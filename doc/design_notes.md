@@ -213,37 +213,107 @@ Three whole CI runs of the same circuit, which differed only in where the follow
 | commit d8e8b65 | plain follower, three devices, before the array | -3.83% to +2.86% | -3.00% to +2.42% | 0.97% |
 | commit c309d19 | super source follower, eight devices, before the array | -4.24% to +3.60% | -2.89% to +2.29% | 0.96% |
 | commit 1fd4c68 | super source follower, after the array | -2.70% to +2.43% | -2.97% to +2.51% | 0.99% |
+| commit be4568f | servo op-amp placed after the array | -3.25% to +2.73% | -2.13% to +1.88% | 0.91% |
+| commit 88b5880 | servo op-amp drawn and placed after the array, switch bias and clamp current added after it | -3.39% to +3.19% | -2.47% to +2.47% | 0.90% |
 
-The follower is inside the servo loop and sets no current ratio, so the spread between these runs is the scatter of a three-sigma estimate from 30 samples. The low-mode row rests on two units and a replica of two, so it scatters most. The row now passes in CI, and the pending row of this figure was replaced by a line of the project's own (`mean_against_sense_low_draws`) that keeps it open, because two of the three draw sets missed it. The three recorded attempts on the miss (see "Spread at every corner", and `doc/attempts/`) still stand. More samples would settle the figure, at about 20 s of CPU a sample and corner.
+The follower is inside the servo loop and sets no current ratio, so the spread between these runs is the scatter of a three-sigma estimate from 30 samples. The low-mode row rests on two units and a replica of two, so it scatters most. The last row is from `signoff sim -j 1 signoff/sikbias.toml mismatch --corner fast` on the design as it now stands; the array's draws are those of the two rows above, and the blocks after it drew new ones. Four of the five draw sets miss the row, so it stands in the pending list as unmet, under its own key, with the best figure of the present draw set. The three recorded attempts on the miss (see "Spread at every corner", and `doc/attempts/`) still stand. More samples would settle the figure, at about 20 s of CPU a sample and corner.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow, through the block runner on schematics, and writes `build/crossings.txt`. The crossings are slow and cold at high supply (ss, wcs, -40 C, 3.6 V), fast and hot at low supply (ff, bcs, 85 C, 3.0 V), and passives against transistors: process ss with resistors, capacitors and HBT at bcs (3.0 V), and process ff with them at wcs (3.6 V), each at -40 C and 85 C. The run has 54 decks, four at once, and took 1.6 minutes of wall time.
+`make crossings` runs the product's loop, macro, zbl and startup benches at the six crossings of process against passives that the three sign-off corners don't reach. They are corners of `signoff/crossings/sikbias_crossings.toml`, a configuration of the project's own that includes `signoff/sikbias.toml`: ss with wcs passives (3.6 V), ss with bcs passives and ff with wcs passives, run at -40 C, and ff with bcs passives (3.0 V), ss with bcs passives and ff with wcs passives, run at 85 C. `scripts/crossings.tcl` runs each group at both supply ends (`--at vdd=3.0,3.6`), reads the runs' values.csv, and prints and writes `build/crossings/crossings.md` with the least and greatest value of every locked row at each crossing, the loop's crossover and the macro's mode delay. A row whose corners are tt alone is printed but not judged there. CI does not run it.
+
+The table below is from `JOBS=7 make crossings` on commit 88b5880, where the hot group was rerun by hand with the same command after the script had stopped on the cold group's exit status (it now goes on when only rows held at tt miss). The cold group took 25 minutes with seven runs at once, and the hot group about 70 minutes with six, about 20 of them in the two loop runs at ff, 85 C, 3.0 V, which hung in their transient operating point until they were stopped by hand (see below).
+
+| Row | Limit | ss, wcs, -40 C | ff, bcs, 85 C | ss, bcs, -40 C | ss, bcs, 85 C | ff, wcs, -40 C | ff, wcs, 85 C |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| function_typical | min -4 max 4 %, tt alone | -9.093 to -8.975 | 10.75 to 10.92 | 11.18 to 11.34 | 10.66 to 10.85 | -9.028 to -8.903 | -9.69 to -9.583 |
+| function_corners | min -25 max 25 % | -9.093 to -8.975 | 10.75 to 10.92 | 11.18 to 11.34 | 10.66 to 10.85 | -9.028 to -8.903 | -9.69 to -9.583 |
+| startup | min -25 max 25 % | -9.093 to -8.979 | 10.75 to 10.88 | 11.18 to 11.33 | 10.66 to 10.82 | -9.028 to -8.906 | -9.69 to -9.595 |
+| mode_match | min -3 max 3 % | 0.003625 to 0.003691 | 0.04029 to 0.04056 | 0.008604 to 0.008753 | 0.03373 to 0.03378 | 0.004175 to 0.004226 | 0.01316 to 0.01327 |
+| baseline_z | max 30 ohm | 3.796 to 3.934 | 2.686 (3.6 V only) | 3.358 to 3.469 | 2.832 to 2.913 | 3.553 to 3.695 | 3.215 (3.6 V only) |
+| baseline_z_stretch | max 10 ohm | 3.796 to 3.934 | 2.686 (3.6 V only) | 3.358 to 3.469 | 2.832 to 2.913 | 3.553 to 3.695 | 3.215 (3.6 V only) |
+| servo_pm | min 50 deg | 72.01 to 72.52 | 66.30 to 66.73 (3.6 V only) | 56.17 to 60.32 | 66.63 to 67.13 | 71.9 to 72.41 | 81.53 to 81.64 (3.6 V only) |
+| settle_ramp | max 5 us | 1.112 to 2.421 | 0 to 0.5553 | 1.082 to 2.455 | 0.03696 to 1.213 | 0.4491 to 1.573 | 0 to 0.9767 |
+| settle_mode | max 2 us | 1.766 to 1.933 | 0.9272 to 0.954 | 1.182 to 1.398 | 0.9589 to 1.018 | 1.595 to 1.85 | 1.077 to 1.498 |
+| supply_current | max 5 mA, tt alone | 3.494 to 3.503 | 6.522 to 6.534 | 4.245 to 4.256 | 6.482 to 6.495 | 3.523 to 3.533 | 5.4 to 5.409 |
+| off_units | max 1 uA | 8.675e-05 to 8.675e-05 | 0.0001097 to 0.0001097 | 8.656e-05 to 8.657e-05 | 0.0001097 to 0.0001097 | 8.675e-05 to 8.675e-05 | 0.0001099 to 0.0001099 |
+| vce_mode_edges | max 1.6 V | 1.189 to 1.189 | 1.179 to 1.179 | 1.187 to 1.187 | 1.179 | 1.189 to 1.189 | 1.183 to 1.183 |
+| choke_function_typical | min -4 max 4 %, tt alone | -9.089 to -8.974 | 10.81 to 10.94 | 11.19 to 11.35 | 10.71 to 10.87 | -9.023 to -8.901 | -9.675 to -9.579 |
+| choke_function_corners | min -25 max 25 % | -9.089 to -8.974 | 10.81 to 10.94 | 11.19 to 11.35 | 10.71 to 10.87 | -9.023 to -8.901 | -9.675 to -9.579 |
+| choke_mode_match | min -3 max 3 % | 9.9e-05 to 9.913e-05 | 0.001511 to 0.001513 | 0.0002663 to 0.0002775 | 0.001209 to 0.001211 | 0.0001132 to 0.0001272 | 0.0003711 to 0.0004634 |
+| choke_shift | min -1 max 1 % | 0.001005 to 0.004611 | 0.01413 to 0.05335 | 0.002594 to 0.01112 | 0.01149 to 0.04423 | 0.001174 to 0.0053 | 0.003986 to 0.01689 |
+| edge_peak | min -25 max 25 % | 4.136 to 6.588 | 5.35 to 7.123 | 7.857 to 12.6 | 4.57 to 6.632 | 5.149 to 7.396 | 2.029 to 2.715 |
+| edge_dip | min -25 max 25 % | -7.455 to -5.326 | -9.032 to -4.127 | -14.14 to -5.082 | -8.576 to -4.118 | -8.177 to -5.37 | -3.896 to -2.213 |
+| edge_dip_cold_fast | min -25 max 25 % | -7.455 to -5.326 | -9.032 to -4.127 | -14.14 to -5.082 | -8.576 to -4.118 | -8.177 to -5.37 | -3.896 to -2.213 |
+| edge_peak_cold_fast | min -25 max 25 % | 4.136 to 6.588 | 5.35 to 7.123 | 7.857 to 12.6 | 4.57 to 6.632 | 5.149 to 7.396 | 2.029 to 2.715 |
+| settle_mode_hot_slow | max 2 us | 1.766 to 1.933 | 0.9272 to 0.954 | 1.182 to 1.398 | 0.9589 to 1.018 | 1.595 to 1.85 | 1.077 to 1.498 |
+| servo_pm_cold_fast | min 50 deg | 72.01 to 72.52 | 66.30 to 66.73 (3.6 V only) | 56.17 to 60.32 | 66.63 to 67.13 | 71.9 to 72.41 | 81.53 to 81.64 (3.6 V only) |
+| x_startup | max 1.6 V | 1.214 to 1.433 | 1.207 to 1.398 | 1.21 to 1.356 | 1.207 to 1.39 | 1.214 to 1.438 | 1.209 to 1.475 |
+| x_startup_hot_wcs | max 1.6 V | 1.214 to 1.494 | 1.207 to 1.448 | 1.21 to 1.399 | 1.207 to 1.438 | 1.214 to 1.497 | 1.209 to 1.545 |
+| startup_unit_peak | max 2 mA | 0.7069 to 0.7442 | 1.322 to 1.584 | 0.8639 to 1.166 | 1.321 to 1.575 | 0.7068 to 0.7438 | 1.078 to 1.09 |
+| startup_unit_peak_cold_fast | max 2 mA | 0.7069 to 0.7442 | 1.322 to 1.584 | 0.8639 to 1.166 | 1.321 to 1.575 | 0.7068 to 0.7438 | 1.078 to 1.09 |
+| vcc_idle | max 1 uA | 0.2003 to 0.2054 | 0.06381 to 0.0689 | 0.05267 to 0.05737 | 0.06211 to 0.06694 | 0.2034 to 0.2084 | 0.2214 to 0.226 |
+| loop_reference | min -25 max 25 % | -9.004 to -8.889 | 11.09 (3.6 V only) | 11.28 to 11.44 | 10.82 to 10.98 | -8.94 to -8.817 | -9.418 (3.6 V only) |
+| zbl_reference | min -25 max 25 % | -9.004 to -8.889 | 11.09 (3.6 V only) | 11.28 to 11.44 | 10.82 to 10.98 | -8.94 to -8.817 | -9.418 (3.6 V only) |
+| loop crossover, no row | MHz | 0.902 to 0.911 | 1.29 to 1.35 | 1.82 to 2.15 | 1.25 to 1.33 | 0.92 to 0.929 | 0.397 to 0.402 |
+| mode delay, both edges, no row | us | 0.191 to 1.44 | 0.113 to 0.621 | 0.156 to 0.997 | 0.106 to 0.686 | 0.207 to 1.29 | 0.139 to 0.986 |
+
+Every row that is judged at the crossings meets its limit wherever it was measured, and the rows held at tt alone (the unit error at code 16 and the supply current) are printed for reference. The loop and zbl benches found no operating point at ff with 85 C and 3.0 V, with bcs and with wcs passives, so their cells there hold the 3.6 V runs alone (read from the run logs, because `signoff sim` leaves a row that some run could not measure out of values.csv: the hot group's loop and zbl cells in the table are taken from `build/crossings/hot/spec/loop/*/run.log` and `zbl/*/run.log`). The macro's transients at those two crossings work, and the operating point of the two AC decks stays open in the pending list. Its attempts, each on a copy of the loop run deck at ff with bcs passives, 85 C, 3.0 V (`ngspice -b`): the deck without the base-line nodesets, as it was before they were added for the cold case below; nodesets at the -40 C levels (BL 0.88 V, gate 1.7 V); nodesets at estimated 85 C levels (BL 0.66 V, gate 1.45 V); and an `.optran` supply ramp of 20 us to 40 us. Each failed in gmin stepping, source stepping and the transient operating point, with a NaN in the self-heating of a core npn13G2 (`The temperature limiting function received NaN`).
+
+The least servo margin is 56.2 degrees at ss with bcs passives, -40 C, 3.0 V. The loop's crossover runs from 0.40 MHz (ff with wcs passives, 85 C) to 2.15 MHz (ss with bcs passives, -40 C) over the crossings; over the sign-off corners, from the CI run, it is @@XOVER@@. settle_mode is at most 1.93 us (ss with wcs passives, -40 C, 3.6 V, which is also the slow corner at 3.6 V), and the edges reach +12.6% and -14.1% (ss with bcs passives, -40 C, 3.6 V). The mode delay, from MODE's edge to half the final current of the units that switch, is 0.11 to 0.29 us when they turn off and 0.60 to 1.44 us when they turn on, the longest at ss with wcs passives, -40 C, 3.0 V.
+
+Supply current, from the same runs (mA, least to greatest over both supply ends and both choke values):
+
+| | ss, wcs, -40 C | ff, bcs, 85 C | ss, bcs, -40 C | ss, bcs, 85 C | ff, wcs, -40 C | ff, wcs, 85 C |
+|---|---|---|---|---|---|---|
+| supply current | 3.49 to 3.50 | 6.52 to 6.53 | 4.25 to 4.26 | 6.48 to 6.50 | 3.52 to 3.53 | 5.40 to 5.41 |
+
+The specification's 5 mA limit applies at tt, where the CI run reads @@IDDTT@@; the current is PTAT by design and follows the untrimmed code-16 error, so it is highest hot with bcs passives.
+
+The block decks of `benches/blocks/` stay for quick work on one block. Their crossings table, which the first crossings run made, is not repeated here: its reduced servo loop read 53.5 degrees at ss with bcs passives and -40 C, where the whole loop read 44.1 to 46.4 degrees (design review, case 30), so it did not stand in for the loop. The decks that build the array from array_core and twelve unit switches found no operating point until they were given `rshunt=1e12`, which the configuration gives the macro benches: the clamp path's enable and pre-charge nodes of an off switch float in DC (`make block BENCH=benches/blocks/servo_loop.sp CORNER=tt` reads 75.1 degrees and 1.05 MHz in both modes).
 
 **Reference overshoot at -40 C and 3.6 V.** The first crossings run showed IREF overshooting by 40.8% (ss, wcs) and 46.0% (ff, wcs) for about 30 ns after a 1 us ramp (`ptat_startup`). At -40 C the core starts only when VDD has reached 3.6 V, and by then START has followed VDD to 3.0 V, so MST pulls PG far down before MSD can release it. A longer MST (14 um) cut it to 25%, a wider MSD to 33% and a 25 fF capacitor on START to 33%. A diode-connected 0.5/40 um NMOS (MSC) from START to N3 now holds START one Vgs above N3, so MST mirrors about four times the pull-up current and the kick is bounded. The overshoot is 0.03 to 0.05% at every crossing. The price is a later start: the core reaches 90% at VDD = 2.51 V (was 2.34 V) at slow and -40 C with a 10 us ramp, and settling after the ramp at the slow corner grew from 1.0 to 1.5 us (`macro`, limit 5 us).
 
-After that change every block works at every crossing. The figures of the last run (`make crossings`, on the design as landed, rerun after the feed clamp, the diverter and the larger switch gate capacitors were added; the clamp's 12.5 uA bias flows into XREF and raised the replica buffer's margin):
+## Servo loop at the crossings
 
-| Block, figure | slow, -40 C, 3.6 V | fast, 85 C, 3.0 V | ss/bcs, -40 C | ss/bcs, 85 C | ff/wcs, -40 C | ff/wcs, 85 C |
-|---|---|---|---|---|---|---|
-| ptat_core, IREF overshoot after a 1 us ramp | 0.03% | 0.05% | 0.02% | 0.04% | 0.05% | 0.05% |
-| ptat_core, VDD at 90% of IREF, 10 us ramp | 2.51 V | 2.10 V | 2.41 V | 2.26 V | 2.36 V | 2.23 V |
-| ptat_trim, largest code step | 1.56% | 1.56% | 1.56% | 1.56% | 1.56% | 1.56% |
-| bias_mirror, IFEED to ISENSE ratio error | 0.001% | 0.001% | 0.001% | 0.002% | 0.001% | 0.001% |
-| servo_amp, gate clamp level | 2.60 V | 1.97 V | 2.55 V | 2.22 V | 2.33 V | 2.03 V |
-| servo_amp, slew rate | 1.12 V/us | 1.63 V/us | 1.37 V/us | 1.70 V/us | 1.13 V/us | 1.15 V/us |
-| follower, open-loop impedance to 5 MHz | 16.9 ohm | 15.8 ohm | 17.0 ohm | 16.3 ohm | 16.3 ohm | 15.6 ohm |
-| servo loop, offset | 0.20 mV | 0.45 mV | 0.17 mV | 0.38 mV | 0.20 mV | 0.78 mV |
-| servo loop, phase margin | 71.6 deg | 64.6 deg | 53.5 deg | 65.2 deg | 71.3 deg | 81.4 deg |
-| servo loop, base-line impedance at 5 MHz | 19.2 ohm | 19.2 ohm | 23.7 ohm | 19.6 ohm | 18.6 ohm | 16.6 ohm |
-| replica buffer, phase margin | 71.2 deg | 62.9 deg | 61.5 deg | 62.7 deg | 71.6 deg | 72.7 deg |
-| replica buffer, offset | -0.44 mV | -0.95 mV | -0.44 mV | -0.75 mV | -0.56 mV | -0.95 mV |
-| unit_switch, overlap of the gate drives | 0.21 V | 0.16 V | 0.18 V | 0.18 V | 0.19 V | 0.18 V |
-| unit_switch, collector peak | 1.20 V | 1.20 V | 1.20 V | 1.20 V | 1.20 V | 1.20 V |
-| array_core, ballast drop | 67 mV | 66 mV | 16 mV | 66 mV | 67 mV | 277 mV |
-| array_core, replica against the unit mean | 0.00% | 0.00% | 0.00% | 0.00% | 0.00% | 0.00% |
+**Margin at -40 C with bcs passives (design review, case 30).** The review of the drawn core read 44.1 to 46.4 degrees in both modes at ff with bcs passives, -40 C (3.0 and 3.6 V), and at ss with bcs passives, -40 C, 3.0 V. There the ballast drop D is about 16 mV, so the replica stage has its full gain, the crossover moves up to 2.5 MHz, and it meets the pole that the XREF buffer's output impedance makes with the replica's collector-base capacitance: X moves with XREF and reaches the replica's base. A probe of the loop's stages at ss with bcs passives, -40 C against ff with wcs passives, 85 C gave an op-amp gain of 8.08 against 4.93 at 100 kHz, a ballast divider of 0.545 against 0.125 and a replica stage, (X - XREF) over BR, of 8.0 against 7.7, and XREF over BR reached 13.7 at 2.5 MHz cold. Each attempt below ran the loop bench at the six crossings (`signoff sim -j 6 signoff/crossings/sikbias_crossings.toml loop`, with `--at temp=-40` and `--at temp=85` for the cold and the hot crossings and `--at vdd=3.0,3.6`), on the schematic op-amp.
 
-The reduced servo loop of `servo_loop` keeps 53.5 degrees at ss with bcs passives and -40 C, its least margin, against 50 degrees. The ballast drop reaches 277 mV at ff with wcs passives and 85 C, where beta is lowest. The replica-against-unit figure is 0.00% because the block bench drives every line end from one node, now that the replica has a switch for each of its two ballasts (it read -0.6 to -1.5% while the bench gave the replica one switch).
+| Attempt | What was changed | Least margin at the crossings | Crossover, least to greatest | Side effect |
+|---|---|---|---|---|
+| 1 | Miller capacitor split between the op-amp output and the replica's base | 47.5 to 52.4 deg (ss with bcs passives, -40 C) | 0.47 to 2.23 MHz | |
+| 2 | XREF buffer at 80 uA (MP3 m = 32, was 8) with a 15 uA tail (MP2 m = 6, was 2), and the follower's sink cut from 2.60 to 2.53 mA (MN3 m = 253) so that the supply current stays (built) | 56.0 deg (ss with bcs passives, -40 C) | 0.38 to 2.44 MHz | none on the macro rows |
+| 3 | 20 to 30 pF across each replica ballast | 74 deg | 1.1 to 2.3 MHz | loop gain 13.7 dB higher near 40 MHz, which filters on the op-amp and a 2 kOhm or 5 kOhm nulling resistor did not bring down |
+| 4 | 30 pF and 5 kOhm across each replica ballast, nulling resistor 7.7 um, Miller capacitor 61 um square | 55.7 deg | 0.73 to 2.15 MHz | settling after the 10 us ramp 7.75 us at slow and 5.14 us at tt against 5 us, and edge_dip_cold_fast -27.2%, from the slow doublet of the bypass; taken out again |
+
+Attempt 2 holds the margin without narrowing the crossover band. Attempts 1, 3 and 4 aimed at a narrower band, and the one that narrowed it most (attempt 4) broke the settling rows, so the plan's crossover band stays open in the pending list. With the drawn op-amp the loop bench reads 56.1 degrees at fast moved to -40 C and 3.0 V (`servo_pm_cold_fast`, `signoff sim signoff/sikbias.toml loop --corner fast --at temp=-40 --at vdd=3.0,3.6`), and the crossings run below gives the margins and crossovers of the loop as built.
+
+**Operating point at ss with bcs passives, -40 C, 3.0 V.** The first crossings run of the whole macro found no operating point for the loop bench there: gmin stepping, source stepping and the transient operating point all failed, with a NaN in a core npn13G2's self-heating. More gmin and source steps (`gminsteps=200 srcsteps=200 itl1=500`) did not help, with or without new nodesets. Nodesets for the base line (0.88 V), the follower gate and the op-amp output (1.7 V), beside those for X and XREF, let it through (59.4 and 56.2 degrees in the two modes), and the loop deck now has them. The zbl deck's claim that its options are needed was checked by taking them out of two of its run decks at fast moved to -40 C: both then failed their operating point.
+
+## Mode switch timing at the crossings
+
+**Late start, hot and slow (design review, case 31).** Each switch gate was charged through a 0.3/60 um PMOS into its 13.5 um MIM capacitor, so at ss with wcs passives, 85 C and 3.0 V the units that turn on started about 1 us after MODE and settle_mode read 2.90 us. **Edges at 3.6 V, cold and fast (case 32).** At ff with bcs passives, -40 C and 3.6 V units 0 and 1 moved +29.9% and -30.6% through the mode edges, because the gates moved fastest there and the edge rows ran at 3.0 V alone.
+
+The switch gates now ramp at a rate set by current, not by a long channel. A new cell, switch_bias, copies IREF from the mirror gate PG into three lines: PB and NB, the gates of the PMOS and NMOS current sources in each unit switch, and NC, a level two Vgs up. The series gate is charged by a copy of about 0.3 uA at 27 C into C1, after a fast pre-charge (MP6, cut off by MN9 from NC) that brings it to one Vgs at once, so the ramp starts without a dead time. The macro bench prints `mode_delay_us`, the time from MODE's edge to half of the final current of the units that switch, once for each direction. Every attempt was a copy of the macro run decks with the cell edited, or the macro bench at the named corner (`signoff sim signoff/sikbias.toml macro --corner CORNER --at ...`).
+
+| Attempt | What was changed | Edges at ff, bcs, -40 C, 3.0 V and 3.6 V | settle_mode, ss, wcs, 85 C |
+|---|---|---|---|
+| before | 0.3/60 um pull-up into each gate | +20.5%, -23.5% and +29.9%, -30.6% | 2.89 us (3.0 V), 2.01 us (3.6 V) |
+| 1 | gate ramps from a 25 uA bias | +154%, -58.6% | |
+| 2 | bias legs of 0.6 uA | +42.7%, -41.6% | |
+| 3 | ENB switch of the clamp path 0.3/2 um | +40.4%, -27.1% | |
+| 4, 5 | two intermediate sizings of the ramp currents and the pre-charge, not kept | +26.5%, -14.5% and +27.6%, -15.3% (4); dip -41.8% and -44.2% (5) | 1.47 us (4) |
+| 6 | the clamp gate pulled down through an NB sink (MN12), and MP3 and MN4 of the unit switch taken out | +15.6%, -14.6% and +16.8%, -15.2% | 1.60 and 1.61 us; at ss, wcs, -40 C the turn-off took 2.85 us |
+| 7 | half the ramp current into the clamp gate (MP9 0.5/2 um) | +15.3%, -14.9% (3.6 V) | 1.61 us; 1.80 us at ss, wcs, -40 C |
+
+**Turn-off, cold, after attempt 7.** The macro bench at tt and at fast moved to -40 C read 3.12 us and 2.60 us after MODE falls (`signoff sim signoff/sikbias.toml macro --corner tt,fast --at temp=-40 --at vdd=3.0,3.6`), and the first whole-macro crossings run read 2.83 us at ss with bcs passives, -40 C, 3.6 V. Units 0 and 1 dipped by 1.5%, then rose 2.2 to 3% about 2.3 us after the edge, while the series switches of the other eight were long open. A probe of the run deck at tt, -40 C, 3.6 V showed the cause. The clamp MN11 (0.3/20 um) is a square-law device whose gate ramps linearly, so the eight off-going bases fell slowly at first and then fast, from 0.6 to 0.1 V in the 0.7 us after 1.6 us. Each drags RFIN through its 0.5 pF, and RFIN, which has only its 5 kOhm return and the source's 10 pF, fell to -15.5 mV and came back. Units 0 and 1 see RFIN through their own 0.5 pF against 68 kOhm of ballast, so their bases moved by about 34 ns x dRFIN/dt, 0.8 mV or 4% of the current at -40 C. The replica has no RF coupling, so the servo doesn't see it.
+
+| Attempt | What was changed | settle_mode after MODE falls, tt, -40 C | fast, -40 C | Run |
+|---|---|---|---|---|
+| 1 | a fast pre-charge of the clamp gate (MP10 4/0.5 um from the clamp enable, cut off by MN13 0.5/8 um from NC), as for the series gate | 2.45 to 2.49 us | 2.12 to 2.14 us | `signoff sim -j 3 signoff/sikbias.toml macro --corner tt,fast --at temp=-40 --at vdd=3.0,3.6` |
+| 2 | as 1, with a diode MN14 (1/4 um) on the clamp gate, so the gate stops one Vgs up, and MN11 4/4 um as its mirror at four times its current (built) | 1.57 to 1.61 us | 1.30 to 1.34 us | the same at tt, slow and fast, each at -40 and 85 C and 3.0 and 3.6 V |
+| 2a, 2b | MN11 3/4 um and 2/4 um | 1.77 us and 2.07 us | | a copy of the run deck at tt, -40 C, 3.6 V with the cell edited, `ngspice -b` |
+
+With the diode the off-going base falls at a set rate from about 0.6 us after MODE, and the bases are down by about 1.4 us, so their coupling through RFIN is over before 2 us. The run of attempt 2 at tt, slow and fast, each moved to -40 C and 85 C at 3.0 and 3.6 V (24 runs with both choke values, `signoff sim -j 7 signoff/sikbias.toml macro --corner tt,slow,fast --at temp=-40,85 --at vdd=3.0,3.6`), gave settle_mode of 0.93 to 1.93 us, the greatest at slow, -40 C, 3.6 V, and units 0 and 1 within +14.1% and -15.0% through the edges, the greatest at fast, -40 C, 3.6 V. The switch block bench at tt reads a collector-current rise of 178 ns and a fall of 123 ns, above the 20 ns floor (`make block BENCH=benches/blocks/switch_unit.sp CORNER=tt`).
 
 ## Replica collector at start-up, hot with wcs resistors
 
