@@ -26,7 +26,7 @@ A delta-Vbe reference sets IREF. A cascoded mirror feeds 200 x IREF into a repli
 
 ## Results
 
-The figures below come from the whole sign-off run that CI makes (`bash .ci/run` in a clean clone with an empty HOME on commit 1fd4c68, which calls `signoff run signoff/sikbias.toml`, every bench at the corners tt, slow and fast). The [datasheet](doc/datasheet.md) gives the least, typical and greatest value of every row from the same run, and its curves. Every macro bench simulates the drawn array_core and servo_amp from their extraction, with the other blocks as schematics with estimated wire loads. The tool labels these figures "on the schematic" because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). Each row gives the worst value over the corners, the corner where it occurs, the margin to the nearest limit and the bench.
+The figures below, except where a row says otherwise, come from the whole sign-off run that CI makes (`bash .ci/run` in a clean clone with an empty HOME on commit f7fd311, which calls `signoff run signoff/sikbias.toml`, every bench at the corners tt, slow and fast). The [datasheet](doc/datasheet.md) gives the least, typical and greatest value of every row from the same run, and its curves. Every macro bench simulates the drawn array_core from its extraction, with the other blocks as schematics with estimated wire loads; the drawn servo_amp is signed off alone, because with its extraction the trim's DC operating point fails at fast (pending list). The tool labels these figures "on the schematic" because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). Each row gives the worst value over the corners, the corner where it occurs, the margin to the nearest limit and the bench.
 
 | Row | Limit | Worst | Corner | Margin | Bench |
 |---|---|---|---|---|---|
@@ -37,15 +37,17 @@ The figures below come from the whole sign-off run that CI makes (`bash .ci/run`
 | Mean unit current after trim, at -40 and 85 C, against 1.00 mA x T/300 K | within 10% | -1.28% | slow, 85 C | 8.72% | trim |
 | Mean unit current error before trim, at code 16 (reported) | none | -9.3% to +11.3% | slow, fast | | trim |
 | PTAT tracking after trim (stretch) | within 3% | -0.47% | slow, 85 C | 2.53% | trim |
-| Unit-to-unit sigma, mean of 30 mismatch samples | at most 4% | 0.99% | fast | 3.01% | mismatch |
+| Unit-to-unit sigma, mean of 30 mismatch samples | at most 4% | 0.91% | fast | 3.09% | mismatch |
 | Unit-to-unit sigma of the drawn array alone, mean of 30 samples | at most 4% | 0.80% | tt | 3.20% | array (`signoff/array_core.toml`) |
 | Low mode against high mode | within 3% | +0.015% | fast | 2.98% | macro |
-| Base-line impedance, DC to 5 MHz | at most 30 ohm | 3.92 ohm | slow | 26.1 ohm | zbl |
-| Base-line impedance (stretch) | at most 10 ohm | 3.92 ohm | slow | 6.08 ohm | zbl |
-| Servo phase margin, both modes | at least 50 deg | 64.1 deg | fast | 14.1 deg | loop |
-| Settling after a 10 us supply ramp | under 5 us | 2.14 us | slow | 2.86 us | macro |
-| Settling after a mode change | under 2 us | 1.76 us | slow | 0.24 us | macro |
-| Supply current, replica included, array excluded, tt | at most 5 mA | 4.94 mA | tt | 0.06 mA | macro |
+| Base-line impedance, DC to 5 MHz | at most 30 ohm | 4.06 ohm | slow | 25.9 ohm | zbl |
+| Base-line impedance (stretch) | at most 10 ohm | 4.06 ohm | slow | 5.94 ohm | zbl |
+| Servo phase margin, both modes | at least 50 deg | 68.3 deg | fast | 18.3 deg | loop |
+| The same at ff with bcs passives, -40 C, 3.0 and 3.6 V | at least 50 deg | 55.6 deg | fast, -40 C, 3.0 V | 5.6 deg | loop |
+| Settling after a 10 us supply ramp | under 5 us | 2.25 us | slow | 2.75 us | macro |
+| Settling after a mode change | under 2 us | 1.87 us | slow | 0.13 us | macro |
+| The same at ss with wcs passives, 85 C, 3.0 and 3.6 V | under 2 us | 1.62 us | slow, 85 C, 3.6 V | 0.38 us | macro |
+| Supply current, replica included, array excluded, tt | at most 5 mA | 4.95 mA | tt | 0.05 mA | macro |
 | Model against transistors, per unit, 32 codes, both modes | within 2% | 0.392% | fast | 1.61% | model |
 
 The project adds rows of its own, from the same run:
@@ -54,9 +56,9 @@ The project adds rows of its own, from the same run:
 |---|---|---|---|---|---|
 | Current of each unit that is off, low mode | under 1 uA | 0.11 nA | fast | | macro |
 | Peak COLL through both mode edges | at most 1.6 V | 1.19 V | slow | 0.41 V | macro |
-| Largest current of units 0 and 1 through each mode edge | within 25% | +9.0% | slow | 16.0% | macro |
-| Least current of units 0 and 1 through each mode edge | within 25% | -13.0% | slow | 12.0% | macro |
-| The same two at ff with bcs passives, -40 C, 3.0 V | within 25% | +20.5% and -23.5% | fast, -40 C, 3.0 V | 1.5% | macro |
+| Largest current of units 0 and 1 through each mode edge | within 25% | +7.1% | fast | 17.9% | macro |
+| Least current of units 0 and 1 through each mode edge | within 25% | -9.0% | fast | 16.0% | macro |
+| The same two at ff with bcs passives, -40 C, 3.0 and 3.6 V | within 25% | +14.1% and -15.0% | fast, -40 C, 3.6 V | 10.0% | macro |
 | Unit error with a choke of 0.2 ohm DC resistance, tt | within 4% | +0.02% | tt | 3.98% | macro |
 | Unit error with a choke of 0.2 ohm, every corner | within 25% | +10.9% | fast | 14.1% | macro |
 | Mode match with a choke of 0.2 ohm | within 3% | +0.0005% | fast | 3.00% | macro |
@@ -75,12 +77,12 @@ The project adds rows of its own, from the same run:
 | Mean of units 0 and 1 after trim, low mode, at 27 C | 0.96 to 1.04 mA | 0.992 mA | slow | 0.032 mA | trim |
 | Trimmed mean, high mode, mean and three sigma of 30 mismatch samples, tt | 0.96 to 1.04 mA | 0.973 to 1.024 mA | tt | 0.013 mA | trim |
 | The same in low mode, tt | 0.96 to 1.04 mA | 0.976 to 1.022 mA | tt | 0.016 mA | trim |
-| Mean unit current against 10 x ISENSE, high mode, mean and three sigma of 30 samples | within 3.2% | -2.97% to +2.51% | fast | 0.23% | mismatch |
-| The same in low mode | within 3.2% | -2.70% to +2.43%, met in this draw set only | fast | 0.50% | mismatch |
+| Mean unit current against 10 x ISENSE, high mode, mean and three sigma of 30 samples | within 3.2% | -2.97% to +2.46% | slow | 0.23% | mismatch |
+| The same in low mode | within 3.2% | -3.50% to +2.96%, missed (out of reach) | fast | | mismatch |
 | RFIN conductance in low mode, 1.92 to 1.98 GHz | at most 1 mS | 1.32 mS, missed (out of reach) | slow | | rf |
 | IREF at the AC benches' operating point | within 25% | +11.1% | fast | 13.9% | loop, zbl, rf |
 
-Two rows are missed after three recorded attempts and stay in `signoff/pending`. Each names the records of its attempts in `out_of_reach`, so it may stand at a release as unmet. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean of units 0 and 1 against ten times ISENSE reads @@MASL@@ at fast in this run against 3.2%. It met the row in one of the five draw sets that the netlist order of the blocks has given so far, and missed it in four (design notes, "Mismatch draws and the low-mode mean"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, gave 0.959 to 1.039 mA in high mode and 0.964 to 1.036 mA in low mode on an earlier draw set, and reached 0.951 mA in low mode on another (design notes, "Whole trim with mismatch"); it was not rerun on the present one. X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
+Two rows are missed after three recorded attempts and stay in `signoff/pending`. Each names the records of its attempts in `out_of_reach`, so it may stand at a release as unmet. The low-mode RFIN conductance meets its row on the schematic but not on the extracted core (design notes, "Low-mode RF input conductance"). The low-mode mean of units 0 and 1 against ten times ISENSE reads -3.50% to +2.96% at fast in this run against 3.2%. It met the row in one of the five draw sets that the netlist order of the blocks has given so far, and missed it in four (design notes, "Mismatch draws and the low-mode mean"). The whole trim with mismatch at fast, which runs outside CI as `make trim-mismatch`, gave 0.959 to 1.039 mA in high mode and 0.964 to 1.036 mA in low mode on an earlier draw set, and reached 0.951 mA in low mode on another (design notes, "Whole trim with mismatch"); it was not rerun on the present one. X at start-up, hot with wcs resistors, reached 1.64 V before the feed clamp (design review, case 26), and the row that now covers that case is met.
 
 The review of the drawn core ran the loop and macro benches at the crossings of the corners and found three cases (design review, cases 30 to 32): the servo margin at -40 C with bcs passives, settle_mode hot with wcs passives, and the mode edges at ff with bcs passives, -40 C, 3.6 V. Each is mended and has a row at a crossing (`servo_pm_cold_fast`, `settle_mode_hot_slow`, and the two cold-fast edge rows at both supply ends), all met in this run. `make crossings` runs the loop, macro, zbl and startup benches at the six crossings of process against passives, and there every judged row meets its limit where it was measured (design notes, "Crossings"). The loop and zbl benches find no operating point at ff with 85 C and 3.0 V, so the servo margin and base-line impedance are not measured there, and the servo crossover still moves from 0.40 to 2.15 MHz over the crossings, where the plan asks for a narrow band. Both stay open in the pending list.
 
@@ -143,9 +145,9 @@ The unit currents are from the trim bench of the CI run, and the range over temp
 | Layout | array_core and servo_amp drawn in Magic Tcl, common centroid with dummies; the other blocks not drawn |
 | DRC | zero errors (array_core, servo_amp) |
 | LVS | match (array_core, servo_amp) |
-| Extracted runs | every macro bench on the extracted array_core and servo_amp, the other blocks as schematics |
+| Extracted runs | every macro bench on the extracted array_core, the other blocks as schematics; servo_amp's extraction in its own sign-off, and in the macro outside CI (its trim operating point fails at fast, see the pending list) |
 | Model | real-number model with a self-checking testbench in `make test`, compared with the transistors at every corner by the `model` bench, and a yield run on it (`make yield`) |
-| Datasheet | [written](doc/datasheet.md), with its curves from the CI run on commit 1fd4c68 |
+| Datasheet | [written](doc/datasheet.md), its table from the CI run on commit f7fd311, its curves from the CI run on commit 1fd4c68 (no gnuplot on the present machine) |
 
 ![Unit current against temperature](doc/plots/temperature.png)
 
@@ -217,7 +219,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, a Python w
 | `make trim-mismatch` | the whole trim with 30 mismatch samples at slow and fast (`JOBS=N` cores) |
 | `make yield` | 1000 parts drawn on the model with the sigmas of 30 mismatch samples at tt, each trimmed by the production search, into `build/yield/yield.txt` |
 
-CI runs `.ci/run`, which calls `make test`. A whole run took 18.3 minutes on 8 cores on commit 4935386, most of it in the 30 whole trims with mismatch.
+CI runs `.ci/run`, which calls `make run` and then `make test`. A whole run took 26.9 minutes on 8 cores on commit f7fd311 (`bash .ci/run` in a clean clone with an empty HOME), most of it in the 30 whole trims with mismatch.
 
 ## Model
 

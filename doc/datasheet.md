@@ -67,7 +67,7 @@ The RF input limit comes from the run in "Bias against RF input level" below. Th
 
 ## Electrical characteristics
 
-Every figure in this table comes from one run, the whole sign-off run that CI makes (`bash .ci/run` in a clean clone with an empty HOME, commit 1fd4c68, which calls `signoff run signoff/sikbias.toml`). Min and Max are the least and greatest value over the corners tt, slow and fast and over every condition that the row adds, with the corner and condition in parentheses. Typ is the value at tt, or its range where the row takes more than one value there (both modes, several ramps or frequencies). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). The rows above `off_units` are the specification's, and the others are the project's own.
+Every figure in this table comes from one run, the whole sign-off run that CI makes (`bash .ci/run` in a clean clone with an empty HOME, commit f7fd311, which calls `signoff run signoff/sikbias.toml`). Min and Max are the least and greatest value over the corners tt, slow and fast and over every condition that the row adds, with the corner and condition in parentheses. Typ is the value at tt, or its range where the row takes more than one value there (both modes, several ramps or frequencies). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). The rows above `off_units` are the specification's, and the others are the project's own.
 
 The source "schematic" is what `signoff` prints for every transistor bench here: the drawn array_core is simulated from its extraction, and the other blocks are schematics with estimated wire loads. The tool labels such a run "schematic" because not every block is drawn. The source "model" compares the real-number model with those transistor runs. The drawn array alone gives a unit-to-unit sigma of 0.796% at tt, the mean of 30 mismatch samples of the extracted array at 1.00 mA a unit, against 4% (`signoff run signoff/array_core.toml` in the same CI run).
 
@@ -76,40 +76,42 @@ The table between the markers is written by `make datasheet-table RUN=FOLDER` (`
 <!-- electrical table: begin -->
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| `function_typical` | Whole macro at the middle trim code (16): mean current of the units that are on, error against 1.00 mA * T / 300 K | 0.0104 (tt) | 0.0104 to 0.0167 | 0.0167 (tt) | % | within 4% | schematic | macro |
-| `function_corners` | Whole macro at the middle trim code (16): mean current of the units that are on, within reach of the trim | -9.09 (slow) | 0.0104 to 0.0167 | 10.9 (fast) | % | within 25% | schematic | macro |
-| `startup` | Mean unit current after supply ramps of 1 us, 10 us and 1 ms from zero, error against 1.00 mA * T / 300 K | -9.09 (slow) | 0.0104 | 10.9 (fast) | % | within 25% | schematic | startup |
+| `function_typical` | Whole macro at the middle trim code (16): mean current of the units that are on, error against 1.00 mA * T / 300 K | 0.0156 (tt) | 0.0156 to 0.0265 | 0.0265 (tt) | % | within 4% | schematic | macro |
+| `function_corners` | Whole macro at the middle trim code (16): mean current of the units that are on, within reach of the trim | -9.09 (slow) | 0.0156 to 0.0265 | 10.9 (fast) | % | within 25% | schematic | macro |
+| `startup` | Mean unit current after supply ramps of 1 us, 10 us and 1 ms from zero, error against 1.00 mA * T / 300 K | -9.09 (slow) | 0.0156 | 10.9 (fast) | % | within 25% | schematic | startup |
 | `trim_27c` | Mean current of the units that are on, after trim at 27 C and 3.3 V, at 27 C and the corner's supply | 0.992 (slow temp=27) | 1.00 | 1.00 (tt temp=27) | mA | 0.96 to 1.04 mA | schematic | trim |
-| `trim_temperature` | The same mean at -40 C and 85 C, error against 1.00 mA * T / 300 K | -1.28 (slow temp=85) | -0.387 to 0.159 | 0.159 (tt temp=-40) | % | within 10% | schematic | trim |
-| `untrimmed_error` | Mean unit current error before trim, at the middle code (16), against 1.00 mA, reported | -9.31 (slow temp=27) | 0.0100 | 11.3 (fast temp=27) | % | none | schematic | trim |
-| `ptat_tracking` | Trimmed mean current divided by its 27 C value, error against T / 300.15 K (stretch, gates nothing) | -0.469 (slow temp=85) | -0.397 to 0.149 | 0.230 (slow temp=-40) | % | within 3% | schematic | trim |
-| `unit_sigma` | Standard deviation of the ten unit currents over their mean, high mode, mean over 30 mismatch samples | 0.794 (tt, mean of 30 samples) | 0.794 | 0.988 (fast, mean of 30 samples) | % | at most 4% | schematic | mismatch |
-| `mode_match` | Mean unit current in low mode against high mode | 0.00229 (slow) | 0.00630 | 0.0153 (fast) | % | within 3% | schematic | macro |
-| `baseline_z` | Base-line impedance magnitude, DC to 5 MHz, high mode | 2.75 (fast) | 3.12 | 3.92 (slow) | ohm | at most 30 ohm | schematic | zbl |
-| `baseline_z_stretch` | Base-line impedance magnitude, DC to 5 MHz, high mode (stretch, gates nothing) | 2.75 (fast) | 3.12 | 3.92 (slow) | ohm | at most 10 ohm | schematic | zbl |
-| `servo_pm` | Servo loop phase margin, each mode, with the array as load | 64.1 (fast) | 71.3 to 72.4 | 73.4 (slow) | deg | at least 50 deg | schematic | loop |
-| `settle_ramp` | Unit current within 2% of final, after the end of a 10 us supply ramp | 0 (fast) | 0.629 | 2.14 (slow) | us | at most 5 us | schematic | macro |
-| `settle_mode` | Unit current within 2% of final, after a mode change in either direction | 0.791 (fast) | 0.953 to 1.50 | 1.76 (slow) | us | at most 2 us | schematic | macro |
-| `supply_current` | Macro supply current with the replica, without the array, high mode |  | 4.94 |  | mA | at most 5 mA | schematic | macro |
-| `model_agreement` | Largest difference of the model from the transistors in per-unit current, over all 32 trim codes and both modes | 0.234 (tt) | 0.234 | 0.392 (fast) | % | at most 2% | model | model |
+| `trim_temperature` | The same mean at -40 C and 85 C, error against 1.00 mA * T / 300 K | -1.28 (slow temp=85) | -0.379 to 0.163 | 0.163 (tt temp=-40) | % | within 10% | schematic | trim |
+| `untrimmed_error` | Mean unit current error before trim, at the middle code (16), against 1.00 mA, reported | -9.31 (slow temp=27) | 0.0160 | 11.3 (fast temp=27) | % | none | schematic | trim |
+| `ptat_tracking` | Trimmed mean current divided by its 27 C value, error against T / 300.15 K (stretch, gates nothing) | -0.470 (slow temp=85) | -0.394 to 0.147 | 0.229 (slow temp=-40) | % | within 3% | schematic | trim |
+| `unit_sigma` | Standard deviation of the ten unit currents over their mean, high mode, mean over 30 mismatch samples | 0.732 (tt, mean of 30 samples) | 0.732 | 0.905 (fast, mean of 30 samples) | % | at most 4% | schematic | mismatch |
+| `mode_match` | Mean unit current in low mode against high mode | 0.00361 (slow) | 0.0109 | 0.0404 (fast) | % | within 3% | schematic | macro |
+| `baseline_z` | Base-line impedance magnitude, DC to 5 MHz, high mode | 2.80 (fast) | 3.21 | 4.06 (slow) | ohm | at most 30 ohm | schematic | zbl |
+| `baseline_z_stretch` | Base-line impedance magnitude, DC to 5 MHz, high mode (stretch, gates nothing) | 2.80 (fast) | 3.21 | 4.06 (slow) | ohm | at most 10 ohm | schematic | zbl |
+| `servo_pm` | Servo loop phase margin, each mode, with the array as load | 68.3 (fast) | 73.6 to 74.1 | 74.9 (slow) | deg | at least 50 deg | schematic | loop |
+| `settle_ramp` | Unit current within 2% of final, after the end of a 10 us supply ramp | 0 (fast) | 0.420 | 2.25 (slow) | us | at most 5 us | schematic | macro |
+| `settle_mode` | Unit current within 2% of final, after a mode change in either direction | 0.946 (fast) | 1.28 to 1.29 | 1.87 (slow) | us | at most 2 us | schematic | macro |
+| `supply_current` | Macro supply current with the replica, without the array, high mode |  | 4.95 |  | mA | at most 5 mA | schematic | macro |
+| `model_agreement` | Largest difference of the model from the transistors in per-unit current, over all 32 trim codes and both modes | 0.242 (slow) | 0.243 | 0.372 (fast) | % | at most 2% | model | model |
 | `off_units` | Current of each unit that is off, low mode | 0.0000865 (tt) | 0.0000865 | 0.000110 (fast) | uA | at most 1 uA | schematic | macro |
 | `vce_mode_edges` | Peak collector voltage of the units that stay on, through both mode edges | 1.18 (fast) | 1.18 | 1.19 (slow) | V | at most 1.6 V | schematic | macro |
-| `choke_function_typical` | Whole macro at code 16 with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench): mean current of the units that are on, error against 1.00 mA * T / 300 K | 0.0183 (tt rchoke=0.2) | 0.0183 to 0.0185 | 0.0185 (tt rchoke=0.2) | % | within 4% | schematic | macro |
-| `choke_function_corners` | Whole macro at code 16 with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench): mean current of the units that are on, within reach of the trim | -9.09 (slow rchoke=0.2) | 0.0183 to 0.0185 | 10.9 (fast rchoke=0.2) | % | within 25% | schematic | macro |
-| `choke_mode_match` | Mean unit current in low mode against high mode, with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench) | 0.0000566 (slow rchoke=0.2) | 0.000200 | 0.000529 (fast rchoke=0.2) | % | within 3% | schematic | macro |
-| `choke_shift` | Mean unit current with the choke at 0.2 ohm against 8.2 ohm DC resistance, each mode | 0.000609 (slow) | 0.00180 to 0.00790 | 0.0195 (fast) | % | within 1% | schematic | macro |
-| `edge_peak` | Largest current of units 0 and 1 through each mode edge, against the value that unit settles to | 2.97 (fast) | 3.18 to 6.01 | 8.97 (slow) | % | within 25% | schematic | macro |
-| `edge_dip` | Least current of units 0 and 1 through each mode edge, against the value that unit settles to | -13.0 (slow) | -9.19 to -7.72 | -6.07 (fast) | % | within 25% | schematic | macro |
-| `edge_dip_cold_fast` | Least current of units 0 and 1 through each mode edge, against the value that unit settles to, process ff with bcs passives at -40 C and 3.0 V | -23.5 (fast temp=-40 vdd=3.0) |  | -16.9 (fast temp=-40 vdd=3.0) | % | within 25% | schematic | macro |
-| `edge_peak_cold_fast` | Largest current of units 0 and 1 through each mode edge, against the value that unit settles to, process ff with bcs passives at -40 C and 3.0 V | 14.7 (fast temp=-40 vdd=3.0) |  | 20.5 (fast temp=-40 vdd=3.0) | % | within 25% | schematic | macro |
-| `x_startup` | Peak voltage at X, the replica's feed node, through every start-up ramp | 1.21 (fast) | 1.21 to 1.42 | 1.42 (slow) | V | at most 1.6 V | schematic | startup |
+| `choke_function_typical` | Whole macro at code 16 with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench): mean current of the units that are on, error against 1.00 mA * T / 300 K | 0.0294 (tt rchoke=0.2) | 0.0294 to 0.0298 | 0.0298 (tt rchoke=0.2) | % | within 4% | schematic | macro |
+| `choke_function_corners` | Whole macro at code 16 with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench): mean current of the units that are on, within reach of the trim | -9.09 (slow rchoke=0.2) | 0.0294 to 0.0298 | 10.9 (fast rchoke=0.2) | % | within 25% | schematic | macro |
+| `choke_mode_match` | Mean unit current in low mode against high mode, with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench) | 0.000113 (slow rchoke=0.2) | 0.000400 | 0.00159 (fast rchoke=0.2) | % | within 3% | schematic | macro |
+| `choke_shift` | Mean unit current with the choke at 0.2 ohm against 8.2 ohm DC resistance, each mode | 0.00102 (slow) | 0.00330 to 0.0138 | 0.0530 (fast) | % | within 1% | schematic | macro |
+| `edge_peak` | Largest current of units 0 and 1 through each mode edge, against the value that unit settles to | 4.12 (slow) | 4.36 to 5.87 | 7.13 (fast) | % | within 25% | schematic | macro |
+| `edge_dip` | Least current of units 0 and 1 through each mode edge, against the value that unit settles to | -8.97 (fast) | -6.81 to -4.92 | -4.15 (fast) | % | within 25% | schematic | macro |
+| `edge_dip_cold_fast` | Least current of units 0 and 1 through each mode edge, against the value that unit settles to, process ff with bcs passives at -40 C, both supply ends | -15.0 (fast temp=-40 vdd=3.6) |  | -5.69 (fast temp=-40 vdd=3.0) | % | within 25% | schematic | macro |
+| `edge_peak_cold_fast` | Largest current of units 0 and 1 through each mode edge, against the value that unit settles to, process ff with bcs passives at -40 C, both supply ends | 9.76 (fast temp=-40 vdd=3.0) |  | 14.1 (fast temp=-40 vdd=3.6) | % | within 25% | schematic | macro |
+| `settle_mode_hot_slow` | Unit current within 2% of final after a mode change in either direction, process ss with wcs passives at 85 C, both supply ends | 1.09 (slow temp=85 vdd=3.0) |  | 1.62 (slow temp=85 vdd=3.6) | us | at most 2 us | schematic | macro |
+| `servo_pm_cold_fast` | Servo loop phase margin, each mode, with the array as load, process ff with bcs passives at -40 C, both supply ends | 55.6 (fast temp=-40 vdd=3.0) |  | 56.9 (fast temp=-40 vdd=3.6) | deg | at least 50 deg | schematic | loop |
+| `x_startup` | Peak voltage at X, the replica's feed node, through every start-up ramp | 1.21 (fast) | 1.21 to 1.42 | 1.42 (tt) | V | at most 1.6 V | schematic | startup |
 | `x_startup_hot_wcs` | Peak voltage at X through every start-up ramp, process ss with wcs passives at 85 C, both supply ends, at the code that the trim picks there (22) and at the top code | 1.21 (slow code=22 temp=85 vdd=3.0) |  | 1.53 (slow code=31 temp=85 vdd=3.6) | V | at most 1.6 V | schematic | startup |
-| `startup_unit_peak` | Largest mean unit current through every start-up ramp | 0.707 (slow) | 1.00 to 1.09 | 1.59 (fast) | mA | at most 2 mA | schematic | startup |
-| `startup_unit_peak_cold_fast` | Largest mean unit current through every start-up ramp, process ff with bcs passives at -40 C | 0.866 (fast temp=-40) |  | 1.17 (fast temp=-40) | mA | at most 2 mA | schematic | startup |
-| `vcc_idle` | Current drawn from VCC while VDD is still at zero | 0.0639 (fast) | 0.121 to 0.126 | 0.205 (slow) | uA | at most 1 uA | schematic | startup |
-| `sequence_unit_peak` | Largest current of any unit when VCC arrives late, leaves and returns while VDD is up | 0.717 (slow) | 1.00 | 1.39 (fast) | mA | at most 2 mA | schematic | sequence |
-| `sequence_vcc_peak` | Largest current drawn from VCC in the same sequence | 7.18 (slow) | 10.0 | 13.9 (fast) | mA | at most 25 mA | schematic | sequence |
-| `sequence_recovery` | Mean unit current after VCC returns, error against 1.00 mA * T / 300 K | -9.09 (slow) | 0.0104 | 10.9 (fast) | % | within 25% | schematic | sequence |
+| `startup_unit_peak` | Largest mean unit current through every start-up ramp | 0.707 (slow) | 1.00 to 1.07 | 1.56 (fast) | mA | at most 2 mA | schematic | startup |
+| `startup_unit_peak_cold_fast` | Largest mean unit current through every start-up ramp, process ff with bcs passives at -40 C | 0.866 (fast temp=-40) |  | 1.11 (fast temp=-40) | mA | at most 2 mA | schematic | startup |
+| `vcc_idle` | Current drawn from VCC while VDD is still at zero | 0.0640 (fast) | 0.121 to 0.126 | 0.206 (slow) | uA | at most 1 uA | schematic | startup |
+| `sequence_unit_peak` | Largest current of any unit when VCC arrives late, leaves and returns while VDD is up | 0.709 (slow) | 1.01 | 1.55 (fast) | mA | at most 2 mA | schematic | sequence |
+| `sequence_vcc_peak` | Largest current drawn from VCC in the same sequence | 7.09 (slow) | 10.1 | 15.5 (fast) | mA | at most 25 mA | schematic | sequence |
+| `sequence_recovery` | Mean unit current after VCC returns, error against 1.00 mA * T / 300 K | -9.09 (slow) | 0.0156 | 10.9 (fast) | % | within 25% | schematic | sequence |
 | `trim_code_inside` | Code chosen by the trim, never an end of the range | 9 (fast temp=27) | 16 | 22 (slow temp=27) |  | 1 to 30 | schematic | trim |
 | `trim_search_matches_sweep` | Code picked by the production search less the code picked by the sweep of all 32 codes | 0 (tt temp=27) | 0 | 0 (fast temp=27) |  | within 0 | schematic | trim |
 | `trim_readings` | Readings of ISENSE taken by the production search | 5 (tt temp=27) | 5 | 5 (fast temp=27) |  | at most 6 | schematic | trim |
@@ -117,9 +119,9 @@ The table between the markers is written by `make datasheet-table RUN=FOLDER` (`
 | `zbl_reference` | Reference current at the base-line bench's operating point, error against 10 uA * T / 300 K | -9.00 (slow) | 0.131 | 11.1 (fast) | % | within 25% | schematic | zbl |
 | `trim_27c_low` | Mean current of units 0 and 1 in low mode, after trim at 27 C and 3.3 V, at 27 C and the corner's supply | 0.992 (slow temp=27) | 1.00 | 1.00 (tt temp=27) | mA | 0.96 to 1.04 mA | schematic | trim |
 | `trim_mismatch` | Mean current of the units that are on after the whole trim procedure, high mode, mean and three sigma over 30 mismatch samples | 0.973 (tt temp=27, 3sigma of 30 samples) | 0.973 to 1.02 | 1.02 (tt temp=27, 3sigma of 30 samples) | mA | 0.96 to 1.04 mA | schematic | trim |
-| `trim_mismatch_low` | Mean current of units 0 and 1 in low mode after the whole trim procedure, mean and three sigma over 30 mismatch samples | 0.976 (tt temp=27, 3sigma of 30 samples) | 0.976 to 1.02 | 1.02 (tt temp=27, 3sigma of 30 samples) | mA | 0.96 to 1.04 mA | schematic | trim |
-| `mean_against_sense` | Mean unit current against ten times the sense current, high mode, mean and three sigma over 30 mismatch samples | -2.97 (fast, 3sigma of 30 samples) | -2.45 to 2.20 | 2.51 (fast, 3sigma of 30 samples) | % | within 3.2% | schematic | mismatch |
-| `mean_against_sense_low` | Mean current of units 0 and 1 against ten times the sense current, low mode, mean and three sigma over 30 mismatch samples | -2.70 (fast, 3sigma of 30 samples) | -2.09 to 2.00 | 2.43 (fast, 3sigma of 30 samples) | % | within 3.2% | schematic | mismatch |
+| `trim_mismatch_low` | Mean current of units 0 and 1 in low mode after the whole trim procedure, mean and three sigma over 30 mismatch samples | 0.967 (tt temp=27, 3sigma of 30 samples) | 0.967 to 1.03 | 1.03 (tt temp=27, 3sigma of 30 samples) | mA | 0.96 to 1.04 mA | schematic | trim |
+| `mean_against_sense` | Mean unit current against ten times the sense current, high mode, mean and three sigma over 30 mismatch samples | -2.97 (slow, 3sigma of 30 samples) | -2.16 to 1.92 | 2.46 (slow, 3sigma of 30 samples) | % | within 3.2% | schematic | mismatch |
+| `mean_against_sense_low` | Mean current of units 0 and 1 against ten times the sense current, low mode, mean and three sigma over 30 mismatch samples | -3.50 (fast, 3sigma of 30 samples) | -2.97 to 2.51 | 2.96 (fast, 3sigma of 30 samples) | % | within 3.2% | schematic | mismatch |
 | `rf_low_conductance` | RFIN conductance in low mode at 1.92, 1.95 and 1.98 GHz, where off units must burn no RF | 0.960 (fast) | 1.08 to 1.20 | 1.32 (slow) | mS | at most 1 mS | schematic | rf |
 | `rf_reference` | Reference current at the RF bench's operating point in each mode, error against 10 uA * T / 300 K | -9.00 (slow) | 0.131 | 11.1 (fast) | % | within 25% | schematic | rf |
 <!-- electrical table: end -->
@@ -215,15 +217,15 @@ At 50 ohm and the fast corner the ten units draw 13 mA at code 16, COLL falls to
 
 ## Mismatch and yield
 
-The mismatch bench draws the kit's mismatch 30 times at each corner with fixed seeds. In the CI run named above the standard deviation of the ten unit currents over their mean was 0.79% (tt), 0.80% (slow) and 0.99% (fast), the mean of 30 samples. The mean unit current against ten times ISENSE, which decides how well the trim through ISENSE sets the units, spreads as follows (mean and three sigma of 30 samples):
+The mismatch bench draws the kit's mismatch 30 times at each corner with fixed seeds. In the CI run named above the standard deviation of the ten unit currents over their mean was 0.73% (tt), 0.74% (slow) and 0.91% (fast), the mean of 30 samples. The mean unit current against ten times ISENSE, which decides how well the trim through ISENSE sets the units, spreads as follows (mean and three sigma of 30 samples):
 
 | Corner | High mode | Low mode (units 0 and 1) |
 |---|---|---|
-| tt | -2.45% to +2.20% | -2.09% to +2.00% |
-| slow | -2.53% to +2.36% | -2.15% to +2.07% |
-| fast | -2.97% to +2.51% | -2.70% to +2.43% |
+| tt | -2.16% to +1.92% | -2.97% to +2.51% |
+| slow | -2.97% to +2.46% | -3.04% to +2.91% |
+| fast | -2.51% to +2.20% | -3.50% to +2.96% |
 
-The project's own limit is 3.2%, and both modes meet it in this run. Note that the three-sigma figure of 30 samples moves with the draw set. Two earlier runs of the same circuit, whose netlists differed only in the place of the follower and so drew other values for the array, gave -3.83% to +2.86% and -4.24% to +3.60% in low mode at fast. The low-mode figure is therefore not counted as reliably met (see "Open cases").
+The project's own limit is 3.2%. The high mode meets it, and the low mode misses it at fast in this run. Note that the three-sigma figure of 30 samples moves with the draw set. Two earlier runs of the same circuit, whose netlists differed only in the place of the follower and so drew other values for the array, gave -3.83% to +2.86% and -4.24% to +3.60% in low mode at fast. The low-mode figure stands as unmet (see "Open cases").
 
 `make yield` draws 1000 parts on the model with the sigmas of 30 schematic mismatch samples at tt (ISENSE at code 16 3.13%, the feed copy against the sense copy 0.19%, the replica 0.68%, each unit 0.71%, the op-amp offset 0.66 mV), trims each part by the production search, and judges its trimmed mean. All 1000 parts were trimmed in five readings. The trimmed mean spread from -2.81% to +2.62% in high mode and from -3.11% to +2.87% in low mode at 27 C (three sigma), and all 1000 lay within 4% at 27 C and within 10% of the PTAT target at -40 and 85 C. This yield comes from the model at tt only (`tclsh scripts/yield.tcl` on `signoff sim -j 4 signoff/sikbias.toml model --corner tt --samples 30`), not from transistor runs, and it does not cover the fast corner, where the transistor runs show the widest spread.
 
@@ -262,17 +264,17 @@ These cases are unmet on the design as it stands, and each stays in `signoff/pen
 | Case | Figure | Limit | State |
 |---|---|---|---|
 | RFIN conductance in low mode (`rf_low_conductance`) | 1.32 mS at slow, 1.20 mS at tt, 1.07 mS at fast | at most 1 mS | unmet after three recorded attempts, met on the schematic alone |
-| Mean of units 0 and 1 against ten times ISENSE, low mode (`mean_against_sense_low`) | -2.70% to +2.43% at fast in this run, -3.83% and -4.24% at the low end on two other draw sets | within 3.2% | met in this run's draw set only, three recorded attempts on the earlier miss |
+| Mean of units 0 and 1 against ten times ISENSE, low mode (`mean_against_sense_low`) | -3.50% to +2.96% at fast in this run; met on one of five earlier draw sets | within 3.2% | unmet after three recorded attempts |
 | Whole trim with 30 mismatch samples at fast (`make trim-mismatch`) | 0.959 to 1.039 mA in high mode (0.951 mA in low mode on the earlier draw set) | 0.96 to 1.04 mA | unmet after three recorded attempts |
-| Servo margin at ff with bcs passives, -40 C, 3.0 and 3.6 V | 48.1 to 50.4 deg (44.1 to 46.4 deg before the super source follower, also at ss with bcs passives, -40 C, which was not rerun) | at least 50 deg | unmet, found by the review of the drawn core, no row yet |
-| settle_mode at ss with wcs passives, 85 C, 3.0 V | 2.89 us | at most 2 us | unmet, found by the same review, no row yet |
-| Units 0 and 1 through the mode edges at ff with bcs passives, -40 C, 3.6 V | +29.9% and -30.6% | within 25% | unmet, found by the same review, no row yet |
+| Servo op-amp from its extraction in the macro | the trim's DC operating point fails at fast | | the macro benches take the schematic op-amp; the drawn op-amp is signed off alone |
+| Servo margin and base-line impedance at ff with 85 C and 3.0 V, bcs or wcs passives | no operating point | at least 50 deg, at most 30 ohm | three recorded attempts; the transient benches run there |
+| Servo crossover within a narrow band (the plan's) | 0.40 to 2.44 MHz over corners and crossings | | three recorded attempts; every margin row met (least 55.6 deg, fast at -40 C, 3.0 V) |
 
-The last three lie at crossings of process, passives, temperature and supply that none of the three sign-off corners reaches. Both stretch goals are met: base-line impedance of at most 10 ohm to 5 MHz (2.75 to 3.92 ohm at the corners, 3.3 to 4.1 ohm at the crossings that were run) and PTAT tracking within 3% (-0.47% to +0.23%).
+The mode edges, the hot settling and the cold servo margin that the review of the drawn core found unmet at the crossings are mended, each with a row: the units that switch reach half their current 0.13 to 0.22 us after MODE falls and 0.60 to 1.44 us after it rises (`mode_delay_us`, macro bench at every corner and moved corner of the CI run), settle_mode is at most 1.87 us (slow) and 1.62 us at slow moved to 85 C, and units 0 and 1 stay within +14.1% and -15.0% through the edges at fast moved to -40 C. Both stretch goals are met: base-line impedance of at most 10 ohm to 5 MHz (2.80 to 4.06 ohm at the corners in this run, 2.69 to 3.93 ohm at the crossings that were run with the extracted op-amp) and PTAT tracking within 3% (-0.47% to +0.23%).
 
 ## Curves
 
-`make plots RUN=FOLDER` draws every curve below with gnuplot (`scripts/plots.tcl`) from the folder of a whole sign-off run. The ones here come from the CI run named above. `make layout-plot` draws the layouts.
+`make plots RUN=FOLDER` draws every curve below with gnuplot (`scripts/plots.tcl`) from the folder of a whole sign-off run. The ones here come from the CI run on commit 1fd4c68: gnuplot is not on the machine of the present run, so they were not redrawn, and the loop and mode-step curves predate the stronger XREF buffer and the new switch ramps. `make layout-plot` draws the layouts.
 
 Mean unit current against temperature in both modes at every corner, before trim (code 16) and after trim (the code that the corner's trim chose). The lines are the model with the parameters that the model bench characterised at that corner, and the dots are the transistor runs of the trim bench.
 

@@ -260,7 +260,7 @@ The table below is from `JOBS=7 make crossings` on commit 88b5880, where the hot
 
 Every row that is judged at the crossings meets its limit wherever it was measured, and the rows held at tt alone (the unit error at code 16 and the supply current) are printed for reference. The loop and zbl benches found no operating point at ff with 85 C and 3.0 V, with bcs and with wcs passives, so their cells there hold the 3.6 V runs alone (read from the run logs, because `signoff sim` leaves a row that some run could not measure out of values.csv: the hot group's loop and zbl cells in the table are taken from `build/crossings/hot/spec/loop/*/run.log` and `zbl/*/run.log`). The macro's transients at those two crossings work, and the operating point of the two AC decks stays open in the pending list. Its attempts, each on a copy of the loop run deck at ff with bcs passives, 85 C, 3.0 V (`ngspice -b`): the deck without the base-line nodesets, as it was before they were added for the cold case below; nodesets at the -40 C levels (BL 0.88 V, gate 1.7 V); nodesets at estimated 85 C levels (BL 0.66 V, gate 1.45 V); and an `.optran` supply ramp of 20 us to 40 us. Each failed in gmin stepping, source stepping and the transient operating point, with a NaN in the self-heating of a core npn13G2 (`The temperature limiting function received NaN`).
 
-The least servo margin is 56.2 degrees at ss with bcs passives, -40 C, 3.0 V. The loop's crossover runs from 0.40 MHz (ff with wcs passives, 85 C) to 2.15 MHz (ss with bcs passives, -40 C) over the crossings; over the sign-off corners, from the CI run, it is @@XOVER@@. settle_mode is at most 1.93 us (ss with wcs passives, -40 C, 3.6 V, which is also the slow corner at 3.6 V), and the edges reach +12.6% and -14.1% (ss with bcs passives, -40 C, 3.6 V). The mode delay, from MODE's edge to half the final current of the units that switch, is 0.11 to 0.29 us when they turn off and 0.60 to 1.44 us when they turn on, the longest at ss with wcs passives, -40 C, 3.0 V.
+The least servo margin is 56.2 degrees at ss with bcs passives, -40 C, 3.0 V. The loop's crossover runs from 0.40 MHz (ff with wcs passives, 85 C) to 2.15 MHz (ss with bcs passives, -40 C) over the crossings; over the sign-off corners, in the CI run on commit f7fd311 with the schematic op-amp, it is 0.94 MHz (slow) to 1.43 MHz (fast), and 2.38 to 2.44 MHz at fast moved to -40 C (`servo_pm_cold_fast`), the greatest anywhere. settle_mode is at most 1.93 us (ss with wcs passives, -40 C, 3.6 V, which is also the slow corner at 3.6 V), and the edges reach +12.6% and -14.1% (ss with bcs passives, -40 C, 3.6 V). The mode delay, from MODE's edge to half the final current of the units that switch, is 0.11 to 0.29 us when they turn off and 0.60 to 1.44 us when they turn on, the longest at ss with wcs passives, -40 C, 3.0 V.
 
 Supply current, from the same runs (mA, least to greatest over both supply ends and both choke values):
 
@@ -268,7 +268,9 @@ Supply current, from the same runs (mA, least to greatest over both supply ends 
 |---|---|---|---|---|---|---|
 | supply current | 3.49 to 3.50 | 6.52 to 6.53 | 4.25 to 4.26 | 6.48 to 6.50 | 3.52 to 3.53 | 5.40 to 5.41 |
 
-The specification's 5 mA limit applies at tt, where the CI run reads @@IDDTT@@; the current is PTAT by design and follows the untrimmed code-16 error, so it is highest hot with bcs passives.
+The specification's 5 mA limit applies at tt, where the CI run on commit f7fd311 reads 4.95 mA; the current is PTAT by design and follows the untrimmed code-16 error, so it is highest hot with bcs passives.
+
+**Drawn op-amp in the macro.** These crossings runs simulated the extracted servo_amp in every macro bench. The whole CI run of that design (commit 83e819d, `bash .ci/run` in a clean clone with an empty HOME) failed: the trim bench's DC operating point at code 8 found no solution at the fast corner, at 27 C and -40 C, with a NaN in a core npn13G2's self-heating, and it took 36 minutes. On a copy of that reading deck (`ngspice -b`), gmin and source steps, reltol 1e-3, `.optran` first or as fallback, the extraction's floating-net resistors at 1e9 ohm or left out, and nodesets at the schematic op-amp's own solution all failed, and the old unit switch did not help either; the schematic op-amp alone let it through (97.51 uA). The macro benches take the schematic op-amp again, with its wire-load estimate, and the drawn op-amp is signed off alone (`signoff/servo_amp.toml`). The pending list keeps the extraction in the macro open.
 
 The block decks of `benches/blocks/` stay for quick work on one block. Their crossings table, which the first crossings run made, is not repeated here: its reduced servo loop read 53.5 degrees at ss with bcs passives and -40 C, where the whole loop read 44.1 to 46.4 degrees (design review, case 30), so it did not stand in for the loop. The decks that build the array from array_core and twelve unit switches found no operating point until they were given `rshunt=1e12`, which the configuration gives the macro benches: the clamp path's enable and pre-charge nodes of an off switch float in DC (`make block BENCH=benches/blocks/servo_loop.sp CORNER=tt` reads 75.1 degrees and 1.05 MHz in both modes).
 
@@ -285,7 +287,7 @@ The block decks of `benches/blocks/` stay for quick work on one block. Their cro
 | 3 | 20 to 30 pF across each replica ballast | 74 deg | 1.1 to 2.3 MHz | loop gain 13.7 dB higher near 40 MHz, which filters on the op-amp and a 2 kOhm or 5 kOhm nulling resistor did not bring down |
 | 4 | 30 pF and 5 kOhm across each replica ballast, nulling resistor 7.7 um, Miller capacitor 61 um square | 55.7 deg | 0.73 to 2.15 MHz | settling after the 10 us ramp 7.75 us at slow and 5.14 us at tt against 5 us, and edge_dip_cold_fast -27.2%, from the slow doublet of the bypass; taken out again |
 
-Attempt 2 holds the margin without narrowing the crossover band. Attempts 1, 3 and 4 aimed at a narrower band, and the one that narrowed it most (attempt 4) broke the settling rows, so the plan's crossover band stays open in the pending list. With the drawn op-amp the loop bench reads 56.1 degrees at fast moved to -40 C and 3.0 V (`servo_pm_cold_fast`, `signoff sim signoff/sikbias.toml loop --corner fast --at temp=-40 --at vdd=3.0,3.6`), and the crossings run below gives the margins and crossovers of the loop as built.
+Attempt 2 holds the margin without narrowing the crossover band. Attempts 1, 3 and 4 aimed at a narrower band, and the one that narrowed it most (attempt 4) broke the settling rows, so the plan's crossover band stays open in the pending list. With the drawn op-amp the loop bench reads 56.1 degrees at fast moved to -40 C and 3.0 V (`servo_pm_cold_fast`, `signoff sim signoff/sikbias.toml loop --corner fast --at temp=-40 --at vdd=3.0,3.6`), and the crossings run (see "Crossings") gives the margins and crossovers of the loop with the drawn op-amp.
 
 **Operating point at ss with bcs passives, -40 C, 3.0 V.** The first crossings run of the whole macro found no operating point for the loop bench there: gmin stepping, source stepping and the transient operating point all failed, with a NaN in a core npn13G2's self-heating. More gmin and source steps (`gminsteps=200 srcsteps=200 itl1=500`) did not help, with or without new nodesets. Nodesets for the base line (0.88 V), the follower gate and the op-amp output (1.7 V), beside those for X and XREF, let it through (59.4 and 56.2 degrees in the two modes), and the loop deck now has them. The zbl deck's claim that its options are needed was checked by taking them out of two of its run decks at fast moved to -40 C: both then failed their operating point.
 

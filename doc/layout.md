@@ -148,7 +148,7 @@ The schematic gives a sigma of 0.656 mV at tt. The two netlists hold their devic
 
 ### In the macro
 
-`signoff/sikbias.toml` simulates the extracted op-amp in every macro bench. The wire-load estimate on the op-amp output (`cwire_opout`, 20 fF) is dropped from `design/sikbias.spice`, because that wiring is now part of the extraction, which gives OUT 127 fF. The route from the op-amp to the follower gate keeps its estimate.
+The tables below were made with `signoff/sikbias.toml` simulating the extracted op-amp in every macro bench, and the crossings run of the design notes was made the same way (commit 88b5880). The first whole CI run in that form failed: the trim bench's DC operating point at code 8 found no solution at the fast corner (27 C and -40 C), and on a copy of that reading deck only the schematic op-amp let it through (design notes, "Crossings"; the pending list keeps it open). `signoff/sikbias.toml` therefore takes the schematic op-amp again, with its 20 fF wire-load estimate on the output (`cwire_opout`); the extraction gives OUT 127 fF.
 
 | Loop, `signoff sim -j 2 signoff/sikbias.toml loop` | Schematic op-amp | Drawn op-amp |
 |---|---|---|
