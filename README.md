@@ -116,7 +116,7 @@ The replica's target is the DC level of COLL. A 200 kOhm and 2 pF low-pass takes
 | Unit current after trim, -40 to 85 C, tt | 0.778 | 1.000 | 1.19 | mA |
 | Supply current, high mode, replica included, array excluded | 3.48 | 4.94 | 6.53 | mA |
 
-The unit currents are from the trim bench of the CI run, and the range over temperature follows 1.00 mA x T / 300 K within -0.39% to +0.16% at tt. The supply current is 4.94 mA at tt in that run, and the specification's 5 mA limit applies at tt. The least and greatest supply currents are from the macro bench at slow and fast at code 16, where the untrimmed current is -9% and +11% (`signoff sim signoff/sikbias.toml macro --corner slow,fast --at rchoke=20,30` on commit d8e8b65, before the super source follower, whose supply current does not move with the choke).
+The unit currents are from the trim bench of the CI run, and the range over temperature follows 1.00 mA x T / 300 K within -0.39% to +0.16% at tt. The supply current is 4.95 mA at tt in the CI run on commit f7fd311, and the specification's 5 mA limit applies at tt. The least and greatest supply currents are from the macro bench at slow and fast at code 16, where the untrimmed current is -9% and +11% (`signoff sim signoff/sikbias.toml macro --corner slow,fast --at rchoke=20,30` on commit d8e8b65, before the super source follower, whose supply current does not move with the choke).
 
 ## Cells
 
@@ -140,7 +140,7 @@ The unit currents are from the trim bench of the CI run, and the range over temp
 | Stage | State |
 |---|---|
 | Schematic | every block, met at tt |
-| Corners | tt, slow and fast in CI; the crossings run outside CI (`make crossings`) with every block working, and three crossing cases of the review unmet |
+| Corners | tt, slow and fast in CI, with rows at the crossings that `at` reaches; the six crossings of process against passives outside CI (`make crossings`), every judged row met where measured, no AC operating point at ff, 85 C, 3.0 V |
 | Mismatch | 30 samples at every corner in CI; the whole trim with mismatch at tt in CI and at slow and fast outside CI; a run with a base-current draw outside CI (`make mismatch-beta`) |
 | Layout | array_core and servo_amp drawn in Magic Tcl, common centroid with dummies; the other blocks not drawn |
 | DRC | zero errors (array_core, servo_amp) |
