@@ -31,7 +31,7 @@ xdut vdd 0 vcc rfin mode trim0 trim1 trim2 trim3 trim4 isense
 btemp tk 0 v=temper+273.15
 
 * Start the operating point with X and XREF near the collectors, because without it gmin and source stepping fail in low mode at the fast corner,
-* and with the base line and the follower gate near their levels, because without them the operating point fails at ss with bcs passives, -40 C and 3.0 V
+* and with the base line and the follower gate near their levels, because without them the operating point failed at ss with bcs passives, -40 C and 3.0 V (with the drawn op-amp in the macro)
 .nodeset v(xr)=1.19 v(xdut.xref)=1.19 v(bl)=0.88 v(gate)=1.7 v(opout)=1.7
 
 * Solve the operating point at the tolerance of the transient decks

@@ -100,7 +100,7 @@ C {lab_pin.sym} 3020 -230 0 1 {name=l105 lab=CPRE}
 C {lab_pin.sym} 2980 -200 0 0 {name=l106 lab=NC}
 C {lab_pin.sym} 3020 -170 0 1 {name=l107 lab=CLAMP}
 C {lab_pin.sym} 3020 -200 0 1 {name=l108 lab=VSS}
-T {Fast pre-charge of the clamp gate to about one Vgs, cut off by MN13 as MP6 and MN9 do for SERIES, so the clamp starts soon after the series switch opens and an off-going base has settled within 2 us when cold} 3060 -260 0 0 0.2 0.2 {}
+T {Fast pre-charge of the clamp gate to about 0.5 V, below the level MN14 sets, cut off by MN13 as MP6 and MN9 do for SERIES, so the clamp starts soon after the series switch opens and an off-going base has settled within 2 us when cold} 3060 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=MN14 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=l109 lab=CLAMP}
 C {lab_pin.sym} 2980 0 0 0 {name=l110 lab=CLAMP}
