@@ -52,6 +52,14 @@ and rf benches (design notes, "Base-line impedance stretch goal"). It raised the
 3.0 V, and left cases 31 and 32 as they were. No reviewer outside these runs has
 read it.
 
+The macro as landed with its datasheet (drawn array_core in every macro bench,
+servo_amp drawn and signed off alone) was reviewed by a clean-clone CI run with an
+empty HOME, by reading the netlists, benches, documents and plots, by short runs of
+the project's own decks with added stimuli, and by running the README's commands as
+a new user would. It found cases 35 to 41. The plan then gained a section on the
+macro's own power, and its split of the follower's current is the fix of cases 36
+and 37.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 9 27 22
@@ -380,3 +388,81 @@ read it.
      - no fault
      - None
      - ``model_agreement`` at every corner; this run repeated at the next review
+
+   * - 35
+     - MODE dropped and raised again about 1 us later at ff with bcs passives,
+       -40 C, code 9. Unit 0 peaks at +33% at both supply ends against 25%. The
+       off-going ballast line ends fall at the clamp's set rate and hold RFIN near
+       -23 mV through the couplings. When MODE returns, the clamp path opens within
+       nanoseconds, RFIN snaps back and base 0 rises 6.5 mV in 30 ns.
+     - serious
+     - The clamp is released at a set rate as well, so that no edge of the series
+       switch or the clamp is abrupt, whatever state the other edge left.
+     - ``toggle`` (MODE dropped and raised after 0.5, 1.0, 1.5 and 2.0 us) at the
+       fast corner moved to -40 C at 3.0 and 3.6 V, codes 9 and 16: units 0 and 1
+       within 25% and COLL under 1.6 V
+   * - 36
+     - Supply current with mismatch at tt. Twelve trimmed draws give 4.81 to
+       5.05 mA, and two exceed 5 mA. The follower's sink mirrors one 5/1 um diode
+       253 times, so its current has a 3.3% sigma.
+     - serious
+     - The sink is cut (case 37) and its reference is built of several instances,
+       so that its ratio averages.
+     - ``supply_current_mismatch``: ``trim`` with 30 mismatch samples at tt, mean
+       and three sigma within 5 mA
+   * - 37
+     - The macro's own DC power at tt, code 16: 4.95 mA from VDD (16.3 mW) in both
+       modes, against the stage's 12.0 mW in high mode and 2.4 mW in low mode. The
+       macro is 87% of the low-mode power, so the mode switch saves 34% of the total
+       DC power instead of 80%. The follower's 2.53 mA sink, sized for a plain
+       follower, is most of it.
+     - serious for the mission
+     - The follower's feed to MN1 stays the same in both modes, only the sink and
+       with it MP2's share is switched with MODE, MP2 keeps the least share that
+       holds the base line at the cold-fast crossing, and the feed and sink come
+       from one reference of several instances. The replica's 2 mA feed stays.
+     - ``supply_current_high`` (3.0 mA) and ``supply_current_low`` (2.7 mA) at
+       tt on ``macro``; the datasheet's table of macro and stage DC power
+   * - 38
+     - Operating points. The loop and zbl benches find none at ff, 85 C, 3.0 V
+       with either passives, and with the extracted servo_amp the trim's reading
+       at code 8 fails at fast. An operating point exists at both: a supply sweep
+       down from 3.6 V and a ramp transient reach the same state. The solver's
+       start from zero fails in the self-heating of a dummy HBT.
+     - serious
+     - The loop, zbl and rf benches and the trim's readings take their operating
+       point from the settled state of a supply-ramp transient run on its own,
+       read back in a second run, and check the operating point against that
+       state on BL and X within 1 mV.
+     - servo_amp's extraction in every macro bench; ``loop`` and ``zbl`` at ff
+       with bcs and wcs passives, 85 C, 3.0 V; ``make crossings`` to its end
+   * - 39
+     - A macro transient stopped with "timestep too small" at a mode edge in
+       servo_amp's clamp HBT Q1, cold at 3.0 V, at a combination of process and
+       passives that neither the sign-off corners nor the crossings hold. Q1 is fed
+       about 3 uA, where the kit's self-heating model stalls cold.
+     - moderate
+     - Q1 is fed a current at which the model does not stall.
+     - ``macro`` at the combinations of process and passives at opposite ends,
+       cold at 3.0 V; every macro transient of ``make crossings``
+   * - 40
+     - Mode-change settling margin. settle_mode is 1.87 us at slow, 1.935 us at ss
+       with wcs passives, -40 C, 3.6 V, and 1.68 to 1.98 us over six mismatch
+       draws at code 22, against 2 us.
+     - moderate
+     - settle_mode of 1.6 us or less at every corner and crossing.
+     - ``settle_mode_mismatch``: ``macro`` with 10 mismatch samples at slow, at
+       most 2 us; settle_mode in ``make crossings``
+   * - 41
+     - Documents against the run they cite. About twelve README figures differ
+       from the run they name, five of seven curves are stale, ``make plots`` needs
+       a gnuplot that nothing installs, ``make run`` prints a current in amperes
+       under a name in mA, ``make yield`` does not give the datasheet's yield
+       figures, the README's verdict and pins come after its results, and the
+       datasheet has no application circuit and no input thresholds.
+     - moderate
+     - Every table of figures in the README and the datasheet is written from the
+       run's values.csv by the datasheet's script, the curves are redrawn by a
+       target that installs gnuplot-nox, and figures print in the units their
+       names say.
+     - script tests of the table writer; the run named in the README
