@@ -40,9 +40,18 @@ proc main {arguments} {
     }
     set curves [yield::parseCurves $output [llength $parts]]
 
+    # Name the commit, so the datasheet can cite the run
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        error "yield: can't read the commit: $commit"
+    }
+    set run "make yield on commit $commit"
+    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+        append run ", with uncommitted changes"
+    }
+
     # Trim every part by the production search and judge it
     set results [yield::judgeAll $curves]
-    set text [yield::report $results $sigmas [llength $runs] $nominal]
+    set text [yield::report $results $sigmas [llength $runs] $nominal $run]
     set channel [open $report w]
     puts $channel $text
     close $channel

@@ -200,7 +200,7 @@ proc yield::judgeAll {curves} {
 }
 
 # Summary of a yield run
-proc yield::report {results sigmas samples nominal} {
+proc yield::report {results sigmas samples nominal run} {
     variable window27
     variable windowTemperature
     set count [llength $results]
@@ -218,6 +218,7 @@ proc yield::report {results sigmas samples nominal} {
         foreach key [dict keys $result error_*] {dict lappend errors $key [dict get $result $key]}
     }
     set lines [list "Trimmed yield on the model, [llength $results] parts" \
+        "run: $run" \
         "parameters: $nominal" \
         "sigmas from $samples mismatch samples of the block characterisation:"]
     dict for {name value} $sigmas {

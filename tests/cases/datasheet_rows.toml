@@ -2,6 +2,24 @@
 
 [[corner]]
 name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+params = {vcc = 1.2}
+
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 3.0
+temp = -40
+params = {vcc = 1.2}
+
+[[corner]]
+name = "fast"
+process = "ff"
+vdd = 3.6
+temp = 85
+params = {vcc = 1.2}
 
 [[spec]]
 name = "unit_error"
