@@ -77,27 +77,36 @@ clean:
 # Datasheet plots from the folder of a whole sign-off run, which make test leaves in build/signoff/sikbias
 RUN ?= build/signoff/sikbias
 plots:
+	@command -v gnuplot >/dev/null || { echo "plots: installing gnuplot-nox"; apt-get update -q && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
 	tclsh scripts/plots.tcl $(RUN)
 
+# Every generated table of the README and the datasheet, from the same run and the report of make yield
+YIELD ?= build/yield/yield.txt
+COMMIT ?= $(shell git rev-parse --short HEAD)
 datasheet-table:
-	tclsh scripts/datasheet_table.tcl $(RUN) doc/datasheet.md
+	tclsh scripts/datasheet_table.tcl $(RUN) -datasheet doc/datasheet.md -readme README.md \
+	    -yield $(YIELD) -commit $(COMMIT)
 
 # Runs outside CI, recorded in the design notes
 .PHONY: crossings mismatch-beta trim-mismatch yield
 
 # Loop, macro, zbl and startup at the six crossings of process, passives and temperature
 crossings: netlist layout
-	tclsh scripts/crossings.tcl
+	JOBS=$(JOBS) tclsh scripts/crossings.tcl
 
 # Mismatch bench with a base-current draw, 30 samples at tt and slow
 mismatch-beta: netlist
-	tclsh scripts/mismatch_beta.tcl tt slow
+	JOBS=$(JOBS) tclsh scripts/mismatch_beta.tcl tt slow
 
 # Whole trim with 30 mismatch samples at slow and fast
 trim-mismatch: netlist
 	signoff sim -j $(JOBS) signoff/sikbias.toml trim --corner slow,fast --samples 30 --out build/trim_mismatch
 
 # Trimmed yield of 1000 parts on the model, with the sigmas of 30 mismatch samples of the block characterisation at tt
+# The nominal model run takes one of signoff's cores but runs its two macro sweeps side by side, so
+# signoff gets one core less than JOBS; with JOBS=1 that run still holds two ngspice runs at once.
+YIELD_JOBS = $(shell jobs=$$(( $(JOBS) - 1 )); [ $$jobs -ge 1 ] || jobs=1; echo $$jobs)
 yield: netlist
-	signoff sim -j $(JOBS) signoff/sikbias.toml model --corner tt --samples 30 --out build/yield/runs
+	signoff sim -j $(YIELD_JOBS) signoff/sikbias.toml model --corner tt --samples 30 --out build/yield/runs
 	tclsh scripts/yield.tcl build/yield/runs/spec/model/tt/model_params.txt build/yield/runs/spec/model build/yield/yield.txt

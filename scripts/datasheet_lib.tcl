@@ -406,7 +406,7 @@ proc datasheet::verdict {rows order values commit} {
         set entries [datasheet::entries $values $name]
         set ok [datasheet::met $row $entries]
         lassign [datasheet::worst $row $entries] where value
-        set figure "`$name` [datasheet::shown $row $value][datasheet::unitText $row] at $where against [datasheet::limit $row]"
+        set figure "`$name` at [datasheet::shown $row $value][datasheet::unitText $row] ($where, limit [datasheet::limit $row])"
         if {[dict get $row stretch]} {
             incr stretchCount
             if {!$ok} {lappend stretchOpen $figure}
@@ -426,7 +426,7 @@ proc datasheet::verdict {rows order values commit} {
         append text ". Open: [join $open {; }]."
     }
     if {[llength $stretchOpen] == 0} {
-        append text " All $stretchCount stretch rows are met."
+        append text " The $stretchCount stretch rows, which gate nothing, are met."
     } else {
         append text " Stretch rows missed: [join $stretchOpen {; }]."
     }
@@ -445,9 +445,9 @@ proc datasheet::keyTable {rows values corners keyRows} {
         set least [lindex $numbers 0]
         set most [lindex $numbers end]
         if {$least == $most} {
-            lappend table "| $label | | [datasheet::number $typical] | | $unit |"
+            lappend table "| $label | | $typical | | $unit |"
         } else {
-            lappend table "| $label | [datasheet::number $least] | [datasheet::number $typical] | [datasheet::number $most] | $unit |"
+            lappend table "| $label | $least | $typical | $most | $unit |"
         }
     }
     foreach {name label} $keyRows {

@@ -111,7 +111,7 @@ check "yield report in the datasheet" {
 } {run: make yield on commit 0123abc}
 check "verdict names the open rows" {
     lineOf [lindex [documents datasheet_run_good] 1] "In the sign-off run*"
-} {In the sign-off run on commit 0123abc, 2 of the 3 rows that gate the sign-off are met. Open: `unit_error` +10.9% at fast against within 4%. Stretch rows missed: `impedance_stretch` 19.3 ohm at tt against at most 10 ohm.}
+} {In the sign-off run on commit 0123abc, 2 of the 3 rows that gate the sign-off are met. Open: `unit_error` at +10.9% (fast, limit within 4%). Stretch rows missed: `impedance_stretch` at 19.3 ohm (tt, limit at most 10 ohm).}
 check "specification results" {
     lineOf [lindex [documents datasheet_run_good] 1] "| `unit_error` |*"
 } {| `unit_error` | Unit current error | within 4% | +10.9% | fast | missed by 6.90% | macro |}
@@ -121,7 +121,7 @@ check "own results" {
 check "key parameters" {
     set readme [lindex [documents datasheet_run_good] 1]
     list [lineOf $readme "| Supply VDD |*"] [lineOf $readme "| Unit error |*"] [lineOf $readme "| Supply current |*"]
-} {{| Supply VDD | 3 | 3.30 | 3.60 | V |} {| Unit error | -9.09 | 0.0104 to 0.0168 | 10.9 | % |} {| Supply current | | 4.95 | | mA |}}
+} {{| Supply VDD | 3.0 | 3.3 | 3.6 | V |} {| Unit error | -9.09 | 0.0104 to 0.0168 | 10.9 | % |} {| Supply current | | 4.95 | | mA |}}
 check "no document is written when a block fails" {
     catch {documents datasheet_run_no_power}
     string match "*old verdict*" [readCase ../../build/tests/readme_markers.md]
