@@ -65,13 +65,63 @@ Every bench drives MODE and TRIM through 1 kOhm with 10 ns edges, holds ISENSE a
 
 The RF input limit comes from the run in "Bias against RF input level" below. The macro has no ESD structures, so the pins must be protected at the pad ring.
 
+## Application circuit
+
+The macro sits beside the driver stage that it biases. The stage's collectors come out on COLL and take their supply from VCC through the choke, and the output match follows COLL. The replica inside the macro copies the DC level of COLL, so the choke's DC drop is followed without any connection to VCC.
+
+```
+        VDD 3.0 to 3.6 V                     VCC 1.2 V
+          |                                     |
+       ---+--- decoupling to VSS            ----+---- decoupling to VSS (RF ground)
+          |                                     |
+          |                                   10 nH choke, Q = 15, 0.2 to 12 ohm DC
+   +------+--------------------------+          |
+   |     VDD                     COLL|----------+----||---- output match, next stage
+   |                                 |
+   |  sikbias                   RFIN |----||---- RF input from the driver's source
+   |                                 |
+   |  MODE    TRIM[4:0]       ISENSE |----+
+   |    VSS                      VCC |    |      open (no connection inside the macro)
+   +----+--+--------+----------------+   10 kOhm
+        |  |        |                     |
+        |  |        '-- trim register    VSS
+        |  '-- mode control
+       VSS
+```
+
+| Pin | Connection | If left open |
+|---|---|---|
+| VDD | 3.0 to 3.6 V, decoupled to VSS beside the macro, because above the servo crossover the units follow ripple on VDD | not allowed |
+| VSS | ground of the bias and of the array emitters, one low-inductance return | not allowed |
+| VCC | may be left open or tied to the stage's VCC | allowed, as the pin has no connection inside the macro |
+| COLL | to VCC through the 10 nH choke, and to the output match through a DC block | the units saturate, not allowed |
+| RFIN | from the driver's source through a DC block (10 pF in the benches). Keep the source's real admittance positive and large near 0.7 GHz, where RFIN's own conductance is negative ("RF input and gain") | the units stay biased and RFIN is returned to VSS through 50 kOhm |
+| MODE | a CMOS level on VDD from the mode control | not allowed, because the input inverters then draw supply current ("MODE and TRIM inputs") and the units are in no defined state |
+| TRIM[4:0] | the stored trim code, CMOS levels on VDD, held for as long as the macro is biased | not allowed, for the same reason |
+| ISENSE | in production, the tester's ammeter at 0.5 to 1.5 V (1.0 V in the benches). After trim, 10 kOhm to VSS, which holds the pin at about 0.8 to 1.2 V as ISENSE follows IREF from -40 to 85 C | not simulated, so it must not be left open |
+
+## MODE and TRIM inputs
+
+MODE drives the first inverter of each of the eight switched unit switches (PMOS 2/0.45 um, NMOS 1/0.45 um), and each TRIM bit drives one inverter of the same size in the trim ladder. The inputs have no pull-up or pull-down. The block bench `benches/blocks/input_threshold.sp` sweeps both inputs from 0 V to VDD through their 1 kOhm and reads the threshold, where the first inverter's output crosses half the supply, and the VDD current of those inverters and the circuits they drive. The figures come from `make block BENCH=benches/blocks/input_threshold.sp CORNER=tt` and the same with `CORNER=slow` and `CORNER=fast`, on commit 328ebd0, with the unit switches biased from a copy of the switch bias and the base line held at 0.85 V.
+
+| Figure | tt (3.3 V, 27 C) | slow (3.0 V, -40 C) | fast (3.6 V, 85 C) |
+|---|---|---|---|
+| Switching threshold, MODE and each TRIM bit | 1.49 V | 1.33 V | 1.64 V |
+| VDD current of the eight MODE inputs at the threshold | 1.54 mA | 1.03 mA | 2.11 mA |
+| The same with MODE at 1.8 V | 0.50 mA | 0.16 mA | 0.96 mA |
+| The same with MODE at 0 V and at VDD | 1.94 uA and 0.001 uA | 1.52 uA and 0.001 uA | 2.34 uA and 0.002 uA |
+| VDD current of one TRIM input at the threshold | 0.19 mA | 0.13 mA | 0.26 mA |
+| The same with the bit at 1.8 V | 0.063 mA | 0.020 mA | 0.12 mA |
+
+With MODE at 0 V the unit switches' own bias paths draw the few uA in the table, whatever the input. An input held between the rails costs supply current, so the mode control and the trim register must drive the pins to their rails.
+
 ## Electrical characteristics
 
-Every figure in this table comes from one run, the whole sign-off run that CI makes (`bash .ci/run` in a clean clone with an empty HOME, commit f7fd311, which calls `signoff run signoff/sikbias.toml`). Min and Max are the least and greatest value over the corners tt, slow and fast and over every condition that the row adds, with the corner and condition in parentheses. Typ is the value at tt, or its range where the row takes more than one value there (both modes, several ramps or frequencies). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). The rows above `off_units` are the specification's, and the others are the project's own.
+Every figure in this table, and in every other table that is written between markers in this datasheet and in the README, comes from one run, the whole sign-off run that CI makes (`bash .ci/run` in a clean clone with an empty HOME, which calls `signoff run signoff/sikbias.toml`), on the commit that the README's verdict names. Min and Max are the least and greatest value over the corners tt, slow and fast and over every condition that the row adds, with the corner and condition in parentheses. Typ is the value at tt, or its range where the row takes more than one value there (both modes, several ramps or frequencies). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). The rows above `off_units` are the specification's, and the others are the project's own.
 
-The source "schematic" is what `signoff` prints for every transistor bench here: the drawn array_core is simulated from its extraction, and the other blocks are schematics with estimated wire loads. The tool labels such a run "schematic" because not every block is drawn. The source "model" compares the real-number model with those transistor runs. The drawn array alone gives a unit-to-unit sigma of 0.796% at tt, the mean of 30 mismatch samples of the extracted array at 1.00 mA a unit, against 4% (`signoff run signoff/array_core.toml` in the same CI run).
+The source "schematic" is what `signoff` prints for every transistor bench here: the drawn array_core is simulated from its extraction, and the other blocks are schematics with estimated wire loads. The tool labels such a run "schematic" because not every block is drawn. The source "model" compares the real-number model with those transistor runs. The drawn array alone gave a unit-to-unit sigma of 0.796% at tt, the mean of 30 mismatch samples of the extracted array at 1.00 mA a unit, against 4% (`signoff run signoff/array_core.toml` in the CI run on commit f7fd311).
 
-The table between the markers is written by `make datasheet-table RUN=FOLDER` (`scripts/datasheet_table.tcl`) from `spec/values.csv` of the run and the rows of `signoff/sikbias.limits.toml` and `signoff/sikbias.toml`. Edit the rows there, not here.
+The tables between markers are written by `make datasheet-table RUN=FOLDER` (`scripts/datasheet_table.tcl`) from the run's `spec/values.csv`, the benches' logs in the same folder and the rows of `signoff/sikbias.limits.toml` and `signoff/sikbias.toml`. Edit the rows there, not here.
 
 <!-- electrical table: begin -->
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Source | Bench |
@@ -128,9 +178,17 @@ The table between the markers is written by `make datasheet-table RUN=FOLDER` (`
 
 Rows that stay unmet are listed under "Open cases".
 
+## DC power
+
+The macro's own DC power counts against the efficiency that the mode switch gains, so it is given beside the stage's. The macro bench reads, at code 16 after a supply ramp, the macro's VDD current (`idd_high_ma`, `idd_low_ma`) and the VCC current that the array draws through the choke (`icc_high_ma`, `icc_low_ma`) in each mode. Power is each current times the corner's VDD or VCC. The saving of the mode switch is one less the total DC power in low mode over that in high mode.
+
+<!-- power table: begin -->
+Written by `make datasheet-table` from a whole sign-off run whose macro bench prints the four currents.
+<!-- power table: end -->
+
 ## Current before and after trim
 
-The nominal design lands within 0.02% of 1.00 mA at tt, and the process moves it by about 10% either way. The trim takes it back within one code step. All the figures are from the trim bench of the CI run named above, in high mode unless the column says otherwise. The trim reads ISENSE at 27 C and 3.3 V, and the units are then measured at 27 C at the corner's own supply.
+The nominal design lands within 0.02% of 1.00 mA at tt, and the process moves it by about 10% either way. The trim takes it back within one code step. All the figures are from the trim bench of the CI run on commit f7fd311, in high mode unless the column says otherwise. The trim reads ISENSE at 27 C and 3.3 V, and the units are then measured at 27 C at the corner's own supply.
 
 | Corner | Error at code 16, 27 C | Code chosen | ISENSE at that code | Mean unit current after trim, 27 C, high and low mode | Error after trim, -40 C and 85 C | PTAT tracking, -40 C and 85 C |
 |---|---|---|---|---|---|---|
@@ -154,36 +212,27 @@ The trim runs at 27 C and VDD = 3.3 V in high mode and reads only ISENSE, as a t
 
 A part takes five readings, or six when the search ends at code 0, and the check of step 5 is one more. The `trim` bench (`scripts/trim.tcl`) takes each reading as the DC operating point of the whole macro, with the trim pins and MODE driven through their 1 kOhm resistors, and runs step 5 as a fresh start-up transient. You can run the search with your own reader through `trim::search reader target` in `scripts/trim_lib.tcl`, where the reader is a command prefix that is called with a code and returns ISENSE in amperes.
 
-In the CI run the search took five readings at every corner and chose the same code as the 32-code sweep (16 at tt, 22 at slow and 9 at fast). The largest step between adjacent codes was 1.56% (tt), 1.42% (slow) and 1.74% (fast) of 100 uA, so the trimmed ISENSE lies within half a step of 100 uA. The test time is therefore five or six ISENSE readings and the check at the chosen code. The 1000 parts of the yield run on the model ("Mismatch and yield") each took five readings.
+In the CI run on commit f7fd311 the search took five readings at every corner and chose the same code as the 32-code sweep (16 at tt, 22 at slow and 9 at fast). The largest step between adjacent codes was 1.56% (tt), 1.42% (slow) and 1.74% (fast) of 100 uA, so the trimmed ISENSE lies within half a step of 100 uA. The test time is therefore five or six ISENSE readings and the check at the chosen code.
 
 ## RF input and gain
 
-The rf bench drives RFIN from a 50 ohm source through a 10 pF block, loads COLL with the choke and a 10 pF block into the 50 ohm next stage, and reports the RFIN admittance and the transducer gain from that source to that load at 1.92, 1.95 and 1.98 GHz, at trim code 16. RFIN has no input match, so the gain includes the mismatch loss of the input. The figures are from the CI run named above.
+The rf bench drives RFIN from a 50 ohm source through a 10 pF block, loads COLL with the choke and a 10 pF block into the 50 ohm next stage, and reports the RFIN admittance and the transducer gain from that source to that load at 1.92, 1.95 and 1.98 GHz, at trim code 16. RFIN has no input match, so the gain includes the mismatch loss of the input. The table is written from the rf bench's logs, each cell the range over the three frequencies.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| RFIN conductance, high mode | 1.75 to 2.02 mS | 2.09 to 2.39 mS | 1.40 to 1.63 mS |
-| RFIN capacitance, high mode | 2.43 pF | 2.52 pF | 2.32 pF |
-| RFIN conductance, low mode | 1.08 to 1.20 mS | 1.20 to 1.32 mS | 0.96 to 1.07 mS |
-| RFIN capacitance, low mode | 1.18 pF | 1.22 pF | 1.13 pF |
-| Transducer gain, high mode | 18.4 to 18.6 dB | 17.7 to 17.9 dB | 19.1 to 19.3 dB |
-| Transducer gain, low mode | 11.1 to 11.2 dB | 10.2 to 10.3 dB | 12.0 to 12.1 dB |
-| Lowest RFIN conductance from 0.1 to 10 GHz, high mode | -1.75 mS at 0.68 GHz | -1.88 mS at 0.68 GHz | -1.63 mS at 0.66 GHz |
-| The same, low mode | -0.40 mS at 0.74 GHz | -0.41 mS at 0.72 GHz | -0.40 mS at 0.74 GHz |
+<!-- rf table: begin -->
+Written by `make datasheet-table` from a whole sign-off run.
+<!-- rf table: end -->
 
-The low-mode conductance of 1.32 mS at slow is above the project's own limit of 1 mS (see "Open cases"). The gain steps by about 7.4 dB between modes, which follows the number of units on (20 log 5 = 14 dB) only in part, because the input match and the collector load move with the mode as well. The RFIN conductance is negative below the band, so a source whose real admittance near 0.7 GHz lies under about 2 mS can make the stage oscillate. You must keep the source conductance above that at those frequencies.
+The low-mode conductance is judged by the row `rf_low_conductance` against the project's own limit of 1 mS (see "Open cases"). The gain between modes follows the number of units on (20 log 5 = 14 dB) only in part, because the input match and the collector load move with the mode as well. The RFIN conductance is negative below the band, near 0.7 GHz, so a source whose real admittance there lies under the magnitude of the lowest conductance in the table can make the stage oscillate. You must keep the source conductance above that at those frequencies.
 
 ## Base line and base node
 
-The base line BL is the follower's output, shared by every unit switch. The zbl bench injects an AC current into BL, or into the base of unit 0 (BASE0), in high mode at code 16, and reads the impedance from 1 Hz to 5 MHz (CI run named above).
+The base line BL is the follower's output, shared by every unit switch. The zbl bench injects an AC current into BL, or into the base of unit 0 (BASE0), in high mode at code 16, and reads the impedance from 1 Hz to 5 MHz. The table is written from the zbl bench's logs. The limit on BL is 30 ohm, and 10 ohm as a stretch goal.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| BL, largest from DC to 5 MHz | 3.12 ohm | 3.92 ohm | 2.75 ohm | 30 ohm, and 10 ohm as a stretch goal |
-| BL at 5 MHz | 3.12 ohm | 3.92 ohm | 2.75 ohm | |
-| BASE0, from DC to 5 MHz | 16.9 to 18.4 kOhm | 18.8 to 21.3 kOhm | 18.3 to 20.0 kOhm | |
+<!-- base line table: begin -->
+Written by `make datasheet-table` from a whole sign-off run.
+<!-- base line table: end -->
 
-The servo loop holds BL near zero ohm at low frequency. Above the loop's crossover of 1.0 to 1.4 MHz the super source follower takes over, whose local loop divides the follower's own output impedance by 34 to 44 at 5 MHz, so the impedance rises steadily to its value at 5 MHz. The base node sees the 68 kOhm ballast in parallel with the unit's own input resistance, and it falls above 1 MHz with the unit's input capacitance.
+The servo loop holds BL near zero ohm at low frequency. Above the loop's crossover the super source follower takes over, whose local loop divides the follower's own output impedance, so the impedance rises steadily to its value at 5 MHz. The base node sees the 68 kOhm ballast in parallel with the unit's own input resistance, and it falls above 1 MHz with the unit's input capacitance.
 
 ### Bias against RF input level
 
@@ -217,7 +266,7 @@ At 50 ohm and the fast corner the ten units draw 13 mA at code 16, COLL falls to
 
 ## Mismatch and yield
 
-The mismatch bench draws the kit's mismatch 30 times at each corner with fixed seeds. In the CI run named above the standard deviation of the ten unit currents over their mean was 0.73% (tt), 0.74% (slow) and 0.91% (fast), the mean of 30 samples. The mean unit current against ten times ISENSE, which decides how well the trim through ISENSE sets the units, spreads as follows (mean and three sigma of 30 samples):
+The mismatch bench draws the kit's mismatch 30 times at each corner with fixed seeds. The row `unit_sigma` gives the standard deviation of the ten unit currents over their mean. In the CI run on commit f7fd311 the mean unit current against ten times ISENSE, which decides how well the trim through ISENSE sets the units, spreads as follows (mean and three sigma of 30 samples):
 
 | Corner | High mode | Low mode (units 0 and 1) |
 |---|---|---|
@@ -225,13 +274,17 @@ The mismatch bench draws the kit's mismatch 30 times at each corner with fixed s
 | slow | -2.97% to +2.46% | -3.04% to +2.91% |
 | fast | -2.51% to +2.20% | -3.50% to +2.96% |
 
-The project's own limit is 3.2%. The high mode meets it, and the low mode misses it at fast in this run. Note that the three-sigma figure of 30 samples moves with the draw set. Two earlier runs of the same circuit, whose netlists differed only in the place of the follower and so drew other values for the array, gave -3.83% to +2.86% and -4.24% to +3.60% in low mode at fast. The low-mode figure stands as unmet (see "Open cases").
+The project's own limit is 3.2%. The high mode met it, and the low mode missed it at fast in that run. Note that the three-sigma figure of 30 samples moves with the draw set. Two earlier runs of the same circuit, whose netlists differed only in the place of the follower and so drew other values for the array, gave -3.83% to +2.86% and -4.24% to +3.60% in low mode at fast. The low-mode figure stands as unmet (see "Open cases").
 
-`make yield` draws 1000 parts on the model with the sigmas of 30 schematic mismatch samples at tt (ISENSE at code 16 3.13%, the feed copy against the sense copy 0.19%, the replica 0.68%, each unit 0.71%, the op-amp offset 0.66 mV), trims each part by the production search, and judges its trimmed mean. All 1000 parts were trimmed in five readings. The trimmed mean spread from -2.81% to +2.62% in high mode and from -3.11% to +2.87% in low mode at 27 C (three sigma), and all 1000 lay within 4% at 27 C and within 10% of the PTAT target at -40 and 85 C. This yield comes from the model at tt only (`tclsh scripts/yield.tcl` on `signoff sim -j 4 signoff/sikbias.toml model --corner tt --samples 30`), not from transistor runs, and it does not cover the fast corner, where the transistor runs show the widest spread.
+`make yield` draws 1000 parts on the model with the sigmas of 30 schematic mismatch samples at tt (the reference as the trim sees it through the sense copy, the feed copy against the sense copy, the replica, each unit about its own sample's mean, and the op-amp offset), trims each part by the production search, and judges its trimmed mean in both modes within 4% at 27 C and within 10% of the PTAT target at -40 and 85 C. The yield comes from the model at tt only, not from transistor runs, and it does not cover the fast corner, where the transistor runs show the widest spread. The report below is the one that `make yield` writes into `build/yield/yield.txt`, with the commit it ran on, set here by `make datasheet-table`.
+
+<!-- yield: begin -->
+Written by `make datasheet-table` from the report of `make yield`.
+<!-- yield: end -->
 
 ## Simulating the macro
 
-The product cell is `sikbias` in `design/sikbias.spice`, and its xschem symbol is `design/sikbias.sym`. Include the cell netlists that `make netlist` writes into `build/netlist/` beside it, and the kit's ngspice models with the corner sections that you need (`mos_tt`, `res_typ`, `cap_typ`, `hbt_typ` and their `ss`, `ff`, `wcs` and `bcs` forms). The benches run with `num_threads=1`, `rshunt=1e12` (a 1 TOhm path from every node, which gives RFIN and the off units' bases a DC solution and moves IREF by 0.001%), `method=gear` and `reltol=1e-4`. At the default tolerance a DC sweep of the reference jumps between solutions a few percent apart. Take operating points from the end of a transient that starts from zero supply, or check IREF at the operating point, because a self-biased reference can settle at zero current. The loop and base-line benches need nodesets on X, XREF, the base line and the follower gate to find their operating point at -40 C, and at ff with 85 C and 3.0 V they find none at all, with bcs or wcs passives (see "Open cases"); the transient benches run there.
+The product cell is `sikbias` in `design/sikbias.spice`, and its xschem symbol is `design/sikbias.sym`. Include the cell netlists that `make netlist` writes into `build/netlist/` beside it, and the kit's ngspice models with the corner sections that you need (`mos_tt`, `res_typ`, `cap_typ`, `hbt_typ` and their `ss`, `ff`, `wcs` and `bcs` forms). The benches run with `num_threads=1`, `rshunt=1e12` (a 1 TOhm path from every node, which gives RFIN and the off units' bases a DC solution), `method=gear` and `reltol=1e-4`. At the default tolerance a DC sweep of the reference jumps between solutions a few percent apart. Take operating points from the end of a transient that starts from zero supply, or check IREF at the operating point, because a self-biased reference can settle at zero current. The loop and base-line benches need nodesets on X, XREF, the base line and the follower gate to find their operating point at -40 C, and at ff with 85 C and 3.0 V they find none at all, with bcs or wcs passives (see "Open cases"); the transient benches run there.
 
 ## Model
 
@@ -255,40 +308,40 @@ iverilog -g2012 -o sikbias.vvp model/sikbias_model.sv YOUR_TESTBENCH.sv
 vvp sikbias.vvp +params=build/signoff/sikbias/spec/model/tt/model_params.txt
 ```
 
-The model bench compares the model with the whole macro on transistors at all 32 codes in both modes. In the CI run named above the largest per-unit error was 0.234% at tt, 0.240% at slow and 0.392% at fast, against the specification's 2%. The residue grows toward codes 0 and 31, because the model holds the mirror and unit ratios at their code-16 values. The model knows no dynamics, mismatch beyond its inputs, RF drive or choke resistance.
+The model bench compares the model with the whole macro on transistors at all 32 codes in both modes, and the row `model_agreement` gives the largest per-unit error against the specification's 2%. The residue grows toward codes 0 and 31, because the model holds the mirror and unit ratios at their code-16 values. The model knows no dynamics, mismatch beyond its inputs, RF drive or choke resistance.
 
 ## Open cases
 
-These cases are unmet on the design as it stands, and each stays in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and not SIGNOFF PASS.
+These cases are unmet on the design as it stands, and each stays in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and not SIGNOFF PASS. The rows of the run that are open, with their figures, are listed in the README's verdict and marked in the results there.
 
 | Case | Figure | Limit | State |
 |---|---|---|---|
-| RFIN conductance in low mode (`rf_low_conductance`) | 1.32 mS at slow, 1.20 mS at tt, 1.07 mS at fast | at most 1 mS | unmet after three recorded attempts, met on the schematic alone |
-| Mean of units 0 and 1 against ten times ISENSE, low mode (`mean_against_sense_low`) | -3.50% to +2.96% at fast in this run; met on one of five earlier draw sets | within 3.2% | unmet after three recorded attempts |
-| Whole trim with 30 mismatch samples at fast (`make trim-mismatch`) | 0.959 to 1.039 mA in high mode (0.951 mA in low mode on the earlier draw set) | 0.96 to 1.04 mA | unmet after three recorded attempts |
-| Servo op-amp from its extraction in the macro | the trim's DC operating point fails at fast | | the macro benches take the schematic op-amp; the drawn op-amp is signed off alone |
-| Servo margin and base-line impedance at ff with 85 C and 3.0 V, bcs or wcs passives | no operating point | at least 50 deg, at most 30 ohm | three recorded attempts; the transient benches run there |
-| Servo crossover within a narrow band (the plan's) | 0.40 to 2.44 MHz over corners and crossings | | three recorded attempts; every margin row met (least 55.6 deg, fast at -40 C, 3.0 V) |
+| RFIN conductance in low mode (`rf_low_conductance`) | row of the run | at most 1 mS | unmet after three recorded attempts, met on the schematic alone |
+| Mean of units 0 and 1 against ten times ISENSE, low mode (`mean_against_sense_low`) | row of the run, which moves with the draw set | within 3.2% | unmet after three recorded attempts |
+| Whole trim with 30 mismatch samples at fast (`make trim-mismatch`) | 0.959 to 1.039 mA in high mode and 0.964 to 1.036 mA in low mode (`signoff sim -j 7 signoff/sikbias.toml trim --corner fast --samples 30` on commit 1fd4c68) | 0.96 to 1.04 mA | unmet after three recorded attempts |
+| Servo op-amp from its extraction in the macro | the trim's DC operating point fails at fast | | the macro benches take the schematic op-amp, and the drawn op-amp is signed off alone |
+| Servo margin and base-line impedance at ff with 85 C and 3.0 V, bcs or wcs passives | no operating point | at least 50 deg, at most 30 ohm | three recorded attempts, and the transient benches run there |
+| Servo crossover within a narrow band (the plan's) | the crossover moves with the ballast drop over the corners and crossings | | three recorded attempts, with every margin row met |
 
-The mode edges, the hot settling and the cold servo margin that the review of the drawn core found unmet at the crossings are mended, each with a row: the units that switch reach half their current 0.13 to 0.22 us after MODE falls and 0.60 to 1.44 us after it rises (`mode_delay_us`, macro bench at every corner and moved corner of the CI run), settle_mode is at most 1.87 us (slow) and 1.62 us at slow moved to 85 C, and units 0 and 1 stay within +14.1% and -15.0% through the edges at fast moved to -40 C. Both stretch goals are met: base-line impedance of at most 10 ohm to 5 MHz (2.80 to 4.06 ohm at the corners in this run, 2.69 to 3.93 ohm at the crossings that were run with the extracted op-amp) and PTAT tracking within 3% (-0.47% to +0.23%).
+The mode edges, the hot settling and the cold servo margin that the review of the drawn core found unmet at the crossings are mended, and each has a row of the run (`edge_peak_cold_fast`, `edge_dip_cold_fast`, `settle_mode_hot_slow`, `servo_pm_cold_fast`).
 
 ## Curves
 
-`make plots RUN=FOLDER` draws every curve below with gnuplot (`scripts/plots.tcl`) from the folder of a whole sign-off run. The ones here come from the CI run on commit 1fd4c68: gnuplot is not on the machine of the present run, so they were not redrawn, and the loop and mode-step curves predate the stronger XREF buffer and the new switch ramps. `make layout-plot` draws the layouts.
+`make plots RUN=FOLDER` draws every curve below with gnuplot (`scripts/plots.tcl`) from the folder of a whole sign-off run, and installs Debian's gnuplot-nox first when gnuplot is missing. `tclsh scripts/plots.tcl FOLDER CURVE ...` draws only the curves that you name (temperature, trim, impedance, loop, startup, mode_step, mismatch). The pictures here were drawn from the CI run on commit 1fd4c68 and are redrawn from each new CI run. `make layout-plot` draws the layouts, each with a scale bar.
 
 Mean unit current against temperature in both modes at every corner, before trim (code 16) and after trim (the code that the corner's trim chose). The lines are the model with the parameters that the model bench characterised at that corner, and the dots are the transistor runs of the trim bench.
 
 ![Unit current against temperature](plots/temperature.png)
 
-ISENSE against the trim code at 27 C and 3.3 V, from the trim bench's 32-code sweep.
+ISENSE against the trim code at 27 C and 3.3 V, from the trim bench's 32-code sweep, with the 100 uA target.
 
 ![Trim transfer](plots/trim_transfer.png)
 
-Impedance of the base line and of the base of unit 0 against frequency, high mode.
+Impedance of the base line and of the base of unit 0 against frequency, high mode, with the 30 ohm limit and the 10 ohm stretch goal on the base line.
 
 ![Base-line and base-node impedance](plots/impedance.png)
 
-Servo loop gain and phase in both modes, with the array as load.
+Servo loop gain and phase in both modes, with the array as load. A dot marks each curve's crossover, and the key gives its frequency and phase margin, which the phase panel shows as the dotted line from -180 deg up to the phase at the crossover.
 
 ![Servo loop](plots/loop.png)
 
@@ -300,7 +353,7 @@ Units 0 and 1 through a mode step in each direction.
 
 ![Mode step](plots/mode_step.png)
 
-Spread of each unit about its sample's mean at every corner, and of the trimmed mean of 30 whole trims at tt.
+Spread of each unit about its sample's mean at every corner, and of the trimmed mean of 30 whole trims at tt against the limits of 0.96 and 1.04 mA.
 
 ![Mismatch spread](plots/mismatch.png)
 

@@ -408,6 +408,8 @@ The `model` bench characterises the blocks alone at each corner (the reference, 
 
 `make yield` runs the model bench at tt with 30 mismatch samples, in which each sample characterises the blocks alone and skips the macro sweep, and takes the sigmas from those samples: ISENSE at code 16 3.13% (the reference as the trim sees it through the sense copy), the feed copy against the sense copy 0.19%, the replica 0.68%, each unit about its own sample's mean 0.71%, and the op-amp offset 0.66 mV. It draws 1000 parts with these sigmas on the tt parameters, trims each by the production search, and judges the trimmed mean of the units that are on in both modes. On the run made here (`tclsh scripts/yield.tcl` on `signoff sim -j 4 signoff/sikbias.toml model --corner tt --samples 30`), every part was trimmed in 5 readings, the trimmed mean at 27 C spread from -2.81% to +2.62% in high mode and from -3.11% to +2.87% in low mode (three sigma), and 1000 of 1000 parts lay within 4% at 27 C and within 10% of the PTAT target at -40 and 85 C. These figures come from the model, on schematic sigmas at tt alone.
 
+`make yield` writes the commit it ran on into its report (`run: make yield on commit HASH`), and `make datasheet-table` copies that report into the datasheet, so the datasheet's yield figures are exactly what the target wrote. The figures above were not rerun on the present design. The nominal model run holds two ngspice runs at once (its high-mode and low-mode macro sweeps run side by side in `scripts/model.tcl`) while signoff counts it as one core, so `make yield` gives signoff one core less than `JOBS`, which bounds the ngspice runs to `JOBS` for `JOBS` of 2 or more. The first attempt here (`make yield JOBS=1` on commit dcbb7fc) showed the two sweeps running together and was stopped, because only one ngspice run at a time was free on the machine.
+
 ## Choke DC resistance range
 
 The datasheet gives the range of the choke's DC resistance over which the replica keeps the units on target. The macro bench was run at code 16 with `--at rchoke=...`, on the extracted core, and the runs show where the range ends.
@@ -423,7 +425,28 @@ The dip at the cold-fast crossing grows by about 0.15% an ohm, because the choke
 
 ## Datasheet and its curves
 
-`doc/datasheet.md` takes every figure of its electrical table from the CI run on commit d8e8b65 (`bash .ci/run` in a clean clone with an empty HOME). `make datasheet-table RUN=FOLDER` writes the table from `spec/values.csv` of such a run, and `make plots RUN=FOLDER` draws the curves from the benches' wave files and logs in the same folder. The macro bench now writes the mean of units 0 and 1, unit 0 and unit 1 beside the mean of all ten, VDD and MODE, and the mismatch bench prints each unit's current, so that the mode step and the spread of the units can be drawn from a CI run. The temperature curves are the model at each corner's characterised parameters, because the transistor trim runs cover only -40, 27 and 85 C, and the transistor points are drawn over them. The bias against RF input level was rerun on the design as it stands (see "Bias against RF drive").
+`make datasheet-table RUN=FOLDER` writes every generated table of the README and the datasheet at once (`scripts/datasheet_table.tcl` with `scripts/datasheet_lib.tcl`): the README's verdict, its results for the specification's rows and the project's own, and its key parameters, from `spec/values.csv`; the datasheet's electrical table from the same file; its base-line, RF and DC power tables from the zbl, rf and macro benches' logs in the same folder; and its yield block from the report of `make yield` (`YIELD=FILE`). `values.csv` holds only the figures that a row judges, so the tables of figures without a row at every corner (the VCC currents, the slow and fast VDD currents in each mode, the impedance at BASE0, the RF capacitance and gain) are read from the logs that the same run left. Every block is made before any document is written, so a missing row, figure or marker leaves both documents as they were and the command fails. The verdict names the commit given as `COMMIT`, which is the checked-out commit unless you set it.
+
+The power table needs `idd_high_ma`, `idd_low_ma`, `icc_high_ma` and `icc_low_ma` in the macro bench's log at tt, slow and fast, and fails while the bench does not print them. The figures of the README and the datasheet that are not generated either name their command and commit or were removed.
+
+The curves are drawn by `make plots`, which installs Debian's gnuplot-nox when gnuplot is missing. The temperature curves are the model at each corner's characterised parameters, because the transistor trim runs cover only -40, 27 and 85 C, and the transistor points are drawn over them. The impedance plot carries the 30 ohm limit and the 10 ohm stretch line, the loop plot marks each curve's crossover and margin from the loop bench's own `crossover_mhz` and `pm_deg`, and the layout plots carry a scale bar. The loop and impedance curves were drawn once to check their look from `signoff sim -j 1 signoff/sikbias.toml loop zbl --corner tt,slow,fast --out build/docs_ac` on commit dcbb7fc (`tclsh scripts/plots.tcl build/docs_ac impedance loop`), and the layout plots from `make layout-plot`'s GDS; none of these pictures was committed.
+
+## MODE and TRIM input thresholds
+
+MODE reaches the first inverter of each of the eight switched unit switches, and each TRIM bit one inverter of the same size (PMOS 2/0.45 um, NMOS 1/0.45 um) in `ptat_trim`. `benches/blocks/input_threshold.sp` sweeps both through their 1 kOhm from 0 V to VDD in a DC sweep, with the unit switches biased by `switch_bias` from a PTAT copy of the mirror gate and the base line held at 0.85 V. It prints the threshold where the first inverter's output crosses half the supply, and each input's VDD current at both rails, at the threshold and at 1.8 V. The runs were `make block BENCH=benches/blocks/input_threshold.sp CORNER=tt` and the same at slow and fast, on commit 328ebd0.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| threshold (`mode_threshold_v`, `trim_threshold_v`) | 1.485 V | 1.334 V | 1.639 V |
+| MODE, VDD current at the threshold (`mode_idd_threshold_ma`) | 1.538 mA | 1.026 mA | 2.106 mA |
+| MODE at 1.8 V (`mode_idd_1v8_ma`) | 0.501 mA | 0.162 mA | 0.963 mA |
+| MODE at 0 V and at VDD (`mode_idd_low_ua`, `mode_idd_high_ua`) | 1.94 and 0.0012 uA | 1.52 and 0.0011 uA | 2.34 and 0.0025 uA |
+| one TRIM bit at the threshold (`trim_idd_threshold_ma`) | 0.190 mA | 0.126 mA | 0.261 mA |
+| one TRIM bit at 1.8 V (`trim_idd_1v8_ma`) | 0.0626 mA | 0.0203 mA | 0.120 mA |
+
+The two thresholds are the same, because the inverters are the same. The few uA with MODE at 0 V are the switches' own bias paths. The bench covers the unit switches' inputs only, so an input stage added on MODE elsewhere must be added to it.
+
+**Figures in amperes under names in uA and mA.** The first run printed each `meas` result under the name of the converted figure, so the log held `mode_idd_low_ua = 1.94e-06` beside `mode_idd_low_ua = 1.94`. The `meas` results now carry names ending in `_a`, and only the converted figures carry `_ua` and `_ma`.
 
 ## Bench run times
 
