@@ -198,7 +198,7 @@ The nominal design lands within 0.02% of 1.00 mA at tt, and the process moves it
 
 The error after trim is against 1.00 mA x T / 300 K, and the tracking is the trimmed current over its own 27 C value against T / 300.15 K.
 
-With mismatch, the whole trim (search, check and measurement) on 30 samples at tt gives a trimmed mean of 0.973 to 1.024 mA in high mode and 0.976 to 1.022 mA in low mode (mean and three sigma, same run), against 0.96 to 1.04 mA. `make trim-mismatch` runs the same at slow and fast outside CI. At fast it gives 0.959 to 1.039 mA in high mode and 0.964 to 1.036 mA in low mode (`signoff sim -j 7 signoff/sikbias.toml trim --corner fast --samples 30` on commit 1fd4c68), so the high mode misses by 1 uA. The run before the super source follower, on another draw set, gave 0.962 to 1.035 mA and 0.951 to 1.040 mA, missing in low mode instead. At slow the run before the feed clamp gave 0.976 to 1.019 mA.
+With mismatch, the whole trim (search, check and measurement) runs on 30 samples at tt in CI, and the rows `trim_mismatch` and `trim_mismatch_low` give the trimmed mean in each mode (mean and three sigma) against 0.96 to 1.04 mA. `make trim-mismatch` runs the same at slow and fast outside CI. At fast it gives 0.959 to 1.039 mA in high mode and 0.964 to 1.036 mA in low mode (`signoff sim -j 7 signoff/sikbias.toml trim --corner fast --samples 30` on commit 1fd4c68), so the high mode misses by 1 uA. The run before the super source follower, on another draw set, gave 0.962 to 1.035 mA and 0.951 to 1.040 mA, missing in low mode instead. At slow the run before the feed clamp gave 0.976 to 1.019 mA.
 
 ## Trim procedure
 
