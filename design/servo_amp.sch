@@ -123,12 +123,12 @@ C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=C1 w=45.4u l=45.4u m=1 model=cap_c
 C {lab_pin.sym} 1600 870 0 1 {name=l73 lab=OUT}
 C {lab_pin.sym} 1600 930 0 1 {name=l74 lab=ZERO}
 T {3.1 pF, loop crossover near 1.3 MHz} 1660 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=MP8 w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=MP8 w=1.2u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 1980 900 0 0 {name=l76 lab=VSS}
 C {lab_pin.sym} 2020 930 0 1 {name=l77 lab=CLAMP}
 C {lab_pin.sym} 2020 900 0 1 {name=l78 lab=VDD}
-T {About 3 uA, also before the bias} 2060 850 0 0 0.2 0.2 {}
+T {About 12 uA, also before the bias. At 3 uA the self-heating of Q1 stalled the solver at a mode edge, cold at 3.0 V} 2060 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MN7 w=10u l=0.45u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l79 lab=CLAMP}
 C {lab_pin.sym} -20 1200 0 0 {name=l80 lab=CLAMP}

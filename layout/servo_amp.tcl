@@ -307,7 +307,7 @@ set rows [list \
     [list [dummy_p 10 4 1] \
           [mos pmos 10 4 4 MIRROR INN SOURCE2 SOURCE2] [mos pmos 10 4 4 FIRST INP SOURCE1 SOURCE1] \
           [dummy_p 10 4 1] \
-          [mos pmos 0.3 10 1 CLAMP VSS VDD VDD] [mos pmos 0.3 10 1 RELEASE VSS VDD VDD] \
+          [mos pmos 1.2 10 1 CLAMP VSS VDD VDD] [mos pmos 0.3 10 1 RELEASE VSS VDD VDD] \
           [mos pmos 10 0.45 1 VSS CLAMP OUT OUT]]]
 
 # Item positions in each row
