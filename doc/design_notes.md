@@ -317,6 +317,14 @@ The switch gates now ramp at a rate set by current, not by a long channel. A new
 
 With the diode the off-going base falls at a set rate from about 0.6 us after MODE, and the bases are down by about 1.4 us, so their coupling through RFIN is over before 2 us. The run of attempt 2 at tt, slow and fast, each moved to -40 C and 85 C at 3.0 and 3.6 V (24 runs with both choke values, `signoff sim -j 7 signoff/sikbias.toml macro --corner tt,slow,fast --at temp=-40,85 --at vdd=3.0,3.6`), gave settle_mode of 0.93 to 1.93 us, the greatest at slow, -40 C, 3.6 V, and units 0 and 1 within +14.1% and -15.0% through the edges, the greatest at fast, -40 C, 3.6 V. The switch block bench at tt reads a collector-current rise of 178 ns and a fall of 123 ns, above the 20 ns floor (`make block BENCH=benches/blocks/switch_unit.sp CORNER=tt`).
 
+## Clamp copy stack at a mode edge
+
+**Symptom.** The macro transient stopped with "Timestep too small" at 20.0005 us, the first MODE edge, in servo_amp's clamp copy HBT Q1 (`q.xdut.xamp.xq1`), at three combinations of ff process, -40 C and 3.0 V with mixed passives: wcs resistors and capacitors with bcs HBT, wcs resistors with bcs capacitors and HBT, and bcs resistors and capacitors with wcs HBT (design review, case 39). The run was `signoff sim -j 1 signoff/crossings/sikbias_mixed.toml macro --corner ...` over the twelve mixed corners of that configuration (ss and ff, each mix of resistors, capacitors and HBT at opposite ends, -40 C, 3.0 V), with the circuits of commit dcbb7fc. The nine others ran to their end.
+
+**Cause.** Q1 is the diode at the foot of the MN7 and Q1 stack that sets the gate clamp level. It was fed by MP8, a 0.3/10 um PMOS with its gate at VSS, which gives about 3 uA at tt and less at ss and -40 C. The kit's self-heating model stalls at low current and cold, and the mode edge couples onto the clamp node through MP9.
+
+**Fix.** MP8 is 1.2/10 um, about 12 uA, in the schematic and in the drawn cell. Q1's Vbe rises by about 36 mV, and the clamp level with it, which moved the largest unit current of the sequence bench at fast from 1.5544 to 1.5548 mA (`signoff sim -j 1 signoff/sikbias.toml sequence --corner fast`, old and new op-amp netlist). The three stalled combinations then ran to their end (`signoff sim -j 1 signoff/crossings/sikbias_mixed.toml macro --corner ff_rw_cw_hb,ff_rw_cb_hb,ff_rb_cw_hw,ff_rb_cw_hb,ff_rb_cb_hw` on commit b162f57), with settle_mode at most 1.83 us (ff, wcs resistors and capacitors, bcs HBT) and edges within +14.5% and -14.6%. The macro's VDD current at tt rose from 4.947 to 4.954 mA (`macro --corner tt`). `signoff run signoff/servo_amp.toml` gave SIGNOFF PASS on the drawn cell with the wider MP8.
+
 ## Replica collector at start-up, hot with wcs resistors
 
 **X above 1.6 V at ss, wcs and 85 C.** The review of the repairs (design review, case 26) ran a copy of the startup deck with the extracted core at ss with wcs passives, 85 C and code 22, with a 1 us ramp and VCC already up. X peaked at 1.638 V (3.0 V) and 1.642 V (3.6 V) for about 55 ns. At that corner the reference starts about 2 us after the ramp, and IFEED arrives within 0.3 us, long before the op-amp has slewed the gate up to turn the replica on. Until then all of IFEED flows through R_X into the buffer, so X sits at XREF + IFEED x R_X, which is 0.39 V hot with wcs resistors. On top of that the buffer let XREF overshoot to 1.40 V while it took up IFEED. Once the buffer had settled X still sat at 1.577 V for about 0.9 us at code 22, so a faster buffer alone would leave almost no margin, and none at the codes that the trim can pick with mismatch.
