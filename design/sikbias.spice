@@ -61,9 +61,9 @@ cwire_xref XREF VSS 20f
 cwire_collsense COLLSENSE VSS 40f
 * Sense line to the pad, about 300 um
 cwire_sense ISENSE VSS 60f
-* Follower gate and op-amp output, about 100 um
+* Route from the op-amp output to the follower gate, about 100 um
+* The op-amp output's own wiring is in the drawn op-amp's extraction, so OPOUT carries no estimate.
 cwire_gate GATE VSS 20f
-cwire_opout OPOUT VSS 20f
 * Mode line to eight switch drivers, about 500 um
 cwire_mode MODE VSS 100f
 * Switch bias lines past all twelve switches, about 400 um each

@@ -138,7 +138,9 @@ foreach {bench figure label unit} {
     foreach crossing $crossings {
         set found {}
         foreach {group temp corners} $groups {
-            foreach log [glob -nocomplain $out/$group/spec/$bench/${crossing}_*/run.log] {
+            # A plain deck leaves run.log, a command bench (loop) command.log
+            foreach log [glob -nocomplain $out/$group/spec/$bench/${crossing}_*/run.log \
+                    $out/$group/spec/$bench/${crossing}_*/command.log] {
                 foreach {match value} [regexp -all -inline -line "^$figure = (\\S+)" [slurp $log]] {
                     if {![string is double -strict $value]} {fail "no number for $figure in $log"}
                     lappend found $value

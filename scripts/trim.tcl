@@ -13,31 +13,7 @@ proc need {name} {
 
 # Run one deck in the bench folder and return its results
 proc simulate {name text} {
-    set folder [need SIGNOFF_DIR]
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set errors [file join $folder $name.stderr.log]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
-    puts "trim: running $name"
-
-    # Keep stderr in its own file, because its notes land inside the buffered result lines of stdout
-    if {[catch {exec ngspice -b $deck > $log 2> $errors} message]} {
-        error "trim: ngspice failed on $name: $message"
-    }
-    set outputs {}
-    foreach file [list $log $errors] {
-        set channel [open $file]
-        lappend outputs [read $channel]
-        close $channel
-    }
-    foreach output $outputs {
-        if {[regexp -line {^.*(Error|error:|Fatal|[Tt]imestep too small).*$} $output line]} {
-            error "trim: ngspice reported on $name: $line"
-        }
-    }
-    return [trim::parseResults [lindex $outputs 0]]
+    return [trim::parseResults [settle::simulate [need SIGNOFF_DIR] $name $text trim]]
 }
 
 # Run the macro at one code and condition, with a low-mode step where withLow is set
@@ -48,24 +24,44 @@ proc measure {name headerText temp vdd code withLow} {
     return [simulate $name $text]
 }
 
-# Read the sense current at each code of a list in one DC run at 27 C
-proc readCodes {name codeList} {
-    set header [trim::header $::headerText 27 $trim::trimVdd]
-    set text [trim::readingDeck "sikbias trim $name" $header $::netlist $::topLevel $::loads \
-        $codeList $trim::trimVdd]
-    set results [simulate $name $text]
-    set currents {}
-    foreach code $codeList {
-        lappend currents [trim::require $results isense_$code]
-    }
-    return $currents
-}
-
-# Read one code for the search, as a tester would
+# Read one code for the search, as a tester would: a supply ramp at that code to a flat state,
+# then the op from that state in a run of its own
 proc readCode {code} {
-    set current [lindex [readCodes [format reading_code%02d $code] [list $code]] 0]
+    set name [format reading_code%02d $code]
+    set title "sikbias trim $name"
+    set fixture [list trim::readingFixture $::loadsText $code]
+    lassign [settle::ramp $::folder $name $title $::header27 $::netlist $::topLevel $fixture \
+        [trim::rampLines $settle::rampStop] trim] stateFile state rampOutput
+    dict set ::ramps $code [dict create file $stateFile state $state results [trim::parseResults $rampOutput]]
+    lassign [settle::solve $::folder $name $title $::header27 $::netlist $::topLevel $fixture $stateFile $state \
+        [trim::readingLines $code] $::probes hold trim] output shifts
+    puts [settle::shiftFigures $shifts]
+    set current [trim::require [trim::parseResults $output] isense_$code]
     puts [format "trim: code %d reads %.4f uA" $code [expr {$current * 1e6}]]
     return $current
+}
+
+# Read every code from the middle code's settled state
+# The op at the middle code starts from its own ramp, as in the search, and is checked against it.
+# Every other code is an op held 10 us from that state at the new code, one to fifteen trim steps
+# away, so no reading starts from zero and the sweep costs one ramp instead of 32.
+# A DC sweep of the codes from that state cost less but failed its first point at tt (timestep too small).
+proc readSweep {} {
+    set middle $trim::middle
+    if {![dict exists $::ramps $middle]} {
+        error "trim: the search left no settled state at code $middle"
+    }
+    set ramp [dict get $::ramps $middle]
+    set codeList {}
+    for {set code 0} {$code < $trim::codes} {incr code} {
+        if {$code != $middle} {lappend codeList $code}
+    }
+    set fixture [list trim::readingFixture $::loadsText $middle]
+    set control [concat [trim::readingLines $middle] [trim::sweepLines $codeList $trim::trimVdd]]
+    lassign [settle::solve $::folder sweep "sikbias trim sweep" $::header27 $::netlist $::topLevel $fixture \
+        [dict get $ramp file] [dict get $ramp state] $control $::probes hold trim] output shifts
+    puts [settle::shiftFigures $shifts]
+    return [trim::senseByCode [trim::parseResults $output]]
 }
 
 proc main {} {
@@ -81,6 +77,15 @@ proc main {} {
     set channel [open $headerFile]
     set ::headerText [read $channel]
     close $channel
+    set ::folder [file normalize [need SIGNOFF_DIR]]
+    set ::header27 [trim::header $::headerText 27 $trim::trimVdd]
+    set ::loadsText [settle::readText $::loads]
+    set ::probes {bl xdut.bl x xdut.x}
+
+    # Ramp each reading in 1 us, as the startup bench's shortest ramp, which is flat well within 12 us
+    set settle::rampTime 1e-6
+    set settle::rampStop 14e-6
+    set ::ramps [dict create]
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
 
     # Search the code as a tester would
@@ -95,7 +100,7 @@ proc main {} {
         for {set sweepCode 0} {$sweepCode < $trim::codes} {incr sweepCode} {
             lappend codeList $sweepCode
         }
-        set currents [readCodes sweep $codeList]
+        set currents [readSweep]
         foreach sweepCode $codeList current $currents {
             puts [format "isense_code%02d_ua = %.4f" $sweepCode [expr {$current * 1e6}]]
         }
@@ -110,6 +115,8 @@ proc main {} {
     set verified [trim::require $check isense]
     trim::verify [dict get $search current] $verified $trim::senseTarget 0.005
     puts [format "isense_ua = %.4f" [expr {$verified * 1e6}]]
+    puts [format "idd_ma = %.4f" [expr {[trim::require $check idd] * 1e3}]]
+    puts [format "idd_low_ma = %.4f" [expr {[trim::require $check idd_low] * 1e3}]]
 
     # Units after trim at 27 C and this supply
     if {$vdd == $trim::trimVdd} {
@@ -121,9 +128,11 @@ proc main {} {
     puts [format "mean_ma = %.5f" [expr {$mean27 * 1e3}]]
     puts [format "mean_low_ma = %.5f" [expr {[trim::require $at27 unit_low] * 1e3}]]
 
-    # Units at the middle code before trim
+    # Units at the middle code before trim, from the search's ramp at that code where it ran at this supply
     if {$code == $trim::middle} {
         set untrimmed $mean27
+    } elseif {$vdd == $trim::trimVdd} {
+        set untrimmed [trim::require [dict get $::ramps $trim::middle results] ramp_unit]
     } else {
         set untrimmed [trim::require [measure untrimmed $::headerText 27 $vdd $trim::middle 0] unit]
     }

@@ -1,5 +1,7 @@
 # Trim procedure library
 
+source [file join [file dirname [info script]] settle_lib.tcl]
+
 namespace eval trim {
     variable codes 32
     variable middle 16
@@ -220,43 +222,72 @@ proc trim::staticSources {code} {
 
 # Control section of a run at one code, in high mode, then in low mode if asked
 proc trim::measureControl {withLow} {
-    set lines [list .control "save i(vsense) i(vcoll) v(tk)" \
+    set lines [list .control "save i(vsense) i(vcoll) i(vdd) v(tk)" \
         [expr {$withLow ? "tran 10n 15u" : "tran 10n 10u"}] \
         "meas tran sense avg i(vsense) from=9u to=10u" \
         "meas tran collector avg i(vcoll) from=9u to=10u" \
+        "meas tran supply avg i(vdd) from=9u to=10u" \
         "let unit = collector/10" \
+        "let idd = -supply" \
         "let kelvin = v(tk)\[0\]" \
         {echo "result isense = $&sense"} \
         {echo "result unit = $&unit"} \
+        {echo "result idd = $&idd"} \
         {echo "result kelvin = $&kelvin"}]
     if {$withLow} {
         lappend lines "meas tran collector_low avg i(vcoll) from=14u to=15u" \
+            "meas tran supply_low avg i(vdd) from=14u to=15u" \
             "let unit_low = collector_low/2" \
-            {echo "result unit_low = $&unit_low"}
+            "let idd_low = -supply_low" \
+            {echo "result unit_low = $&unit_low"} \
+            {echo "result idd_low = $&idd_low"}
     }
     lappend lines .endc
     return [join $lines \n]
 }
 
-# Hold the supplies and pins at DC, each trim pin from a source of its own
-proc trim::readingFixture {} {
-    set lines [list "* Supplies and mode pin at DC" "vdd vdd 0 {vdd}" "vcc vcc 0 {vcc}" \
-        "vmode mode_drive 0 {vdd}" "rmode mode_drive mode 1k" "" "* Trim pins, set by alter"]
+# Supplies and pins of a DC reading at one code, each trim pin from a source of its own
+# In run 1 every source that is high ramps with VDD from zero.
+proc trim::readingFixture {loads code ramp} {
+    trim::checkCode $code
+    set high [settle::level vdd $ramp]
+    set lines [list "* Supplies and mode pin" "vdd vdd 0 $high" \
+        "vcc vcc 0 [settle::level vcc $ramp 0 $settle::supplyTime]" \
+        "vmode mode_drive 0 $high" "rmode mode_drive mode 1k" "" "* Trim pins at code $code"]
     for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines "vtrim$bit trim_drive$bit 0 0" "rtrim$bit trim_drive$bit trim$bit 1k"
+        lappend lines "vtrim$bit trim_drive$bit 0 [expr {(($code >> $bit) & 1) ? $high : 0}]" \
+            "rtrim$bit trim_drive$bit trim$bit 1k"
     }
-    lappend lines "" \
+    lappend lines "" $loads "" \
         "xdut vdd 0 vcc coll rfin mode trim0 trim1 trim2 trim3 trim4 isense sikbias" \
-        ".options reltol=1e-4"
+        ".options method=gear reltol=1e-4"
     return [join $lines \n]
 }
 
-# Read the sense current at each code of a list, one op a code
-proc trim::readingControl {codeList level} {
+# Measures at the end of a reading's ramp: the sense current and the mean of the ten units
+proc trim::rampLines {stop} {
+    set from [format %.9g [expr {$stop - 1e-6}]]
+    set stop [format %.9g $stop]
+    return [list "save i(vsense) i(vcoll) v(xdut.bl) v(xdut.x)" \
+        "meas tran sense avg i(vsense) from=$from to=$stop" \
+        "meas tran collector avg i(vcoll) from=$from to=$stop" \
+        "let unit = collector/10" \
+        {echo "result ramp_isense = $&sense"} \
+        {echo "result ramp_unit = $&unit"}]
+}
+
+# Echo the sense current of the op at one code
+proc trim::readingLines {code} {
+    trim::checkCode $code
+    return [list "let current = i(vsense)" "echo \"result isense_$code = \$&current\""]
+}
+
+# Read the sense current at each code of a list, one op a code after the op at the included state
+proc trim::sweepLines {codeList level} {
     if {[llength $codeList] == 0} {
         error "trim: no codes to read"
     }
-    set lines [list .control "save i(vsense)"]
+    set lines {}
     foreach code $codeList {
         trim::checkCode $code
         for {set bit 0} {$bit < 5} {incr bit} {
@@ -265,14 +296,7 @@ proc trim::readingControl {codeList level} {
         }
         lappend lines op "let current = i(vsense)" "echo \"result isense_$code = \$&current\""
     }
-    lappend lines .endc
-    return [join $lines \n]
-}
-
-# Build a deck that reads a list of codes in one run
-proc trim::readingDeck {title header netlist topLevel loads codeList level} {
-    return [join [list "* $title" $header ".include $netlist" ".include $topLevel" ".include $loads" \
-        [trim::readingFixture] [trim::readingControl $codeList $level] ".end"] \n]
+    return $lines
 }
 
 # Whole deck text

@@ -44,36 +44,51 @@ checkError "code 32 fails" {trim::staticSources 32} "*outside*"
 
 # Reading decks
 check "reading fixture holds each trim pin on its own source" {
-    regexp -all {vtrim\d trim_drive(\d) 0 0\nrtrim\d trim_drive\1 trim\1 1k} [trim::readingFixture]
+    regexp -all {vtrim\d trim_drive(\d) 0 \S+\nrtrim\d trim_drive\1 trim\1 1k} [trim::readingFixture "" 16 0]
 } 5
 check "reading fixture holds the supplies at DC" {
-    regexp {vdd vdd 0 \{vdd\}\nvcc vcc 0 \{vcc\}\nvmode mode_drive 0 \{vdd\}} [trim::readingFixture]
+    regexp {vdd vdd 0 \{vdd\}\nvcc vcc 0 \{vcc\}\nvmode mode_drive 0 \{vdd\}} [trim::readingFixture "" 16 0]
 } 1
-check "one op for each code" {regexp -all -line {^op$} [trim::readingControl {0 16 31} 3.3]} 3
+check "code 16 drives only the top pin high" {
+    set text [trim::readingFixture "" 16 0]
+    list [regexp -all -line {^vtrim\d trim_drive\d 0 \{vdd\}$} $text] [regexp -line {^vtrim4 trim_drive4 0 \{vdd\}$} $text]
+} {1 1}
+check "code 1 drives only the bottom pin high" {
+    set text [trim::readingFixture "" 1 0]
+    list [regexp -all -line {^vtrim\d trim_drive\d 0 \{vdd\}$} $text] [regexp -line {^vtrim0 trim_drive0 0 \{vdd\}$} $text]
+} {1 1}
+check "in run 1 the high pins ramp with VDD and the low pins stay at zero" {
+    set text [trim::readingFixture "" 5 1]
+    list [regexp -all -line {^v(dd|mode|trim\d) \S+ 0 pwl\(0 0 2e-06 0 1.2e-05 \{vdd\}\)$} $text] \
+        [regexp -all -line {^vtrim\d trim_drive\d 0 0$} $text] [regexp -line {^vcc vcc 0 pwl\(0 0 5e-07 \{vcc\}\)$} $text]
+} {4 3 1}
+checkError "reading code 32 fails" {trim::readingFixture "" 32 0} "*'32' is outside 0 to 31*"
+checkError "reading code -1 fails" {trim::readingLines -1} "*'-1' is outside*"
+checkError "reading a code that is not a number fails" {trim::readingLines x} "*'x' is outside*"
+check "each reading echoes the sense current of its op" {
+    trim::readingLines 7
+} {{let current = i(vsense)} {echo "result isense_7 = $&current"}}
+check "the ramp reads the sense current and units over its last microsecond" {
+    set text [join [trim::rampLines 14e-6] \n]
+    list [regexp -all {from=1.3e-05 to=1.4e-05} $text] [regexp {let unit = collector/10} $text]
+} {2 1}
+
+# Sweep of every code
+check "one op for each code" {regexp -all -line {^op$} [join [trim::sweepLines {0 15 31} 3.3] \n]} 3
 check "an alter of each trim source for each code" {
-    set text [trim::readingControl {0 16 31} 3.3]
+    set text [join [trim::sweepLines {0 15 31} 3.3] \n]
     lmap bit {0 1 2 3 4} {regexp -all -line "^alter vtrim$bit dc = (0|3.3)\$" $text}
 } {3 3 3 3 3}
-check "code 16 sets only the top bit" {
-    set text [trim::readingControl {16} 3.3]
-    list [regexp -all {alter vtrim\d dc = 3.3} $text] [regexp {alter vtrim4 dc = 3.3} $text]
-} {1 1}
-check "code 1 sets only the bottom bit" {
-    set text [trim::readingControl {1} 3.3]
-    list [regexp -all {alter vtrim\d dc = 3.3} $text] [regexp {alter vtrim0 dc = 3.3} $text]
-} {1 1}
+check "sweep code 11 sets bits 0, 1 and 3" {
+    set text [join [trim::sweepLines {11} 3.3] \n]
+    lmap bit {0 1 2 3 4} {regexp -line "^alter vtrim$bit dc = 3.3\$" $text}
+} {1 1 0 1 0}
 check "each code echoes its reading after its op" {
     regexp {alter vtrim4 dc = 0\nop\nlet current = i\(vsense\)\necho "result isense_7 = \$&current"} \
-        [trim::readingControl {31 7} 3.3]
+        [join [trim::sweepLines {31 7} 3.3] \n]
 } 1
-check "reading deck has a title and an end" {
-    set text [trim::readingDeck "sikbias trim sweep" ".lib m.lib tt" cells.spice top.spice loads.spice {5} 3.3]
-    list [lindex [split $text \n] 0] [lindex [split $text \n] end]
-} {{* sikbias trim sweep} .end}
-checkError "reading code 32 fails" {trim::readingControl {3 32} 3.3} "*'32' is outside 0 to 31*"
-checkError "reading code -1 fails" {trim::readingControl {-1} 3.3} "*'-1' is outside*"
-checkError "reading a code that is not a number fails" {trim::readingControl {x} 3.3} "*'x' is outside*"
-checkError "reading no codes fails" {trim::readingControl {} 3.3} "*no codes*"
+checkError "sweeping code 32 fails" {trim::sweepLines {3 32} 3.3} "*'32' is outside 0 to 31*"
+checkError "sweeping no codes fails" {trim::sweepLines {} 3.3} "*no codes*"
 
 # Production search
 proc listReader {currents code} {
