@@ -105,7 +105,7 @@ The run with the super source follower (`make rf-drive` in a clean clone of comm
 
 **Servo margin with the first buffer.** A buffer with 1 pF of Miller capacitance and a 10/2 um pair cut the servo margin from 69 to 52 degrees at tt, because its output impedance near the 1.3 MHz crossover fed back into the loop through XREF. A 0.3 pF, 20/1 um buffer (unity gain near 19 MHz) gives 65 degrees. A 20 pF decoupling capacitor on XREF was tried and gave 52 degrees, because the buffer then rang near 1.7 MHz. The buffer alone has 59 to 68 degrees of margin (`make block BENCH=benches/blocks/replica_buffer.sp CORNER=CORNER`).
 
-**Loop operating point in low mode at fast.** With the buffer loop nested in the servo loop, gmin and source stepping failed. A `.nodeset` of X and XREF at 1.19 V in the loop bench lets it through, and the solution has X 0.6 mV above XREF and IREF within 11.1% of target, as before.
+**Loop operating point in low mode at fast.** With the buffer loop nested in the servo loop, gmin and source stepping failed. A `.nodeset` of X and XREF at 1.19 V in the loop bench let it through, and the solution had X 0.6 mV above XREF and IREF within 11.1% of target, as before. The loop bench now takes its nodesets from a settled supply ramp instead.
 
 **A rerun's vectors.** After `alterparam` and a second `tran` in the macro bench, the first run's vectors belong to its own plot. They are read as `{$first_plot}.NAME`.
 
@@ -258,7 +258,18 @@ The table below is from `JOBS=7 make crossings` on commit 88b5880, where the hot
 | loop crossover, no row | MHz | 0.902 to 0.911 | 1.29 to 1.35 | 1.82 to 2.15 | 1.25 to 1.33 | 0.92 to 0.929 | 0.397 to 0.402 |
 | mode delay, both edges, no row | us | 0.191 to 1.44 | 0.113 to 0.621 | 0.156 to 0.997 | 0.106 to 0.686 | 0.207 to 1.29 | 0.139 to 0.986 |
 
-Every row that is judged at the crossings meets its limit wherever it was measured, and the rows held at tt alone (the unit error at code 16 and the supply current) are printed for reference. The loop and zbl benches found no operating point at ff with 85 C and 3.0 V, with bcs and with wcs passives, so their cells there hold the 3.6 V runs alone (read from the run logs, because `signoff sim` leaves a row that some run could not measure out of values.csv: the hot group's loop and zbl cells in the table are taken from `build/crossings/hot/spec/loop/*/run.log` and `zbl/*/run.log`). The macro's transients at those two crossings work, and the operating point of the two AC decks stays open in the pending list. Its attempts, each on a copy of the loop run deck at ff with bcs passives, 85 C, 3.0 V (`ngspice -b`): the deck without the base-line nodesets, as it was before they were added for the cold case below; nodesets at the -40 C levels (BL 0.88 V, gate 1.7 V); nodesets at estimated 85 C levels (BL 0.66 V, gate 1.45 V); and an `.optran` supply ramp of 20 us to 40 us. Each failed in gmin stepping, source stepping and the transient operating point, with a NaN in the self-heating of a core npn13G2 (`The temperature limiting function received NaN`).
+Every row that is judged at the crossings meets its limit wherever it was measured, and the rows held at tt alone (the unit error at code 16 and the supply current) are printed for reference. In this run the loop and zbl benches found no operating point at ff with 85 C and 3.0 V, with bcs and with wcs passives, so their cells there hold the 3.6 V runs alone (read from the run logs, because `signoff sim` leaves a row that some run could not measure out of values.csv). The attempts on that operating point, each on a copy of the loop run deck at ff with bcs passives, 85 C, 3.0 V (`ngspice -b`), were the deck without the base-line nodesets, nodesets at the -40 C levels (BL 0.88 V, gate 1.7 V), nodesets at estimated 85 C levels (BL 0.66 V, gate 1.45 V), and an `.optran` supply ramp of 20 us to 40 us. Each failed in gmin stepping, source stepping and the transient operating point, with a NaN in the self-heating of a core npn13G2 (`The temperature limiting function received NaN`). A supply ramp to a flat state in a run of its own then found the op, and the benches now take it that way (see "Operating points from the settled state").
+
+The two crossings were run again with the loop and zbl benches from the settled state, the extracted servo_amp in the macro (`signoff sim -j 2 signoff/crossings/sikbias_crossings.toml loop zbl --corner ff_bcs_hot,ff_wcs_hot --at temp=85 --at vdd=3.0`, commit c7e1939). Each op matched its ramp's end on BL and on X to the 1 uV to which wrnodev writes the state.
+
+| Figure at 85 C, 3.0 V | ff, bcs | ff, wcs |
+|---|---|---|
+| servo margin, high and low mode | 66.8 and 66.3 deg | 81.9 and 81.8 deg |
+| crossover, high and low mode | 1.33 and 1.28 MHz | 0.381 and 0.377 MHz |
+| base-line impedance, largest to 5 MHz | 2.77 ohm | 3.32 ohm |
+| IREF error at the op | +10.95% | -9.51% |
+
+The loop bench took 507 s and 406 s and the zbl bench 247 s and 201 s there (ff with bcs passives, then with wcs), most of it in the source stepping of each Newton op from the nodesets. `scripts/crossings.tcl` now also reads the loop's crossover from the command bench's `command.log`, and it was not run whole here.
 
 The least servo margin is 56.2 degrees at ss with bcs passives, -40 C, 3.0 V. The loop's crossover runs from 0.40 MHz (ff with wcs passives, 85 C) to 2.15 MHz (ss with bcs passives, -40 C) over the crossings; over the sign-off corners, in the CI run on commit f7fd311 with the schematic op-amp, it is 0.94 MHz (slow) to 1.43 MHz (fast), and 2.38 to 2.44 MHz at fast moved to -40 C (`servo_pm_cold_fast`), the greatest anywhere. settle_mode is at most 1.93 us (ss with wcs passives, -40 C, 3.6 V, which is also the slow corner at 3.6 V), and the edges reach +12.6% and -14.1% (ss with bcs passives, -40 C, 3.6 V). The mode delay, from MODE's edge to half the final current of the units that switch, is 0.11 to 0.29 us when they turn off and 0.60 to 1.44 us when they turn on, the longest at ss with wcs passives, -40 C, 3.0 V.
 
@@ -270,7 +281,7 @@ Supply current, from the same runs (mA, least to greatest over both supply ends 
 
 The specification's 5 mA limit applies at tt, where the CI run on commit f7fd311 reads 4.95 mA; the current is PTAT by design and follows the untrimmed code-16 error, so it is highest hot with bcs passives.
 
-**Drawn op-amp in the macro.** These crossings runs simulated the extracted servo_amp in every macro bench. The whole CI run of that design (commit 83e819d, `bash .ci/run` in a clean clone with an empty HOME) failed: the trim bench's DC operating point at code 8 found no solution at the fast corner, at 27 C and -40 C, with a NaN in a core npn13G2's self-heating, and it took 36 minutes. On a copy of that reading deck (`ngspice -b`), gmin and source steps, reltol 1e-3, `.optran` first or as fallback, the extraction's floating-net resistors at 1e9 ohm or left out, and nodesets at the schematic op-amp's own solution all failed, and the old unit switch did not help either; the schematic op-amp alone let it through (97.51 uA). The macro benches take the schematic op-amp again, with its wire-load estimate, and the drawn op-amp is signed off alone (`signoff/servo_amp.toml`). The pending list keeps the extraction in the macro open.
+**Drawn op-amp in the macro.** These crossings runs simulated the extracted servo_amp in every macro bench. The whole CI run of that design (commit 83e819d, `bash .ci/run` in a clean clone with an empty HOME) failed: the trim bench's DC operating point at code 8 found no solution at the fast corner, at 27 C and -40 C, with a NaN in a core npn13G2's self-heating, and it took 36 minutes. On a copy of that reading deck (`ngspice -b`), gmin and source steps, reltol 1e-3, `.optran` first or as fallback, the extraction's floating-net resistors at 1e9 ohm or left out, and nodesets at the schematic op-amp's own solution all failed, and the old unit switch did not help either; the schematic op-amp alone let it through (97.51 uA). Since every trim reading is taken from the settled state of a ramp at its code, the macro benches simulate the extracted servo_amp again, and OPOUT has lost its wire-load estimate, whose wiring is in the extraction.
 
 The block decks of `benches/blocks/` stay for quick work on one block. Their crossings table, which the first crossings run made, is not repeated here: its reduced servo loop read 53.5 degrees at ss with bcs passives and -40 C, where the whole loop read 44.1 to 46.4 degrees (design review, case 30), so it did not stand in for the loop. The decks that build the array from array_core and twelve unit switches found no operating point until they were given `rshunt=1e12`, which the configuration gives the macro benches: the clamp path's enable and pre-charge nodes of an off switch float in DC (`make block BENCH=benches/blocks/servo_loop.sp CORNER=tt` reads 75.1 degrees and 1.05 MHz in both modes).
 
@@ -289,7 +300,7 @@ The block decks of `benches/blocks/` stay for quick work on one block. Their cro
 
 Attempt 2 holds the margin without narrowing the crossover band. Attempts 1, 3 and 4 aimed at a narrower band, and the one that narrowed it most (attempt 4) broke the settling rows, so the plan's crossover band stays open in the pending list. With the drawn op-amp the loop bench reads 56.1 degrees at fast moved to -40 C and 3.0 V (`servo_pm_cold_fast`, `signoff sim signoff/sikbias.toml loop --corner fast --at temp=-40 --at vdd=3.0,3.6`), and the crossings run (see "Crossings") gives the margins and crossovers of the loop with the drawn op-amp.
 
-**Operating point at ss with bcs passives, -40 C, 3.0 V.** The first crossings run of the whole macro found no operating point for the loop bench there: gmin stepping, source stepping and the transient operating point all failed, with a NaN in a core npn13G2's self-heating. More gmin and source steps (`gminsteps=200 srcsteps=200 itl1=500`) did not help, with or without new nodesets. Nodesets for the base line (0.88 V), the follower gate and the op-amp output (1.7 V), beside those for X and XREF, let it through (59.4 and 56.2 degrees in the two modes), and the loop deck now has them. The zbl deck's claim that its options are needed was checked by taking them out of two of its run decks at fast moved to -40 C: both then failed their operating point.
+**Operating point at ss with bcs passives, -40 C, 3.0 V.** The first crossings run of the whole macro found no operating point for the loop bench there: gmin stepping, source stepping and the transient operating point all failed, with a NaN in a core npn13G2's self-heating. More gmin and source steps (`gminsteps=200 srcsteps=200 itl1=500`) did not help, with or without new nodesets. Nodesets for the base line (0.88 V), the follower gate and the op-amp output (1.7 V), beside those for X and XREF, let it through (59.4 and 56.2 degrees in the two modes). These guesses are gone since the loop bench solves its op from nodesets at the settled state of a supply ramp (see "Operating points from the settled state"). The zbl deck's claim that its options are needed was checked by taking them out of two of its run decks at fast moved to -40 C: both then failed their operating point.
 
 ## Mode switch timing at the crossings
 
@@ -395,6 +406,33 @@ A VSS shield track beside each collector track was not used, because it would ad
 ## Trim readings
 
 The first tt run of the DC sweep of all 32 codes stopped with "ngspice printed no result isense_9". ngspice writes its notes on gmin stepping to stderr, and the bench sent stderr into the same log as the buffered stdout, so a note landed inside a result line. The bench now writes stderr to a log of its own (`NAME.stderr.log`), checks both logs for errors and reads the results from stdout alone.
+
+## Operating points from the settled state
+
+The loop, zbl, rf and trim benches no longer let the solver find their operating point from zero. Each operating point takes two ngspice runs, which `scripts/settle_lib.tcl` writes and checks for the command benches `scripts/loop.tcl`, `scripts/zbl.tcl`, `scripts/rf.tcl` and `scripts/trim.tcl`. Run 1 is the bench's own fixture as a supply-ramp transient: VCC rises in 0.5 us, VDD and every pin that follows it rise from zero after 2 us (over 10 us in the AC benches and 1 us in the trim readings), the run goes on to a flat state at 26 us (14 us in the trim readings) with steps of at most 25 ns, and it ends with `wrnodev`, which writes every node and HBT thermal node as `.ic` lines. Run 2 is the DC or AC deck, started from that state. Each bench prints the distance of its op from the ramp's end on the base line and on X (`op_shift_bl_mv`, `op_shift_x_mv`) and stops with an error past 1 mV. The nodesets of the loop deck are gone.
+
+The two kinds of run 2 differ, because the small-signal models that an `ac` takes from an op found by `optran` are wrong. On the loop bench at tt, high mode, with the op from `.include` of the state and `optran 0 0 0 STEP 10u 0`, the op matched the state to 1 uV, but the loop gain at 1 kHz read 525, 1023 and 855 for steps of 10 ns, 100 ns and 1 us, against 1132 from a Newton op, and the margin 81.7 degrees at the 10 ns step against 71.7 degrees. So the AC benches load the state as `.nodeset` lines at every node and solve the op by Newton with gmin and source stepping, and a transient op, which ngspice would otherwise try last, is limited to 2 ns and voids the run. The trim's DC readings keep the state as `.ic` and hold it 10 us with `optran 0 0 0 100n 10u 0`, because only node voltages and ISENSE are read there. A step of 10 ns gave the same op within 0.1 uV at tt and took twice as long (15 s against 7.6 s).
+
+The production search ramps at each code that it reads, and the distance check runs at every reading. The 32-code sweep starts from the ramp of code 16, which the search always reads first: the op at code 16 is checked against its ramp, and every other code is an op held 10 us from that state with the trim pins at the new code, at most fifteen steps of 1.56% away. That costs one ramp instead of 32. The unit current before trim at code 16 is taken from the end of that ramp where the corner's supply is the trim supply of 3.3 V, so a part whose code is not 16 no longer runs a transient for it. The verification transient now also gives the supply current of the trimmed part, averaged over the same windows as the unit currents (`idd_ma` in high mode and `idd_low_ma` in low mode), which the row `supply_current_mismatch` judges on 30 mismatch samples at tt.
+
+| Failure | Symptom | Cause | Fix |
+|---|---|---|---|
+| Ramp with 100 ns steps | "timestep too small" in run 1, rf bench in low mode at tt at 6.8 us (core HBT), and loop bench in low mode at tt moved to -40 C and 3.6 V at 1.7 us (servo_amp's clamp HBT) | the self-heating HBT model stalls at low current when the steps are long | VDD after VCC, as in the startup bench, and steps of at most 25 ns |
+| AC after `optran` | loop gain 525 where a Newton op gives 1132, tt | the small-signal models keep the transient op's last step | AC benches solve a Newton op from nodesets at the state |
+| Nodesets of the block levels alone (56 nodes) | no op at tt moved to -40 C and 3.6 V, and at ff with bcs passives, 85 C, 3.0 V (gmin and source stepping failed) | the NaN in the dummy HBTs' temperature limiting at the first iteration | nodesets at every node, thermal nodes included; at ff, bcs, 85 C, 3.0 V source stepping then finds the op (BL 0.803782 V, X 1.09013 V, as the ramp) |
+| DC sweep of the codes from the settled state | the sweep's first point failed with "Transient op failed, timestep too small" in a core HBT at tt | not found | one held op a code from the code-16 state |
+
+Wall times at tt on a machine shared with other work, one ngspice thread a run (`signoff sim signoff/sikbias.toml BENCH --corner tt`, commit c7e1939 for the new benches):
+
+| Bench at tt | Before | After |
+|---|---|---|
+| trim at 27 C, with the sweep (`--at temp=27 --samples 0`) | 121 s (commit dcbb7fc) | 445 s: 128 s for five readings, 285 s for the sweep, 28 s for the verification |
+| loop, both modes | 36 s (commit dcbb7fc) | 262 s, and 58 to 60 s at tt moved to -40 C |
+| zbl | 15 s (CI run on commit d8e8b65) | 128 s |
+
+A Newton op from the nodesets at tt passes through dynamic gmin stepping, because of the NaN at the first iteration, and takes about 35 s, and every `ac` solves its op again, so the loop bench solves six ops and the zbl bench three. One mismatch sample of the trim (search, verification and the units, no sweep) took 157 s (sample 1 of `signoff sim -j 1 signoff/sikbias.toml trim --corner tt --at temp=27 --samples 2`, commit c7e1939), against 53 s a sample (1576 s for 30) in the CI run on commit d8e8b65. Thirty samples then add about 3100 s of simulation, the AC benches about 1800 s over the three corners, and the nine nominal trim runs about 1600 s (five ramps each, and a sweep 200 s longer in the three at 27 C), so a whole CI run on 8 cores would take about 13 minutes more than the 26.9 minutes on commit f7fd311, past the 30 minutes it must stay within. This is an estimate from the times above; no whole CI run was made.
+
+That sample also read a supply current of 5.025 mA in high mode and 5.017 mA in low mode after trim to code 15, against the specification's 5 mA. At tt and code 16 without mismatch the trim bench reads 4.947 mA in high mode and 4.939 mA in low mode (`idd_ma`, `idd_low_ma`, `signoff sim signoff/sikbias.toml trim --corner tt --at temp=27 --samples 0`, commit c7e1939). The row `supply_current_mismatch` was not run at 30 samples and stands in the pending list.
 
 ## Model against the transistors
 
