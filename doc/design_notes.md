@@ -434,6 +434,23 @@ A Newton op from the nodesets at tt passes through dynamic gmin stepping, becaus
 
 That sample also read a supply current of 5.025 mA in high mode and 5.017 mA in low mode after trim to code 15, against the specification's 5 mA. At tt and code 16 without mismatch the trim bench reads 4.947 mA in high mode and 4.939 mA in low mode (`idd_ma`, `idd_low_ma`, `signoff sim signoff/sikbias.toml trim --corner tt --at temp=27 --samples 0`, commit c7e1939). The row `supply_current_mismatch` was not run at 30 samples and stands in the pending list.
 
+### Figures with the extracted op-amp
+
+The benches that this change touches were run once each at the sign-off corners on commit c7e1939, with the extracted servo_amp and array_core (`signoff sim signoff/sikbias.toml BENCH --corner CORNER`, the trim with `--at temp=27 --samples 0`). Every op lay on its ramp's end to the 1 uV that wrnodev writes. The CI run on commit f7fd311, with the schematic op-amp, is given for comparison.
+
+| Figure | tt | slow | fast | CI run on commit f7fd311 |
+|---|---|---|---|---|
+| servo margin, high and low mode | 71.7 and 71.2 deg | 72.5 and 72.0 deg | 66.7 and 66.3 deg | 68.3 deg least, at fast |
+| the same at -40 C, 3.0 and 3.6 V | 64.1 to 65.1 deg | 72.0 to 72.5 deg | 56.0 to 57.5 deg | 55.6 deg least, fast at -40 C, 3.0 V |
+| servo crossover | 1.00 to 1.01 MHz | 0.90 MHz | 1.29 to 1.35 MHz | 0.94 to 1.43 MHz |
+| base-line impedance, largest to 5 MHz | 3.12 ohm | 3.93 ohm | 2.69 ohm | 4.06 ohm greatest, at slow |
+| code chosen by the trim | 16 | 22 | 9 | 16, 22 and 9 |
+| mean unit current after trim at 27 C, high and low mode | 1.00015 and 1.00026 mA | 0.99183 and 0.99190 mA | 0.99207 and 0.99224 mA | 0.992 mA least, at slow |
+| error before trim, code 16 | +0.015% | -9.31% | +11.31% | -9.3% to +11.3% |
+| supply current after trim, high and low mode, 3.3 V | 4.947 and 4.939 mA | 4.926 and 4.910 mA | 4.899 and 4.896 mA | 4.95 mA at tt (macro) |
+
+The macro bench at tt (`signoff sim -j 1 signoff/sikbias.toml macro --corner tt`) gives a unit error of +0.015% to +0.026%, the modes 0.011% apart, settling 0.52 us after the supply ramp and 1.29 us after a mode change, a supply current of 4.947 mA, and edges within +5.9% and -6.8%, and -11.4% at -40 C, 3.6 V.
+
 ## Model against the transistors
 
 The `model` bench characterises the blocks alone at each corner (the reference, ladder and mirror over every code, temperature and supply, the array with its switches and RF couplings over the base line in each mode, the follower at the working base line, and the servo op-amp at that gate level), writes the model's parameters, then steps all 32 codes in one 72 us transient a mode on the whole macro and runs the model in Icarus at the same codes. The largest per-unit error was 0.234% at tt, 0.242% at slow and 0.391% at fast, at code 0 or 31 (`signoff sim signoff/sikbias.toml model --corner CORNER`, on schematics, about 110 s of wall time a corner). The residue follows the code, because the model holds the mirror and unit ratios at their code-16 values. The whole CI run (`bash .ci/run` in a clean clone on commit f2d919f) gave 0.234%, 0.240% and 0.391% on the extracted core.
