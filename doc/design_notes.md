@@ -447,6 +447,7 @@ The benches that this change touches were run once each at the sign-off corners 
 | code chosen by the trim | 16 | 22 | 9 | 16, 22 and 9 |
 | mean unit current after trim at 27 C, high and low mode | 1.00015 and 1.00026 mA | 0.99183 and 0.99190 mA | 0.99207 and 0.99224 mA | 0.992 mA least, at slow |
 | error before trim, code 16 | +0.015% | -9.31% | +11.31% | -9.3% to +11.3% |
+| RFIN conductance in the band, high and low mode | 1.75 to 2.02 and 1.08 to 1.20 mS | 2.09 to 2.39 and 1.20 to 1.32 mS | 1.40 to 1.63 and 0.96 to 1.07 mS | the same |
 | supply current after trim, high and low mode, 3.3 V | 4.947 and 4.939 mA | 4.926 and 4.910 mA | 4.899 and 4.896 mA | 4.95 mA at tt (macro) |
 
 The macro bench at tt (`signoff sim -j 1 signoff/sikbias.toml macro --corner tt`) gives a unit error of +0.015% to +0.026%, the modes 0.011% apart, settling 0.52 us after the supply ramp and 1.29 us after a mode change, a supply current of 4.947 mA, and edges within +5.9% and -6.8%, and -11.4% at -40 C, 3.6 V.
