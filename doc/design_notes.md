@@ -450,7 +450,7 @@ The benches that this change touches were run once each at the sign-off corners 
 | RFIN conductance in the band, high and low mode | 1.75 to 2.02 and 1.08 to 1.20 mS | 2.09 to 2.39 and 1.20 to 1.32 mS | 1.40 to 1.63 and 0.96 to 1.07 mS | the same |
 | supply current after trim, high and low mode, 3.3 V | 4.947 and 4.939 mA | 4.926 and 4.910 mA | 4.899 and 4.896 mA | 4.95 mA at tt (macro) |
 
-The macro bench at tt (`signoff sim -j 1 signoff/sikbias.toml macro --corner tt`) gives a unit error of +0.015% to +0.026%, the modes 0.011% apart, settling 0.52 us after the supply ramp and 1.29 us after a mode change, a supply current of 4.947 mA, and edges within +5.9% and -6.8%, and -11.4% at -40 C, 3.6 V.
+The macro bench at tt (`signoff sim -j 1 signoff/sikbias.toml macro --corner tt`) gives a unit error of +0.015% to +0.026%, the modes 0.011% apart, settling 0.52 us after the supply ramp and 1.29 us after a mode change, a supply current of 4.947 mA, and edges within +5.9% and -6.8%, and -11.4% at -40 C, 3.6 V. At slow and fast (`signoff sim -j 1 signoff/sikbias.toml macro --corner slow,fast`, stopped before its two runs at fast moved to 85 C) the unit error is -9.09% and +10.92%, the modes within 0.040%, settling after the supply ramp 2.42 us at slow, settling after a mode change 1.88 us at slow and 1.93 us at slow moved to 3.6 V, the supply current 3.49 and 6.53 mA, and the edges at fast moved to -40 C reach +14.1% and -15.0% (3.6 V). The CI run on commit f7fd311 gave 2.25 us, 1.87 us, +14.1% and -15.0%.
 
 ## Model against the transistors
 
