@@ -421,7 +421,7 @@ The loop, zbl, rf and trim benches no longer let the solver find their operating
 
 The two kinds of run 2 differ, because the small-signal models that an `ac` takes from an op found by `optran` are wrong. On the loop bench at tt, high mode, with the op from `.include` of the state and `optran 0 0 0 STEP 10u 0`, the op matched the state to 1 uV, but the loop gain at 1 kHz read 525, 1023 and 855 for steps of 10 ns, 100 ns and 1 us, against 1132 from a Newton op, and the margin 81.7 degrees at the 10 ns step against 71.7 degrees. So the AC benches load the state as `.nodeset` lines at every node and solve the op by Newton with gmin and source stepping, and a transient op, which ngspice would otherwise try last, is limited to 2 ns and voids the run. The trim's DC readings keep the state as `.ic` and hold it 10 us with `optran 0 0 0 100n 10u 0`, because only node voltages and ISENSE are read there. A step of 10 ns gave the same op within 0.1 uV at tt and took twice as long (15 s against 7.6 s).
 
-The production search ramps at each code that it reads, and the distance check runs at every reading. The 32-code sweep starts from the ramp of code 16, which the search always reads first: the op at code 16 is checked against its ramp, and every other code is an op held 10 us from that state with the trim pins at the new code, at most fifteen steps of 1.56% away. That costs one ramp instead of 32. The unit current before trim at code 16 is taken from the end of that ramp where the corner's supply is the trim supply of 3.3 V, so a part whose code is not 16 no longer runs a transient for it. The verification transient now also gives the supply current of the trimmed part, averaged over the same windows as the unit currents (`idd_ma` in high mode and `idd_low_ma` in low mode), which the row `supply_current_mismatch` judges on 30 mismatch samples at tt.
+The production search ramps once, at code 16, which it always reads first, and checks that op against the ramp's end. Every later reading is an op held 10 us from that state with the trim pins at its own code. On commit c7e1939 the search ramped at every code it read, and at tt those readings (codes 8, 12, 14, 15 and 16) agreed with the held ops of the sweep to the six digits that ngspice prints (`signoff sim signoff/sikbias.toml trim --corner tt --at temp=27 --samples 0`). With one ramp a part, a mismatch sample at tt took 86 and 93 s, against 157 s with a ramp a reading, and the nominal run at 27 C with the sweep 366 s (`signoff sim -j 3 signoff/sikbias.toml trim --corner tt --at temp=27 --samples 2`, on the commit that made the change). The 32-code sweep starts from the ramp of code 16, which the search always reads first: the op at code 16 is checked against its ramp, and every other code is an op held 10 us from that state with the trim pins at the new code, at most fifteen steps of 1.56% away. That costs one ramp instead of 32. The unit current before trim at code 16 is taken from the end of that ramp where the corner's supply is the trim supply of 3.3 V, so a part whose code is not 16 no longer runs a transient for it. The verification transient now also gives the supply current of the trimmed part, averaged over the same windows as the unit currents (`idd_ma` in high mode and `idd_low_ma` in low mode), which the row `supply_current_mismatch` judges on 30 mismatch samples at tt.
 
 | Failure | Symptom | Cause | Fix |
 |---|---|---|---|
