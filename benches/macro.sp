@@ -33,7 +33,7 @@ btemp tk 0 v=temper+273.15
 
 .options method=gear reltol=1e-4
 .control
-save i(vc0) i(vc1) i(vc2) i(vc3) i(vc4) i(vc5) i(vc6) i(vc7) i(vc8) i(vc9) i(vcr) i(vdd) v(coll) v(tk) i(vsense) v(vdd) v(mode)
+save i(vc0) i(vc1) i(vc2) i(vc3) i(vc4) i(vc5) i(vc6) i(vc7) i(vc8) i(vc9) i(vcr) i(vdd) i(vcoll) v(coll) v(tk) i(vsense) v(vdd) v(mode)
 tran 10n 40u
 
 * Unit currents
@@ -53,10 +53,18 @@ meas tran high_a avg ion from=19u to=19.9u
 meas tran low_a avg ilow from=29u to=29.9u
 meas tran high_b avg ion from=39u to=39.9u
 meas tran supply_a avg i(vdd) from=19u to=19.9u
+meas tran supply_low avg i(vdd) from=29u to=29.9u
+meas tran array_high avg i(vcoll) from=19u to=19.9u
+meas tran array_low avg i(vcoll) from=29u to=29.9u
 let error_high = (high_a/target - 1)*100
 let error_low = (low_a/target - 1)*100
 let delta = (low_a/high_a - 1)*100
 let idd = -supply_a*1000
+let idd_low = -supply_low*1000
+let icc_high = array_high*1000
+let icc_low = array_low*1000
+let unit_high = high_a*1000
+let unit_low = low_a*1000
 
 * Off units in low mode
 let off_max = 0
@@ -85,8 +93,8 @@ let win_edges = (time ge 19.9u)
 let vce_peak = vecmax(v(coll) * win_edges)
 
 * Report
-echo "unit_high_ma = $&high_a"
-echo "unit_low_ma = $&low_a"
+echo "unit_high_ma = $&unit_high"
+echo "unit_low_ma = $&unit_low"
 echo "unit_error_pct = $&error_high"
 echo "unit_error_pct = $&error_low"
 echo "mode_delta_pct = $&delta"
@@ -94,6 +102,10 @@ echo "settle_ramp_us = $&settle_ramp"
 echo "settle_mode_us = $&settle_down"
 echo "settle_mode_us = $&settle_up"
 echo "idd_ma = $&idd"
+echo "idd_high_ma = $&idd"
+echo "idd_low_ma = $&idd_low"
+echo "icc_high_ma = $&icc_high"
+echo "icc_low_ma = $&icc_low"
 echo "off_unit_ua = $&off_ua"
 echo "vce_peak_v = $&vce_peak"
 

@@ -46,7 +46,7 @@ xcouple9 RFIN B9 VSS rf_couple
 * Replica target, servo op-amp, base-line follower and the switches' gate bias
 * Keep these instances after the array, because mismatch is drawn in instance order and a change of their device count would otherwise redraw the array
 xload VDD VSS IAMP COLLSENSE X XREF XREF FEED PC FEED_D replica_load
-xfollower VDD VSS GATE BL IFOL follower
+xfollower VDD VSS GATE BL IFOL MODE follower
 xamp VDD VSS X XREF OPOUT IAMP servo_amp
 xswbias VDD VSS PG PB NB NC switch_bias
 

@@ -17,7 +17,7 @@ xamp vdd 0 x vcc out iamp servo_amp
 lhold out gate 1e6
 chold gate 0 1
 vfollower vdd vddfollower 0
-xfollower vddfollower 0 gate bl ifollower follower
+xfollower vddfollower 0 gate bl ifollower mode follower
 iprobe 0 bl dc 0 ac 1
 
 * Build the array from its schematic, with R_X from X to VCC

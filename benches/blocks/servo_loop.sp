@@ -18,7 +18,7 @@ xamp vddamp 0 x vcc out iamp servo_amp
 vinject gate out dc 0 ac 0
 iinject 0 gate dc 0 ac 0
 vfollower vdd vddfollower 0
-xfollower vddfollower 0 gate bl ifollower follower
+xfollower vddfollower 0 gate bl ifollower vdd follower
 iprobe 0 bl dc 0 ac 0
 
 * Build the array from its schematic, with R_X from X to VCC

@@ -14,7 +14,7 @@ bfeed vdd x i=2m*late()
 
 * Close the loop through the follower
 xamp vdd 0 x vcc gate iamp servo_amp
-xfollower vdd 0 gate bl ifollower follower
+xfollower vdd 0 gate bl ifollower vdd follower
 
 * Build the array from its schematic, with R_X from X to VCC
 xrx x vcc 0 rppd w=8e-6 l=3.42e-6 m=1 b=0

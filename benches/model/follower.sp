@@ -3,7 +3,8 @@
 vdd vdd 0 {vdd}
 ibias vdd ibias {ifol_bias}
 vgate gate 0 1.8
-xfollower vdd 0 gate bl ibias follower
+* Characterise the follower in high mode
+xfollower vdd 0 gate bl ibias vdd follower
 
 * Base line load, the array's base current
 ibase bl 0 {base_current}
