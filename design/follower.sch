@@ -37,17 +37,17 @@ C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 820 -170 0 1 {name=l15 lab=D}
 C {lab_pin.sym} 820 -200 0 1 {name=l16 lab=VDD}
 T {A few uA that hold MP2 off until IBIAS arrives. Without it D floated low on the 1 us ramp at fast, BL rose to 2 V and the units peaked at 2.9 mA} 860 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -500 0 0 {name=MN11 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -500 0 0 {name=MN11 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 1 {name=l17 lab=CB}
 C {lab_pin.sym} 1180 -500 0 0 {name=l18 lab=IBIAS}
 C {lab_pin.sym} 1220 -470 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1220 -500 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -500 0 0 {name=MP8 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -500 0 0 {name=MP8 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -530 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1580 -500 0 0 {name=l22 lab=CB}
 C {lab_pin.sym} 1620 -470 0 1 {name=l23 lab=CB}
 C {lab_pin.sym} 1620 -500 0 1 {name=l24 lab=VDD}
-T {Cascode gate a weakly inverted PMOS Vgs below VDD, at 1 uA, so MN1 keeps 0.3 V or more across it at 3.0 V. With 2/1 um at 2.5 uA MN1 had 0.12 V and the base line read 8.1 ohm at slow, 85 C, 3.0 V} 1200 -600 0 0 0.2 0.2 {}
+T {Cascode gate about one PMOS Vgs below VDD at 2.5 uA, so MN1 keeps 0.12 V or more across it, the least at slow, 85 C, 3.0 V} 1200 -600 0 0 0.2 0.2 {}
 T {Reference, 10 uA from IBIAS} -40 100 0 0 0.3 0.3 {}
 T {Four repeated devices, so the sink and the feed share an average of four mismatch draws} -40 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MN2_1 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
