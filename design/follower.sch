@@ -30,7 +30,7 @@ C {lab_pin.sym} 420 -230 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=D}
 C {lab_pin.sym} 420 -170 0 1 {name=l11 lab=BL}
 C {lab_pin.sym} 420 -200 0 1 {name=l12 lab=VDD}
-T {Carries the sink current less MN1's, 0.3 mA in high mode and 0.05 mA in low mode; its gate, about 2 pF, is D's only capacitance and sets the local loop} 460 -250 0 0 0.2 0.2 {}
+T {Carries the sink current less MN1's, 0.3 mA in high mode and 0.05 mA in low mode; its gate, about 1 pF, is nearly all of D's capacitance and sets the local loop} 460 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MP4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=VSS}

@@ -317,6 +317,83 @@ The switch gates now ramp at a rate set by current, not by a long channel. A new
 
 With the diode the off-going base falls at a set rate from about 0.6 us after MODE, and the bases are down by about 1.4 us, so their coupling through RFIN is over before 2 us. The run of attempt 2 at tt, slow and fast, each moved to -40 C and 85 C at 3.0 and 3.6 V (24 runs with both choke values, `signoff sim -j 7 signoff/sikbias.toml macro --corner tt,slow,fast --at temp=-40,85 --at vdd=3.0,3.6`), gave settle_mode of 0.93 to 1.93 us, the greatest at slow, -40 C, 3.6 V, and units 0 and 1 within +14.1% and -15.0% through the edges, the greatest at fast, -40 C, 3.6 V. The switch block bench at tt reads a collector-current rise of 178 ns and a fall of 123 ns, above the 20 ns floor (`make block BENCH=benches/blocks/switch_unit.sp CORNER=tt`).
 
+## Mode re-toggle
+
+**Snap of RFIN when MODE returns during a fall (design review, case 35).** With MODE dropped and raised again about 1 us later, unit 0 peaked at +32.7% (3.0 V) and +32.9% (3.6 V) at ff with bcs passives, -40 C and code 9 (`signoff sim -j 2 signoff/sikbias.toml toggle --corner fast --at temp=-40 --at vdd=3.0,3.6 --at code=9`, the new re-toggle bench on the design of commit dcbb7fc). The eight off-going bases fall at the clamp's set rate, and their displacement current through the 0.5 pF couplings holds RFIN about 20 mV below VSS on its 5 kOhm return. When MODE returned, ENB opened MN8 in the clamp path within nanoseconds, the fall stopped at once and RFIN snapped back into the bases of units 0 and 1. The clamp now lets go at a set rate. MN11 sits on T directly, MN8 has become a switch that parts the clamp diode MN14 from the clamp gate when MODE returns, and the clamp gate then falls through a 0.15 uA release sink (MN12, 0.5/4 um), so the clamp current dies away over about 100 ns. MN6, which holds the clamp gate down while SERIES is up, sinks through the same release sink, so a rising series gate can't collapse the clamp gate either. While the series gate ramps up to where it takes T, the clamp current has mostly gone, and the base turns from falling to rising without a step.
+
+The re-toggle bench (`benches/toggle.sp`, bench `toggle`) ramps the supply as the macro bench does, then drops MODE at 20, 26, 32 and 38 us and raises it again after 0.5, 1.0, 1.5 and 2.0 us. It prints, for each drop and for units 0 and 1, the largest and least current against the high-mode value that unit settles to before the next drop (`toggle_peak_pct`, `toggle_dip_pct`), and the peak of COLL (`coll_peak_v`). The rows `toggle_peak`, `toggle_dip` and `toggle_coll` hold them at fast moved to -40 C, at both supply ends and at codes 9 and 16. The attempts below ran on copies of the bench's run deck at fast moved to -40 C, 3.6 V and code 9, with the cell edited (`ngspice -b`); the macro figures come from copies of the macro bench's run deck at slow moved to 3.6 V.
+
+| Attempt | What was changed | Units 0 and 1 through the re-toggles | Side effect |
+|---|---|---|---|
+| before | MN8 (gate ENB) in series with the clamp | +32.9% at 1.0 us | |
+| 1 | MN11 on T, MN8 as the diode's switch, MN6 into the release sink, release sink 0.5/8 um (0.06 uA) | +13.3% at 1.0 us, +23.2% at 0.5 us | the series switch took T while the clamp still sank 40% of its current, so the base turned from falling to rising within 50 ns |
+| 2 | as 1, with the series pull-up held by a NAND of EN and a detector of the clamp gate until the clamp had let go, release sink 0.5/4 um | +14.2% and -14.1% | settle_mode after MODE rises 2.31 us (was 1.77 us), because every turn-on waited for the release; with a 1/4 um sink the run stopped at 33.8 us with "timestep too small" in servo_amp's Q1 |
+| 3 | as 1, release sink 0.5/4 um (0.15 uA) | +16.3% and -14.1% | settle_mode 1.67 and 1.71 us |
+| 4 | as 3, with the series ramp of the next section (built) | +17.2% and -17.2% | settle_mode 1.54 and 1.48 us |
+
+On the built design (commit e66fda1, whose devices are those of the final commit ab4b279, `signoff sim -j 3 signoff/sikbias.toml toggle --corner fast --at temp=-40 --at vdd=3.0,3.6 --at code=9,16 --samples 0`), units 0 and 1 stay within +17.1% and -17.1% at code 9 and within +20.1% and -18.2% at code 16, the largest at 3.6 V, and COLL peaks at 1.19 V. At tt and at slow, each moved to -40 C at both supply ends, the bench read at most +17.4% and -14.0% (`signoff sim -j 3 signoff/sikbias.toml toggle --corner tt,slow --samples 0` on commit e66fda1).
+
+**Stalled op-amp clamp HBT in the re-toggle bench.** The same run at tt moved to -40 C, 3.0 V and code 9 stopped at 26.0 us, at the second drop of MODE, with "timestep too small" in servo_amp's clamp HBT Q1, the stall of design review case 39. No row runs the bench there, and the other seven runs of that command went through. servo_amp is not changed here, so the case stays open.
+
+## Macro supply current
+
+**The follower's sink against the macro's power (design review, cases 36, 37 and 45).** The macro drew 4.95 mA from VDD in both modes, 2.53 mA of it in the follower's sink, which a single 5/1 um diode at 10 uA mirrored 253 times. The follower now runs MN1 at a fixed 0.2 mA from MP1 in both modes, behind a cascode MN10, and sinks 0.25 mA in low mode and 0.5 mA in high mode, so MP2 carries 0.05 mA and 0.3 mA. MODE reaches the follower through a static inverter on VDD, and a second, current-starved inverter ramps the gate of the sink switch MN6 at about 1 V/us into 0.3 pF. The reference is four repeated 5/1 um devices, and the feed's copy, the fixed sink (five devices of 20 fingers of 5/1 um) and the switched sink (five more) are mirrored from it. MN1 is a quarter of its old width (25 x 10/0.45 um), which lowers the capacitance on D, and the 5 pF on D is gone, because MP2's own gate (about 1 pF) already sets the local loop.
+
+Every attempt on the base line ran on copies of the zbl run deck at fast moved to -40 C and 3.6 V (`ngspice -b`), and each edge figure on copies of the macro run deck there.
+
+| Attempt | What was changed | Base-line impedance | Side effect |
+|---|---|---|---|
+| 1 | feed 0.15 mA, sink 0.2 and 0.45 mA, MN1 and MP2 as before (100 x 10/0.45 um), 5 pF, 1.3 pF and 0.6 pF on D | 22.4, 16.8 and 15.7 ohm | |
+| 2 | feed 0.2 mA, sink 0.25 and 0.5 mA, sink devices of one 100 um finger | 11.7 ohm (0.6 pF) | the sink read 20% under its ratio to the 5 um reference, so fingers of 5 um |
+| 3 | as 2 with fingers, MP2 200 or 50 instances, MN1 50 or 25, capacitor down to 0.04 pF | 8.1 to 11.5 ohm; MN1 25 and MP2 100: 8.5 ohm (8.3 ohm at slow) | 0.2 and 0.6 pF on D gave 8.2 and 8.6 ohm and the same local peak of 267 ohm near 280 MHz, so the capacitor was left out |
+| 4 | as 3, MN6 driven from a plain inverter | | edges +73.1% and -38.3%: cut at once, the sink lifted BL by 55 mV and kicked the reference by -39 mV |
+| 5 | as 4, MN6's gate ramped by about 0.3 uA into 0.3 pF | | edges +14.1% and -19.5%, but settle_mode after MODE falls 2.91 us |
+| 6 | as 5, with the cascode MN10 on MN1 (built) | 4.6 ohm, 5.6 ohm at slow | edges +15.5% and -18.6%, settle_mode 1.06 and 0.91 us |
+| 7 | as 6, cascode gate raised by 0.29 V (MP8 10/1 um at 1 uA, commit 2dfea4a) | 4.3 ohm at slow moved to 85 C and 3.0 V (8.1 ohm with 6) | the re-toggle bench at fast moved to -40 C and 3.0 V (codes 9 and 16) and the macro bench at ff with wcs passives, -40 C, 3.0 V stopped at a MODE fall (see below); taken out again (commit ab4b279) |
+
+**Late settling from MN1's drain.** In attempt 5 units 0 and 1 rose by 4.4% about 2.8 us after MODE fell. D steps by 0.35 V between the modes, as MP2's share changes, and MN1's drain-induced shift moved its Vgs by 10 mV, which the servo loop removed over the next microsecond. The cascode MN10 holds MN1's drain, so MN1's Vgs no longer follows MODE, and it also halved the base-line impedance, which MN1's output conductance had been limiting. **Cascode headroom.** With the cascode gate one 2/1 um PMOS Vgs at 2.5 uA below VDD, MN1 keeps only 0.12 V at slow moved to 85 C and 3.0 V, and the base line reads 8.1 ohm there, the greatest anywhere. A 10/1 um PMOS at 1 uA raised the gate by 0.29 V and the base line to 4.3 ohm (attempt 7), but it was taken out again. **Stall at a MODE edge, cold, 3.0 V.** With attempt 7, three runs stopped about 0.5 ns into a MODE fall with "timestep too small" in servo_amp's clamp HBT Q1, the stall of design review case 39: the re-toggle bench at fast moved to -40 C and 3.0 V at codes 9 and 16, and the choke rerun of the macro bench at ff with wcs passives, -40 C, 3.0 V. The same runs had gone through with the lower cascode gate. On copies of the failing run decks (`ngspice -b`), a vntol of 10 uV or a largest step of 10 ns still stopped at the same instant; 0.15 pF from the cascode gate to VDD let two of the three through but not code 16; the lower cascode gate let all three through, and so did the unit switch's MN10 at 4/2 um for code 9. The stall lies in the op-amp's clamp stack, which this change does not touch, so the lower gate is built and case 39 stays open.
+
+On the built design (commit e66fda1, the devices of commit ab4b279), with `signoff sim -j 3 signoff/sikbias.toml macro --corner tt,slow,fast --at rchoke=8.2 --samples 0` (which also runs each corner at -40 and 85 C and both supply ends), the macro's own currents at code 16 are:
+
+| Current | tt | slow | fast |
+|---|---|---|---|
+| VDD, high mode (`idd_high_ma`, `idd_ma`) | 2.908 mA | 2.054 mA | 3.842 mA |
+| VDD, low mode (`idd_low_ma`) | 2.644 mA | 1.868 mA | 3.497 mA |
+| VCC, array, high mode (`icc_high_ma`) | 10.00 mA | 7.06 mA | 13.23 mA |
+| VCC, array, low mode (`icc_low_ma`) | 2.00 mA | 1.41 mA | 2.65 mA |
+
+The base line reads 4.10, 5.61 and 3.75 ohm at tt, slow and fast, 4.58 to 4.69 ohm at fast moved to -40 C and 4.18 to 8.11 ohm at slow moved to 85 C, where it was 2.80 to 4.06 ohm before (`signoff sim -j 3 signoff/sikbias.toml loop zbl --corner tt,slow,fast --samples 0`, and the same with `--corner fast --at temp=-40` and with `--corner slow --at temp=85`, each `--at vdd=3.0,3.6`, on commit e66fda1). The servo margin is at least 74.4, 75.4 and 69.2 degrees at tt, slow and fast, 56.9 degrees at fast moved to -40 C (`servo_pm_cold_fast`, 55.6 degrees in the CI run on commit f7fd311) and 83.6 degrees at slow moved to 85 C. The edges of units 0 and 1 reach +16.7% and -18.6%, both at fast moved to -40 C.
+
+At tt the macro takes 9.60 mW in high mode and 8.73 mW in low mode at 3.3 V, against the stage's 12.0 and 2.4 mW at 1.2 V, so the mode switch cuts the total from 21.6 to 11.1 mW (49%, was 34%). The low-mode figure has 56 uA to its 2.7 mA limit, of which the trim's half step takes about 21 uA; the sink's mismatch was not measured here. The replica's 2 mA feed is unchanged and is now 76% of the macro's low-mode current.
+
+The follower's new devices sit before xamp and xswbias in the netlist, so the mismatch draws of those two blocks have changed.
+
+## Mode-change settling margin
+
+**settle_mode near its limit at slow (design review, case 40).** settle_mode read 1.87 us at slow in the CI run on commit f7fd311 and 1.93 us at slow moved to 3.6 V (`signoff sim signoff/sikbias.toml macro --corner tt,slow` on commit dcbb7fc), against 2 us. After MODE falls, units 0 and 1 move while the eight off-going bases fall, through their couplings to RFIN, and the fall began only about 0.7 us after MODE. After MODE rises, the series ramp had to lift T from 0 to a Vbe at 0.66 V/us, and the units that turn on reached half their current 1.44 us after MODE. Three changes shorten both. MN6 now sinks through the release sink, so the clamp gate pre-charges as soon as the series gate is below VDD less a PMOS threshold and waits there until SERIES is low, instead of starting its pre-charge at 0.8 V. MN10 is twice as wide (8/2 um), so the series gate falls about thirteen times faster than it rises. MP5 is 1.25/2 um, so the series gate ramps 25% faster. The attempts ran on copies of the macro bench's run deck at slow moved to 3.6 V (`ngspice -b`):
+
+| Attempt | What was changed | settle_mode, MODE falling and rising | Edges at fast moved to -40 C, 3.6 V |
+|---|---|---|---|
+| before | | 1.93 and 1.77 us | +14.1% and -15.0% |
+| 1 | the clamp release of the section "Mode re-toggle" with a series interlock | 1.93 and 2.31 us | |
+| 2 | the clamp release without the interlock, MN6 into the release sink | 1.67 and 1.71 us | |
+| 3 | as 2, with MP5 1.25/2 um and MN10 8/2 um (built) | 1.54 and 1.48 us | +17.1% and -18.2% |
+
+On the built design, settle_mode is at most 1.08 us at tt, 1.58 us at slow (3.0 V) and 0.80 us at fast, 1.09 us at fast moved to -40 C and 1.35 us at slow moved to 85 C (`signoff sim -j 3 signoff/sikbias.toml macro --corner tt,slow,fast --at rchoke=8.2 --samples 0` on commit e66fda1, which runs each corner at -40 and 85 C and both supply ends as well). The row `settle_mode_mismatch` holds it at 2 us over ten mismatch samples at slow, where the samples read 1.45 to 1.80 us, the greatest on sample 10 after MODE falls (`signoff sim -j 3 signoff/sikbias.toml macro --corner slow --samples 10 --at rchoke=8.2 --at temp=-40 --at vdd=3.0` on commit ab4b279). The 20% margin that the review asks for holds at the corners and crossings without mismatch, and not on three of the ten draws, which read 1.69 to 1.80 us.
+
+## Crossings after the power and switch changes
+
+The macro, loop and zbl benches ran at the six crossings of `signoff/crossings/sikbias_crossings.toml` on commit ab4b279, each group at its temperature and both supply ends (`signoff sim -j 3 signoff/crossings/sikbias_crossings.toml macro --corner ss_wcs_cold,ss_bcs_cold,ff_wcs_cold --at temp=-40 --at vdd=3.0,3.6 --at rchoke=8.2 --samples 0`, the same for the hot group at 85 C, and `loop zbl` alike). The loop and zbl benches were not run at ff with bcs or wcs passives, 85 C, 3.0 V, where they find no operating point (pending list). The startup bench was not run. Every judged row meets its limit where it was measured.
+
+| Figure | ss, wcs, -40 C | ff, bcs, 85 C | ss, bcs, -40 C | ss, bcs, 85 C | ff, wcs, -40 C | ff, wcs, 85 C |
+|---|---|---|---|---|---|---|
+| settle_mode | 1.49 to 1.58 us | 0.77 to 0.81 us | 1.01 to 1.17 us | 0.82 to 0.88 us | 1.34 to 1.48 us | 0.89 to 1.26 us |
+| edges, units 0 and 1 | +7.97%, -10.0% | +8.86%, -12.2% | +15.9%, -17.5% | +7.94%, -11.4% | +8.55%, -10.9% | +3.51%, -7.90% |
+| VDD current, high mode | 2.05 to 2.06 mA | 3.83 to 3.84 mA | 2.50 to 2.51 mA | 3.82 to 3.83 mA | 2.07 mA | 3.17 to 3.18 mA |
+| VDD current, low mode | 1.87 to 1.88 mA | 3.49 to 3.50 mA | 2.28 to 2.29 mA | 3.48 to 3.49 mA | 1.88 mA | 2.86 to 2.87 mA |
+| base-line impedance | 4.90 to 5.61 ohm | 3.75 ohm (3.6 V) | 4.73 to 5.29 ohm | 3.79 to 4.19 ohm | 4.71 to 4.84 ohm | 4.08 ohm (3.6 V) |
+| servo margin, least of both modes | 75.1 deg | 69.2 deg (3.6 V) | 56.9 deg | 69.7 deg | 75.0 deg | 83.7 deg (3.6 V) |
+
 ## Replica collector at start-up, hot with wcs resistors
 
 **X above 1.6 V at ss, wcs and 85 C.** The review of the repairs (design review, case 26) ran a copy of the startup deck with the extracted core at ss with wcs passives, 85 C and code 22, with a 1 us ramp and VCC already up. X peaked at 1.638 V (3.0 V) and 1.642 V (3.6 V) for about 55 ns. At that corner the reference starts about 2 us after the ramp, and IFEED arrives within 0.3 us, long before the op-amp has slewed the gate up to turn the replica on. Until then all of IFEED flows through R_X into the buffer, so X sits at XREF + IFEED x R_X, which is 0.39 V hot with wcs resistors. On top of that the buffer let XREF overshoot to 1.40 V while it took up IFEED. Once the buffer had settled X still sat at 1.577 V for about 0.9 us at code 22, so a faster buffer alone would leave almost no margin, and none at the codes that the trim can pick with mismatch.
