@@ -141,27 +141,5 @@ foreach unit 0 1
   echo "edge_dip_pct = $&dip_rise"
 end
 
-* Rerun to 30 us at the other end of the choke's DC resistance, 0.2 or 8.2 ohm
-set first_plot = $curplot
-let rchoke_first = @rchoke_dc[resistance]
-let rchoke_other = rchoke_first gt 1 ? 0.2 : 8.2
-alterparam rchoke = $&rchoke_other
-reset
-tran 10n 30u
-let ion = (i(vc0)+i(vc1)+i(vc2)+i(vc3)+i(vc4)+i(vc5)+i(vc6)+i(vc7)+i(vc8)+i(vc9))/10
-let ilow = (i(vc0)+i(vc1))/2
-meas tran other_high avg ion from=19u to=19.9u
-meas tran other_low avg ilow from=29u to=29.9u
-
-* Shift of each mode from 8.2 to 0.2 ohm
-let first_high = {$first_plot}.high_a
-let first_low = {$first_plot}.low_a
-let rchoke_first = {$first_plot}.rchoke_first
-let rchoke_now = @rchoke_dc[resistance]
-echo "macro: choke at $&rchoke_first ohm, then at $&rchoke_now ohm"
-let shift_high = rchoke_first gt 1 ? (other_high/first_high - 1)*100 : (first_high/other_high - 1)*100
-let shift_low = rchoke_first gt 1 ? (other_low/first_low - 1)*100 : (first_low/other_low - 1)*100
-echo "choke_shift_pct = $&shift_high"
-echo "choke_shift_pct = $&shift_low"
 .endc
 .end
