@@ -7,7 +7,7 @@ set jobs 4
 if {[info exists ::env(JOBS)] && $::env(JOBS) ne ""} {set jobs $::env(JOBS)}
 set config signoff/crossings/sikbias_crossings.toml
 set out build/crossings
-set benches {loop macro zbl startup}
+set benches {loop macro zbl startup toggle}
 
 # Crossings by temperature, each at both supply ends
 # The temperature is set with --at as well, because some rows move their corner to the other end.
@@ -34,7 +34,7 @@ file mkdir $out
 foreach {group temp corners} $groups {
     puts "crossings: $benches at [join $corners {, }], $temp C, 3.0 and 3.6 V"
     set command [list signoff sim -j $jobs $config {*}$benches --corner [join $corners ,] \
-        --at temp=$temp --at vdd=3.0,3.6 --out $out/$group]
+        --at temp=$temp --at vdd=3.0,3.6 --samples 0 --out $out/$group]
     # signoff sim exits 1 when a row misses, which rows that hold at tt alone always do
     # here; any other failure, and any run that gave no value, stops the crossings run
     if {[catch {exec {*}$command >$out/$group.log 2>@1} message options]} {
