@@ -80,10 +80,10 @@ Written by `make datasheet-table` from a whole sign-off run.
 | `ptat_trim` | 5-bit ladder of parallel conductance legs that sets the reference's resistor, 1.56% a code |
 | `bias_mirror` | cascoded mirror of IREF into ISENSE (x10), IFEED (x200) and the bias of the other blocks, with the supply isolation switches |
 | `servo_amp` | two-stage op-amp that holds the replica's collector X on XREF, with its soft gate clamp, drawn in Magic |
-| `follower` | super source follower that drives the base line BL, with its PTAT sink |
+| `follower` | super source follower that drives the base line BL, with a fixed 0.2 mA feed and a PTAT sink of 0.5 mA in high mode and 0.25 mA in low mode, switched by MODE |
 | `replica_load` | R_X, the COLL low-pass and buffer that make XREF, the feed clamp and the feed diverter |
 | `array_core` | the ten units of 12 npn13G2 each with their 68 kOhm ballasts, the replica of 24 with two ballasts, and the dummies, drawn in Magic |
-| `unit_switch` | series switch and clamp of one unit's ballast line, with gate ramps from the switch bias, a pre-charge of both gates, and a clamp current that a diode sets |
+| `unit_switch` | series switch and clamp of one unit's ballast line, with gate ramps from the switch bias, a pre-charge of both gates, a clamp current that a diode sets, and a clamp released at a set rate |
 | `switch_bias` | copy of IREF into the gate bias lines of the unit switches, about 1.9 uA |
 | `rf_couple` | 0.5 pF MIM coupling from RFIN to one unit's base, and RFIN's 50 kOhm return |
 | `sikbias_units` | the macro with a pin for each collector, the loop break and the collector sense, for the benches |
@@ -98,7 +98,7 @@ Written by `make datasheet-table` from a whole sign-off run.
 | Mismatch | 30 samples at every corner in CI; the whole trim with mismatch at tt in CI and at slow and fast outside CI (`make trim-mismatch`); a base-current draw outside CI (`make mismatch-beta`) |
 | Layout | array_core and servo_amp drawn in Magic Tcl, common centroid with dummies; the other blocks not drawn |
 | DRC and LVS | each drawn cell in its own sign-off configuration (`signoff/array_core.toml`, `signoff/servo_amp.toml`) |
-| Extracted runs | every macro bench on the extracted array_core, the other blocks as schematics with estimated wire loads |
+| Extracted runs | every macro bench on the extracted array_core and servo_amp, the other blocks as schematics with estimated wire loads |
 | Model | real-number model with a self-checking testbench in `make test`, compared with the transistors at every corner by the `model` bench, and a yield run on it (`make yield`) |
 
 ## Trim
@@ -112,7 +112,7 @@ The trim runs at 27 C and 3.3 V and reads only ISENSE, as a tester would. `scrip
 | `current` | ISENSE at the chosen code |
 | `read` | each code read and its ISENSE, in the order read |
 
-In the nominal run at 27 C, the bench also reads all 32 codes in one ngspice run and picks the code nearest 100 uA over the whole sweep. Mismatch samples run the search alone. The trim log keeps ISENSE at every code.
+Every reading is the operating point of the whole macro, solved in an ngspice run of its own from the settled state of a supply-ramp transient. The search's first reading, at code 16, ramps the supply at that code and is checked against the ramp's end on BL and X within 1 mV, and every later reading holds that state at its own code. In the nominal run at 27 C, the bench also reads all 32 codes from the same state and picks the code nearest 100 uA over the whole sweep. Mismatch samples run the search alone. The trim log keeps ISENSE at every code.
 
 | Figure | Meaning |
 |---|---|

@@ -119,7 +119,7 @@ With MODE at 0 V the unit switches' own bias paths draw the few uA in the table,
 
 Every figure in this table, and in every other table that is written between markers in this datasheet and in the README, comes from one run, the whole sign-off run that CI makes (`bash .ci/run` in a clean clone with an empty HOME, which calls `signoff run signoff/sikbias.toml`), on the commit that the README's verdict names. Min and Max are the least and greatest value over the corners tt, slow and fast and over every condition that the row adds, with the corner and condition in parentheses. Typ is the value at tt, or its range where the row takes more than one value there (both modes, several ramps or frequencies). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and HBT at wcs) and fast (ff, 3.6 V, 85 C, bcs). The rows above `off_units` are the specification's, and the others are the project's own.
 
-The source "schematic" is what `signoff` prints for every transistor bench here: the drawn array_core is simulated from its extraction, and the other blocks are schematics with estimated wire loads. The tool labels such a run "schematic" because not every block is drawn. The source "model" compares the real-number model with those transistor runs. The drawn array alone gave a unit-to-unit sigma of 0.796% at tt, the mean of 30 mismatch samples of the extracted array at 1.00 mA a unit, against 4% (`signoff run signoff/array_core.toml` in the CI run on commit f7fd311).
+The source "schematic" is what `signoff` prints for every transistor bench here: the drawn array_core and servo_amp are simulated from their extractions, and the other blocks are schematics with estimated wire loads. The tool labels such a run "schematic" because not every block is drawn. The source "model" compares the real-number model with those transistor runs. The drawn array alone gave a unit-to-unit sigma of 0.796% at tt, the mean of 30 mismatch samples of the extracted array at 1.00 mA a unit, against 4% (`signoff run signoff/array_core.toml` in the CI run on commit f7fd311).
 
 The tables between markers are written by `make datasheet-table RUN=FOLDER` (`scripts/datasheet_table.tcl`) from the run's `spec/values.csv`, the benches' logs in the same folder and the rows of `signoff/sikbias.limits.toml` and `signoff/sikbias.toml`. Edit the rows there, not here.
 
@@ -284,7 +284,7 @@ Written by `make datasheet-table` from the report of `make yield`.
 
 ## Simulating the macro
 
-The product cell is `sikbias` in `design/sikbias.spice`, and its xschem symbol is `design/sikbias.sym`. Include the cell netlists that `make netlist` writes into `build/netlist/` beside it, and the kit's ngspice models with the corner sections that you need (`mos_tt`, `res_typ`, `cap_typ`, `hbt_typ` and their `ss`, `ff`, `wcs` and `bcs` forms). The benches run with `num_threads=1`, `rshunt=1e12` (a 1 TOhm path from every node, which gives RFIN and the off units' bases a DC solution), `method=gear` and `reltol=1e-4`. At the default tolerance a DC sweep of the reference jumps between solutions a few percent apart. Take operating points from the end of a transient that starts from zero supply, or check IREF at the operating point, because a self-biased reference can settle at zero current. The loop and base-line benches need nodesets on X, XREF, the base line and the follower gate to find their operating point at -40 C, and at ff with 85 C and 3.0 V they find none at all, with bcs or wcs passives (see "Open cases"); the transient benches run there.
+The product cell is `sikbias` in `design/sikbias.spice`, and its xschem symbol is `design/sikbias.sym`. Include the cell netlists that `make netlist` writes into `build/netlist/` beside it, and the kit's ngspice models with the corner sections that you need (`mos_tt`, `res_typ`, `cap_typ`, `hbt_typ` and their `ss`, `ff`, `wcs` and `bcs` forms). The benches run with `num_threads=1`, `rshunt=1e12` (a 1 TOhm path from every node, which gives RFIN and the off units' bases a DC solution), `method=gear` and `reltol=1e-4`. At the default tolerance a DC sweep of the reference jumps between solutions a few percent apart. Take operating points from the end of a transient that starts from zero supply, or check IREF at the operating point, because a self-biased reference can settle at zero current. A plain operating point of the whole macro from zero can fail (at ff with 85 C and 3.0 V, and with the extracted servo_amp), so the loop, base-line, RF and trim benches take theirs in two ngspice runs: a supply-ramp transient to a flat state that ends with `wrnodev`, and then the DC or AC deck from that state. A DC reading holds the state with `.include` of the file and `optran 0 0 0 100n 10u 0` before `op`. An AC deck must not use the op of `optran`, because its small-signal models keep the transient's last step (the loop gain at tt read 525 to 1023 against 1132), so it loads the state as `.nodeset` lines at every node and solves the op by Newton. `scripts/settle_lib.tcl` writes both runs, and each bench checks its op against the settled state on BL and X within 1 mV.
 
 ## Model
 
@@ -319,11 +319,9 @@ These cases are unmet on the design as it stands, and each stays in `signoff/pen
 | RFIN conductance in low mode (`rf_low_conductance`) | row of the run | at most 1 mS | unmet after three recorded attempts, met on the schematic alone |
 | Mean of units 0 and 1 against ten times ISENSE, low mode (`mean_against_sense_low`) | row of the run, which moves with the draw set | within 3.2% | unmet after three recorded attempts |
 | Whole trim with 30 mismatch samples at fast (`make trim-mismatch`) | 0.959 to 1.039 mA in high mode and 0.964 to 1.036 mA in low mode (`signoff sim -j 7 signoff/sikbias.toml trim --corner fast --samples 30` on commit 1fd4c68) | 0.96 to 1.04 mA | unmet after three recorded attempts |
-| Servo op-amp from its extraction in the macro | the trim's DC operating point fails at fast | | the macro benches take the schematic op-amp, and the drawn op-amp is signed off alone |
-| Servo margin and base-line impedance at ff with 85 C and 3.0 V, bcs or wcs passives | no operating point | at least 50 deg, at most 30 ohm | three recorded attempts, and the transient benches run there |
 | Servo crossover within a narrow band (the plan's) | the crossover moves with the ballast drop over the corners and crossings | | three recorded attempts, with every margin row met |
 
-The mode edges, the hot settling and the cold servo margin that the review of the drawn core found unmet at the crossings are mended, and each has a row of the run (`edge_peak_cold_fast`, `edge_dip_cold_fast`, `settle_mode_hot_slow`, `servo_pm_cold_fast`).
+The mode edges, the hot settling and the cold servo margin that the review of the drawn core found unmet at the crossings are mended, and each has a row of the run (`edge_peak_cold_fast`, `edge_dip_cold_fast`, `settle_mode_hot_slow`, `servo_pm_cold_fast`). The loop and zbl benches now take their operating point from the settled state of a supply ramp, so they measure at ff with 85 C and 3.0 V too, and the macro benches simulate the drawn servo_amp from its extraction.
 
 ## Curves
 
