@@ -442,7 +442,10 @@ and 37.
        passives that neither the sign-off corners nor the crossings hold. Q1 is fed
        about 3 uA, where the kit's self-heating model stalls cold.
      - moderate
-     - Q1 is fed a current at which the model does not stall.
+     - Q1 is fed about 12 uA (MP8 1.2/10 um) and the clamp node holds a 0.6 pF
+       gate capacitor (MN11), because 12 uA alone still stalled in the re-toggle
+       and startup benches at ss with bcs passives, -40 C, 3.0 V (design notes,
+       "Clamp copy stack at a mode edge").
      - ``macro`` at the combinations of process and passives at opposite ends,
        cold at 3.0 V; every macro transient of ``make crossings``
    * - 40

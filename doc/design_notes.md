@@ -336,6 +336,16 @@ With the diode the off-going base falls at a set rate from about 0.6 us after MO
 
 **Fix.** MP8 is 1.2/10 um, about 12 uA, in the schematic and in the drawn cell. Q1's Vbe rises by about 36 mV, and the clamp level with it, which moved the largest unit current of the sequence bench at fast from 1.5544 to 1.5548 mA (`signoff sim -j 1 signoff/sikbias.toml sequence --corner fast`, old and new op-amp netlist). The three stalled combinations then ran to their end (`signoff sim -j 1 signoff/crossings/sikbias_mixed.toml macro --corner ff_rw_cw_hb,ff_rw_cb_hb,ff_rb_cw_hw,ff_rb_cw_hb,ff_rb_cb_hw` on commit b162f57), with settle_mode at most 1.83 us (ff, wcs resistors and capacitors, bcs HBT) and edges within +14.5% and -14.6%. The macro's VDD current at tt rose from 4.947 to 4.954 mA (`macro --corner tt`). `signoff run signoff/servo_amp.toml` gave SIGNOFF PASS on the drawn cell with the wider MP8.
 
+**12 uA was not enough.** The first `JOBS=8 make crossings` on the new follower and unit switch (commit ee673ab) stopped in its cold group with the same stall at two more places, both at ss with bcs passives, -40 C and 3.0 V: the re-toggle bench at code 9 at 26.03 us, the second MODE drop, and the startup bench at code 31 at 535 us into its 1 ms supply ramp, where MP8's current is still small. The extracted op-amp has 11 fF of wire from OUT to the clamp node, and MP9's gate adds its own overlap, so each OUT edge lands on a node that only Q1's and MN7's small-signal resistance holds. The attempts ran on copies of the re-toggle run deck cut at 26.6 us (`ngspice -b`), and the built one on the benches:
+
+| Attempt | What was changed | Re-toggle, ss, bcs, -40 C, 3.0 V, code 9 | Startup, same corner, code 31 | Cost |
+|---|---|---|---|---|
+| 1 | MP8 1.2/10 um, about 12 uA (commit b162f57) | stopped at 26.03 us | stopped at 535 us | 9 uA of VDD current |
+| 2 | as 1, MP8 4.8/10 um, about 48 uA | ran past 26.03 us; the run was cut off by a machine shutdown before its end | not run | 36 uA more, of the 56 uA left to the low-mode supply limit |
+| 3 | as 1, a 0.6 pF gate capacitor on the clamp node (MN11, 4 x 10/10 um NMOS, built, commit 2d6216f) | ran to its end: units 0 and 1 within +16.2% and -15.4%, COLL 1.19 V | ran to its end: X peak 1.38 V, largest unit 1.42 mA | no current, 400 um2 of gate |
+
+Attempt 3 is built, in the schematic and in the drawn cell, where MN11 sits at the end of the row of MN7 and Q1. The figures of attempt 3 are from `signoff sim -j 2 signoff/crossings/sikbias_crossings.toml toggle --corner ss_bcs_cold --at temp=-40 --at vdd=3.0 --at code=9 --samples 0` and the same with `startup` and `--at code=31`, on the extracted servo_amp with MN11. `signoff run signoff/servo_amp.toml` gave SIGNOFF PASS on the drawn cell with MN11.
+
 ## Mode re-toggle
 
 **Snap of RFIN when MODE returns during a fall (design review, case 35).** With MODE dropped and raised again about 1 us later, unit 0 peaked at +32.7% (3.0 V) and +32.9% (3.6 V) at ff with bcs passives, -40 C and code 9 (`signoff sim -j 2 signoff/sikbias.toml toggle --corner fast --at temp=-40 --at vdd=3.0,3.6 --at code=9`, the new re-toggle bench on the design of commit dcbb7fc). The eight off-going bases fall at the clamp's set rate, and their displacement current through the 0.5 pF couplings holds RFIN about 20 mV below VSS on its 5 kOhm return. When MODE returned, ENB opened MN8 in the clamp path within nanoseconds, the fall stopped at once and RFIN snapped back into the bases of units 0 and 1. The clamp now lets go at a set rate. MN11 sits on T directly, MN8 has become a switch that parts the clamp diode MN14 from the clamp gate when MODE returns, and the clamp gate then falls through a 0.15 uA release sink (MN12, 0.5/4 um), so the clamp current dies away over about 100 ns. MN6, which holds the clamp gate down while SERIES is up, sinks through the same release sink, so a rising series gate can't collapse the clamp gate either. While the series gate ramps up to where it takes T, the clamp current has mostly gone, and the base turns from falling to rising without a step.
@@ -352,7 +362,7 @@ The re-toggle bench (`benches/toggle.sp`, bench `toggle`) ramps the supply as th
 
 On the built design (commit e66fda1, whose devices are those of the final commit ab4b279, `signoff sim -j 3 signoff/sikbias.toml toggle --corner fast --at temp=-40 --at vdd=3.0,3.6 --at code=9,16 --samples 0`), units 0 and 1 stay within +17.1% and -17.1% at code 9 and within +20.1% and -18.2% at code 16, the largest at 3.6 V, and COLL peaks at 1.19 V. At tt and at slow, each moved to -40 C at both supply ends, the bench read at most +17.4% and -14.0% (`signoff sim -j 3 signoff/sikbias.toml toggle --corner tt,slow --samples 0` on commit e66fda1).
 
-**Stalled op-amp clamp HBT in the re-toggle bench.** The same run at tt moved to -40 C, 3.0 V and code 9 stopped at 26.0 us, at the second drop of MODE, with "timestep too small" in servo_amp's clamp HBT Q1, the stall of design review case 39. No row runs the bench there, and the other seven runs of that command went through. servo_amp is not changed here, so the case stays open.
+**Stalled op-amp clamp HBT in the re-toggle bench.** The same run at tt moved to -40 C, 3.0 V and code 9 stopped at 26.0 us, at the second drop of MODE, with "timestep too small" in servo_amp's clamp HBT Q1, the stall of design review case 39. No row runs the bench there, and the other seven runs of that command went through. servo_amp was not changed there. With MN11 on the clamp node (section "Clamp copy stack at a mode edge", attempt 3) the same case runs to its end, with units 0 and 1 within +17.7% and -12.6% and COLL at 1.19 V (`signoff sim -j 1 signoff/sikbias.toml toggle --corner tt --at temp=-40 --at vdd=3.0 --at code=9 --samples 0` on commit 2d6216f).
 
 ## Macro supply current
 
