@@ -168,9 +168,3 @@ C {lab_pin.sym} 2380 1200 0 0 {name=l201 lab=CLAMP}
 C {lab_pin.sym} 2420 1230 0 1 {name=l202 lab=VSS}
 C {lab_pin.sym} 2420 1200 0 1 {name=l203 lab=VSS}
 T {Gate capacitor, about 0.6 pF, holds CLAMP against the couplings from OUT at a mode edge} 2460 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1200 0 0 {name=MN12 w=10u l=10u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 1170 0 1 {name=l204 lab=VSS}
-C {lab_pin.sym} 2780 1200 0 0 {name=l205 lab=COPY}
-C {lab_pin.sym} 2820 1230 0 1 {name=l206 lab=VSS}
-C {lab_pin.sym} 2820 1200 0 1 {name=l207 lab=VSS}
-T {Gate capacitor on Q1's node, about 0.2 pF, so that the solver doesn't stall on Q1 at a fast edge elsewhere, cold} 2860 1150 0 0 0.2 0.2 {}
