@@ -128,7 +128,7 @@ C {lab_pin.sym} 2020 870 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 1980 900 0 0 {name=l76 lab=VSS}
 C {lab_pin.sym} 2020 930 0 1 {name=l77 lab=CLAMP}
 C {lab_pin.sym} 2020 900 0 1 {name=l78 lab=VDD}
-T {About 12 uA, also before the bias. At 3 uA, and at 12 uA without MN11, the self-heating of Q1 stalled the solver at a mode edge, cold at 3.0 V} 2060 850 0 0 0.2 0.2 {}
+T {About 12 uA, also before the bias. At 3 uA the self-heating of Q1 stalled the solver at a mode edge, cold at 3.0 V} 2060 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MN7 w=10u l=0.45u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l79 lab=CLAMP}
 C {lab_pin.sym} -20 1200 0 0 {name=l80 lab=CLAMP}
@@ -162,9 +162,3 @@ C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=R9 w=1u l=193.19u m=1 b=0 model=rppd 
 C {lab_pin.sym} 2000 1170 0 1 {name=l99 lab=PRECHARGE}
 C {lab_pin.sym} 2000 1230 0 1 {name=l100 lab=OUT}
 T {Limits the pre-charge current} 2060 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1200 0 0 {name=MN11 w=10u l=10u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1170 0 1 {name=l200 lab=VSS}
-C {lab_pin.sym} 2380 1200 0 0 {name=l201 lab=CLAMP}
-C {lab_pin.sym} 2420 1230 0 1 {name=l202 lab=VSS}
-C {lab_pin.sym} 2420 1200 0 1 {name=l203 lab=VSS}
-T {Gate capacitor, about 0.6 pF, holds CLAMP against the couplings from OUT at a mode edge} 2460 1150 0 0 0.2 0.2 {}

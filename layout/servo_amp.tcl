@@ -298,7 +298,7 @@ set rows [list \
           [mos nmos 10 1 2 FIRST MIRROR CASCODE1 VSS] [mos nmos 10 1 2 MIRROR MIRROR CASCODE2 VSS] \
           [dummy_n 10 1 1] \
           [mos nmos 10 0.45 3 CLAMP CLAMP COPY VSS] [mos nmos 2 0.45 1 VDD RELEASE PRECHARGE VSS] \
-          [diode_npn COPY VSS] [mos nmos 10 10 4 VSS CLAMP VSS VSS]] \
+          [diode_npn COPY VSS]] \
     [list [dummy_p 10 4 1] \
           [mos pmos 10 4 4 FIRST INP SOURCE1 SOURCE1] [mos pmos 10 4 4 MIRROR INN SOURCE2 SOURCE2] \
           [dummy_p 10 4 1] \
