@@ -134,9 +134,8 @@ C {lab_pin.sym} 20 1170 0 1 {name=l79 lab=CLAMP}
 C {lab_pin.sym} -20 1200 0 0 {name=l80 lab=CLAMP}
 C {lab_pin.sym} 20 1230 0 1 {name=l81 lab=COPY}
 C {lab_pin.sym} 20 1200 0 1 {name=l82 lab=VSS}
-T {Two Vgs, near the working gate less 0.1 to 0.3 V} 60 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MN11 w=10u l=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-T {Diode in place of an HBT, whose self-heating model stalled the solver here at cold MODE edges. 20/1 um sits 30 mV under a 12 uA Vbe at 27 C} 460 1100 0 0 0.2 0.2 {}
+T {Vgs plus Vbe, 0.2 V under the working gate} 60 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 1200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 1170 0 1 {name=l83 lab=COPY}
 C {lab_pin.sym} 380 1200 0 0 {name=l84 lab=COPY}
 C {lab_pin.sym} 420 1230 0 1 {name=l85 lab=VSS}

@@ -218,6 +218,27 @@ proc interleave {first second} {
     return $result
 }
 
+# npn13G2 as a diode, base strapped to the collector on Metal1, with its own substrate tie
+proc diode_npn {node ground} {
+    set dx 6.0
+    set dy 3.3
+    set terminals [list [list [expr {0.545+$dx}] [expr {1.195+$dy}] $node m1] \
+                        [list [expr {-0.5+$dx}] [expr {0.5+$dy}] $ground m2] \
+                        [list [expr {-5.0+$dx}] [expr {0.0+$dy}] $ground m1]]
+    return [list [expr {3.3+$dx}] [expr {3.75+$dy}] [list diode_draw $dx $dy] $terminals]
+}
+
+proc diode_draw {x y dx dy} {
+    set cx [expr {$x+$dx}]
+    set cy [expr {$y+$dy}]
+    place npn13G2 $cx $cy
+    rect metal1 [expr {$cx+0.36}] [expr {$cy+1.01}] [expr {$cx+0.74}] [expr {$cy+1.38}]
+    rect metal1 [expr {$cx-2.6}] [expr {$cy-1.38}] [expr {$cx-0.36}] [expr {$cy-1.01}]
+    rect metal1 [expr {$cx-2.6}] [expr {$cy-1.38}] [expr {$cx-2.23}] [expr {$cy+1.38}]
+    rect metal1 [expr {$cx-2.6}] [expr {$cy+1.01}] [expr {$cx+0.74}] [expr {$cy+1.38}]
+    place ptap1 [expr {$cx-5.39}] [expr {$cy-0.39}]
+}
+
 # Miller capacitor with a tab on each plate
 # The top plate leaves on TopMetal1 and comes down beside the bottom plate, which has its own tab.
 proc mim {size top bottom} {
@@ -277,7 +298,7 @@ set rows [list \
           [mos nmos 10 1 2 FIRST MIRROR CASCODE1 VSS] [mos nmos 10 1 2 MIRROR MIRROR CASCODE2 VSS] \
           [dummy_n 10 1 1] \
           [mos nmos 10 0.45 3 CLAMP CLAMP COPY VSS] [mos nmos 2 0.45 1 VDD RELEASE PRECHARGE VSS] \
-          [mos nmos 10 1 2 COPY COPY VSS VSS]] \
+          [diode_npn COPY VSS]] \
     [list [dummy_p 10 4 1] \
           [mos pmos 10 4 4 FIRST INP SOURCE1 SOURCE1] [mos pmos 10 4 4 MIRROR INN SOURCE2 SOURCE2] \
           [dummy_p 10 4 1] \
