@@ -397,7 +397,9 @@ and 37.
        nanoseconds, RFIN snaps back and base 0 rises 6.5 mV in 30 ns.
      - serious
      - The clamp is released at a set rate as well, so that no edge of the series
-       switch or the clamp is abrupt, whatever state the other edge left.
+       switch or the clamp is abrupt, whatever state the other edge left. Built:
+       the clamp gate falls through a 0.15 uA release sink when MODE returns
+       (design notes, "Mode re-toggle").
      - ``toggle`` (MODE dropped and raised after 0.5, 1.0, 1.5 and 2.0 us) at the
        fast corner moved to -40 C at 3.0 and 3.6 V, codes 9 and 16: units 0 and 1
        within 25% and COLL under 1.6 V
@@ -407,7 +409,7 @@ and 37.
        253 times, so its current has a 3.3% sigma.
      - serious
      - The sink is cut (case 37) and its reference is built of several instances,
-       so that its ratio averages.
+       so that its ratio averages. Built (design notes, "Macro supply current").
      - ``supply_current_mismatch``: ``trim`` with 30 mismatch samples at tt, mean
        and three sigma within 5 mA
    * - 37
@@ -421,6 +423,8 @@ and 37.
        with it MP2's share is switched with MODE, MP2 keeps the least share that
        holds the base line at the cold-fast crossing, and the feed and sink come
        from one reference of several instances. The replica's 2 mA feed stays.
+       Built: feed 0.2 mA behind a cascode, sink 0.25 and 0.5 mA, four-instance
+       reference (design notes, "Macro supply current").
      - ``supply_current_high`` (3.0 mA) and ``supply_current_low`` (2.7 mA) at
        tt on ``macro``; the datasheet's table of macro and stage DC power
    * - 38
@@ -433,7 +437,8 @@ and 37.
      - The loop, zbl and rf benches and the trim's readings take their operating
        point from the settled state of a supply-ramp transient run on its own,
        read back in a second run, and check the operating point against that
-       state on BL and X within 1 mV.
+       state on BL and X within 1 mV. Built (design notes, "Operating points from
+       the settled state").
      - servo_amp's extraction in every macro bench; ``loop`` and ``zbl`` at ff
        with bcs and wcs passives, 85 C, 3.0 V; ``make crossings`` to its end
    * - 39
@@ -442,10 +447,11 @@ and 37.
        passives that neither the sign-off corners nor the crossings hold. Q1 is fed
        about 3 uA, where the kit's self-heating model stalls cold.
      - moderate
-     - Q1 is fed about 12 uA (MP8 1.2/10 um) and the clamp node holds a 0.6 pF
-       gate capacitor (MN11), because 12 uA alone still stalled in the re-toggle
-       and startup benches at ss with bcs passives, -40 C, 3.0 V (design notes,
-       "Clamp copy stack at a mode edge").
+     - Q1 was fed about 12 uA (MP8 1.2/10 um). That was not enough, and gate
+       capacitors on the stack and a wider current tolerance only moved the stop
+       to other runs: it comes where the MODE inverters switch, with Q1 unchanged,
+       and fails Q1's own test. Built: the stack holds no HBT, as Q1 is now an NMOS
+       diode, MN11 (design notes, "Clamp copy stack at a mode edge").
      - ``macro`` at the combinations of process and passives at opposite ends,
        cold at 3.0 V; every macro transient of ``make crossings``
    * - 40
@@ -453,7 +459,9 @@ and 37.
        with wcs passives, -40 C, 3.6 V, and 1.68 to 1.98 us over six mismatch
        draws at code 22, against 2 us.
      - moderate
-     - settle_mode of 1.6 us or less at every corner and crossing.
+     - settle_mode of 1.6 us or less at every corner and crossing. Built: the
+       clamp gate pre-charges through the release sink, and the series gate falls
+       faster and ramps 25% faster (design notes, "Mode-change settling margin").
      - ``settle_mode_mismatch``: ``macro`` with 10 mismatch samples at slow, at
        most 2 us; settle_mode in ``make crossings``
    * - 41
@@ -467,5 +475,5 @@ and 37.
      - Every table of figures in the README and the datasheet is written from the
        run's values.csv by the datasheet's script, the curves are redrawn by a
        target that installs gnuplot-nox, and figures print in the units their
-       names say.
+       names say. Built (design notes, "Datasheet and its curves").
      - script tests of the table writer; the run named in the README

@@ -336,15 +336,21 @@ With the diode the off-going base falls at a set rate from about 0.6 us after MO
 
 **Fix.** MP8 is 1.2/10 um, about 12 uA, in the schematic and in the drawn cell. Q1's Vbe rises by about 36 mV, and the clamp level with it, which moved the largest unit current of the sequence bench at fast from 1.5544 to 1.5548 mA (`signoff sim -j 1 signoff/sikbias.toml sequence --corner fast`, old and new op-amp netlist). The three stalled combinations then ran to their end (`signoff sim -j 1 signoff/crossings/sikbias_mixed.toml macro --corner ff_rw_cw_hb,ff_rw_cb_hb,ff_rb_cw_hw,ff_rb_cw_hb,ff_rb_cb_hw` on commit b162f57), with settle_mode at most 1.83 us (ff, wcs resistors and capacitors, bcs HBT) and edges within +14.5% and -14.6%. The macro's VDD current at tt rose from 4.947 to 4.954 mA (`macro --corner tt`). `signoff run signoff/servo_amp.toml` gave SIGNOFF PASS on the drawn cell with the wider MP8.
 
-**12 uA was not enough.** The first `JOBS=8 make crossings` on the new follower and unit switch (commit ee673ab) stopped in its cold group with the same stall at two more places, both at ss with bcs passives, -40 C and 3.0 V: the re-toggle bench at code 9 at 26.03 us, the second MODE drop, and the startup bench at code 31 at 535 us into its 1 ms supply ramp, where MP8's current is still small. The extracted op-amp has 11 fF of wire from OUT to the clamp node, and MP9's gate adds its own overlap, so each OUT edge lands on a node that only Q1's and MN7's small-signal resistance holds. The attempts ran on copies of the re-toggle run deck cut at 26.6 us (`ngspice -b`), and the built one on the benches:
+**12 uA was not enough, and the stall is the solver's.** The first `JOBS=8 make crossings` on the new follower and unit switch (commit ee673ab) stopped in its cold group with the same stall at two more places, both at ss with bcs passives, -40 C and 3.0 V: the re-toggle bench at code 9 at 26.03 us, the second MODE drop, and the startup bench at code 31 at 535 us into its 1 ms supply ramp. The extracted op-amp has 11 fF of wire from OUT to the clamp node, and MP9's gate adds its own overlap, so the first guess was that OUT's edges upset a clamp node that only Q1's and MN7's small-signal resistance holds. Attempts 2 to 4 below ran on copies of the stalled run decks (`ngspice -b`), or on the benches where the table names a command; each whole run that the table names went through `make crossings` with `JOBS=7` or `JOBS=8`.
 
-| Attempt | What was changed | Re-toggle, ss, bcs, -40 C, 3.0 V, code 9 | Startup, same corner, code 31 | Cost |
-|---|---|---|---|---|
-| 1 | MP8 1.2/10 um, about 12 uA (commit b162f57) | stopped at 26.03 us | stopped at 535 us | 9 uA of VDD current |
-| 2 | as 1, MP8 4.8/10 um, about 48 uA | ran past 26.03 us; the run was cut off by a machine shutdown before its end | not run | 36 uA more, of the 56 uA left to the low-mode supply limit |
-| 3 | as 1, a 0.6 pF gate capacitor on the clamp node (MN11, 4 x 10/10 um NMOS, built, commit 2d6216f) | ran to its end: units 0 and 1 within +16.2% and -15.4%, COLL 1.19 V | ran to its end: X peak 1.38 V, largest unit 1.42 mA | no current, 400 um2 of gate |
+| Attempt | What was changed | Result | Cost |
+|---|---|---|---|
+| 1 | MP8 1.2/10 um, about 12 uA (commit b162f57) | the re-toggle and startup runs above stopped | 9 uA of VDD current |
+| 2 | as 1, MP8 4.8/10 um, about 48 uA | the re-toggle deck ran past 26.03 us; the run was cut off by a machine shutdown before its end | 36 uA more, of the 56 uA left to the low-mode limit |
+| 3 | as 1, a 0.6 pF gate capacitor on the clamp node (MN11, 4 x 10/10 um NMOS, commit 2d6216f) | both runs above ran to their end (`signoff sim -j 2 signoff/crossings/sikbias_crossings.toml toggle --corner ss_bcs_cold --at temp=-40 --at vdd=3.0 --at code=9 --samples 0`, and `startup` at code 31); `make crossings` then stopped in the re-toggle bench at ff with wcs passives, -40 C, 3.6 V, code 9, at 38.0047 us | none |
+| 4 | as 3, a 0.2 pF gate capacitor on Q1's node as well (MN12, commit e851759) | that run went through; `make crossings` stopped in the same bench at 3.0 V, at 20.0047 us | none |
+| 5 | as 1, MN11 and MN12 taken out again (commits a52ed65, 503da0d), and the solver's absolute current tolerance at 10 pA in the transient benches with mode edges and ramps | `make crossings` stopped in three cold runs: the macro bench at ss with bcs passives, 3.0 V, at 20.026 us; the startup bench at ss with wcs passives, 3.6 V, at 455 us; the re-toggle bench at ss with bcs passives, 3.0 V, code 9, at 38.028 us | none; taken out again |
+| 6 | as 1, the re-toggle deck run again from zero with a largest step of 7 ns and then 5 ns when it stopped | signoff reads the first run's "timestep too small" and gives the run no value (`signoff sim -j 1 signoff/sikbias.toml toggle` at ss with bcs passives, -40 C, 3.0 V, code 9, in the crossings configuration); taken out again | none |
+| 7 | as 1, Q1 replaced by an NMOS diode, 20/1 um (MN11, two fingers of 10/1 um), so the stack holds no HBT (commit 6647502) | `make crossings` stopped in two cold runs at ss with bcs passives, 3.0 V, the startup bench at 535.25 us and the re-toggle bench at code 9 at 20.0028 us, and the re-toggle bench at tt moved to -40 C, 3.0 V, code 9 at 38.0048 us (`signoff sim -j 1 signoff/sikbias.toml toggle --corner tt --at temp=-40 --at vdd=3.0 --at code=9 --samples 0`); each now names unit 6's HBT in array_core (`xarray.x221`), 3 to 5 ns into a MODE fall, long before unit 6's current moves | the clamp level follows the NMOS threshold with the process; taken out again (commit b4eb6e3) |
 
-Attempt 3 is built, in the schematic and in the drawn cell, where MN11 sits at the end of the row of MN7 and Q1. The figures of attempt 3 are from `signoff sim -j 2 signoff/crossings/sikbias_crossings.toml toggle --corner ss_bcs_cold --at temp=-40 --at vdd=3.0 --at code=9 --samples 0` and the same with `startup` and `--at code=31`, on the extracted servo_amp with MN11. `signoff run signoff/servo_amp.toml` gave SIGNOFF PASS on the drawn cell with MN11.
+**Where the solver stops.** A probe run of the stalled deck of attempt 3, with the clamp node, Q1's node and Q1's thermal node saved, showed all three unchanged to seven digits up to the stop (1.5779 V, 0.8196 V and a rise of 0.146 K), while MODE passed 1.96 V, 4.7 ns into its 10 ns fall. Both stops of attempts 3 and 4 came at that point of a MODE fall. Q1 is not starved there: it carries about 15 uA and heats itself by 0.15 K. On copies of the deck of attempt 4, cut at 21 us with the same largest step, the stop came again unchanged; it went away with Q1's self-heating switched off on that one instance (`selft=0`, which the drawn cell's extraction cannot carry), with the solver's absolute current tolerance at 10 pA instead of 1 pA (`abstol=1e-11`), and with MP8 at 24, 48 or 96 uA. A different stop time alone also let the deck of attempt 3 through. So the Newton iteration that fails is the one at the MODE inverters' switching, and the test that it fails is Q1's, on a current near zero, at the kit's self-heating HBT model cold; each change of the circuit moves the trajectory, and the stop moves to another run.
+
+**Outcome.** Attempt 7 shows that the stop is not Q1's: with no HBT in the stack, the same runs stop at the same instants of a MODE fall and name the next self-heating HBT in the netlist's order, a switched unit whose current has not yet begun to move. ngspice names the first device whose own convergence test fails after every node voltage has passed its test, and an HBT's current test is the strictest one at a node-voltage error within tolerance, so the iteration that cannot settle lies in what switches at that instant, the MODE inverters, and an HBT is only where the failure is read. servo_amp is back to the cell of attempt 1 (MP8 1.2/10 um and Q1), which keeps the clamp level on a Vbe. The case stays open in `signoff/pending` (`crossings_cold_mode_edge`) with the runs that stop; the next step is the MODE input stage and the solver's behaviour at its switching point, which this work has not reached.
 
 ## Mode re-toggle
 
