@@ -447,11 +447,11 @@ and 37.
        passives that neither the sign-off corners nor the crossings hold. Q1 is fed
        about 3 uA, where the kit's self-heating model stalls cold.
      - moderate
-     - Q1 was fed about 12 uA (MP8 1.2/10 um). That was not enough, and gate
-       capacitors on the stack and a wider current tolerance only moved the stop
-       to other runs: it comes where the MODE inverters switch, with Q1 unchanged,
-       and fails Q1's own test. Built: the stack holds no HBT, as Q1 is now an NMOS
-       diode, MN11 (design notes, "Clamp copy stack at a mode edge").
+     - Q1 is fed about 12 uA (MP8 1.2/10 um). That was not enough. Gate
+       capacitors on the stack, a wider current tolerance and an NMOS diode in
+       place of Q1 only moved the stop to other runs, the last one naming a unit's
+       HBT: the stop comes where the MODE inverters switch. Open, in the pending
+       list (design notes, "Clamp copy stack at a mode edge").
      - ``macro`` at the combinations of process and passives at opposite ends,
        cold at 3.0 V; every macro transient of ``make crossings``
    * - 40
