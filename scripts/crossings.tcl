@@ -31,6 +31,8 @@ proc slurp {path} {
 
 # Run each group
 file mkdir $out
+set unmeasured {}
+set stopped {}
 foreach {group temp corners} $groups {
     puts "crossings: $benches at [join $corners {, }], $temp C, 3.0 and 3.6 V"
     set command [list signoff sim -j $jobs $config {*}$benches --corner [join $corners ,] \
@@ -44,8 +46,15 @@ foreach {group temp corners} $groups {
                 || ![regexp -line {^row \S+, missed } $log]} {
             fail "signoff sim failed for the $group crossings, see $out/$group.log ($message)"
         }
-        if {[regexp -line {^row \S+, not measured.*$} $log line]} {
-            fail "a row gave no value at the $group crossings, see $out/$group.log: $line"
+        # A run that stopped leaves its rows unmeasured there: the run goes on to write the
+        # table of what was measured, lists the stopped runs under it and then fails
+        foreach line [regexp -all -inline -line {^row \S+, not measured.*$} $log] {
+            lappend unmeasured "$group: $line"
+        }
+    }
+    foreach run_log [lsort [glob -nocomplain $out/$group/spec/*/*/run.log $out/$group/spec/*/*/command.log]] {
+        if {[regexp -nocase -line {^.*timestep too small.*$} [slurp $run_log] line]} {
+            lappend stopped [list $run_log [string trim $line]]
         }
     }
     if {![file exists $out/$group/spec/values.csv]} {fail "no values from the $group crossings"}
@@ -141,6 +150,7 @@ foreach {bench figure label unit} {
             # A plain deck leaves run.log, a command bench (loop) command.log
             foreach log [glob -nocomplain $out/$group/spec/$bench/${crossing}_*/run.log \
                     $out/$group/spec/$bench/${crossing}_*/command.log] {
+                if {[lsearch -index 0 $stopped $log] >= 0} continue
                 foreach {match value} [regexp -all -inline -line "^$figure = (\\S+)" [slurp $log]] {
                     if {![string is double -strict $value]} {fail "no number for $figure in $log"}
                     lappend found $value
@@ -160,3 +170,15 @@ puts $channel $report
 close $channel
 puts $report
 puts "crossings: $misses missed figures outside the rows held at tt alone; table in $out/crossings.md"
+if {[llength $stopped] || [llength $unmeasured]} {
+    set lines [list "" "Runs that stopped before their end, whose figures are not in the table:" ""]
+    foreach entry $stopped {
+        lassign $entry run_log line
+        lappend lines "- [file tail [file dirname [file dirname $run_log]]] [file tail [file dirname $run_log]]: $line"
+    }
+    set channel [open $out/crossings.md a]
+    puts $channel [join $lines \n]
+    close $channel
+    puts [join $lines \n]
+    fail "[llength $stopped] runs stopped and [llength $unmeasured] rows were not measured in every run"
+}

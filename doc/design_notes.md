@@ -350,7 +350,7 @@ With the diode the off-going base falls at a set rate from about 0.6 us after MO
 
 **Where the solver stops.** A probe run of the stalled deck of attempt 3, with the clamp node, Q1's node and Q1's thermal node saved, showed all three unchanged to seven digits up to the stop (1.5779 V, 0.8196 V and a rise of 0.146 K), while MODE passed 1.96 V, 4.7 ns into its 10 ns fall. Both stops of attempts 3 and 4 came at that point of a MODE fall. Q1 is not starved there: it carries about 15 uA and heats itself by 0.15 K. On copies of the deck of attempt 4, cut at 21 us with the same largest step, the stop came again unchanged; it went away with Q1's self-heating switched off on that one instance (`selft=0`, which the drawn cell's extraction cannot carry), with the solver's absolute current tolerance at 10 pA instead of 1 pA (`abstol=1e-11`), and with MP8 at 24, 48 or 96 uA. A different stop time alone also let the deck of attempt 3 through. So the Newton iteration that fails is the one at the MODE inverters' switching, and the test that it fails is Q1's, on a current near zero, at the kit's self-heating HBT model cold; each change of the circuit moves the trajectory, and the stop moves to another run.
 
-**Outcome.** Attempt 7 shows that the stop is not Q1's: with no HBT in the stack, the same runs stop at the same instants of a MODE fall and name the next self-heating HBT in the netlist's order, a switched unit whose current has not yet begun to move. ngspice names the first device whose own convergence test fails after every node voltage has passed its test, and an HBT's current test is the strictest one at a node-voltage error within tolerance, so the iteration that cannot settle lies in what switches at that instant, the MODE inverters, and an HBT is only where the failure is read. servo_amp is back to the cell of attempt 1 (MP8 1.2/10 um and Q1), which keeps the clamp level on a Vbe. The case stays open in `signoff/pending` (`crossings_cold_mode_edge`) with the runs that stop; the next step is the MODE input stage and the solver's behaviour at its switching point, which this work has not reached.
+**Outcome.** Attempt 7 shows that the stop is not Q1's alone: with no HBT in the stack, the same runs stop at the same instants of a MODE fall and name the next self-heating HBT in the netlist's order, a switched unit whose current has not yet begun to move. The name is that of the device whose own convergence test failed. ngspice's VBIC convergence test, as read in its source (`vbicconv.c`), predicts each branch current from the junction voltages alone and leaves out the device's temperature node, so a self-heating HBT whose temperature moves between iterations can fail it while every node voltage passes; a larger temperature rise and the cold end, where the current's temperature slope is steepest, make that likelier. Why the iteration keeps moving at the instant that the MODE inverters switch was not found. servo_amp is back to the cell of attempt 1 (MP8 1.2/10 um and Q1), which keeps the clamp level on a Vbe. The case stays open in `signoff/pending` (`crossings_cold_mode_edge`); `make crossings` now writes its table of what was measured, lists the runs that stopped under it and then fails.
 
 ## Mode re-toggle
 
