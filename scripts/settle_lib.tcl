@@ -107,12 +107,18 @@ proc settle::withoutHeaderParameters {text header} {
 }
 
 # Control section of run 1: the ramp, its own measures, and the state at its end
+# ngspice lowercases the words of a control line, so wrnodev gets the file's name alone, which
+# lands in the run's folder (ngspice runs there); a folder path with capitals went elsewhere.
 proc settle::rampControl {stateFile {lines {}}} {
     variable rampStep
     variable rampMax
     variable rampStop
+    set name [file tail $stateFile]
+    if {$name ne [string tolower $name]} {
+        error "state file $name has capitals, which ngspice's wrnodev would lowercase"
+    }
     set tran [format "tran %.9g %.9g 0 %.9g" $rampStep $rampStop $rampMax]
-    return [join [list .control $tran {*}$lines "wrnodev $stateFile" .endc] \n]
+    return [join [list .control $tran {*}$lines "wrnodev $name" .endc] \n]
 }
 
 # Lines of run 2 that solve the op and echo the nodes probed

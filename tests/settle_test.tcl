@@ -9,7 +9,14 @@ check "VCC ramps from zero" {settle::level vcc 1 0 0.5e-6} "pwl(0 0 5e-07 {vcc})
 check "the ramp of run 1 ends at its stop with its state" {
     set text [settle::rampControl /tmp/state.ic {"save v(bl)"}]
     list [regexp -line {^tran 2e-08 2.6e-05 0 2.5e-08$} $text] [lindex [split $text \n] end-1]
-} {1 {wrnodev /tmp/state.ic}}
+} {1 {wrnodev state.ic}}
+check "the state file keeps to the run's folder, as ngspice lowercases a control line" {
+    lindex [split [settle::rampControl /tmp/Run/state.ic] \n] end-1
+} {wrnodev state.ic}
+check "a state file with capitals is refused" {
+    catch {settle::rampControl /tmp/State.ic} message
+    set message
+} {state file State.ic has capitals, which ngspice's wrnodev would lowercase}
 
 # Loads without the parameters that the corner sets
 check "a corner's rchoke replaces the loads' default" {

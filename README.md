@@ -41,7 +41,7 @@ The other targets run outside CI. Each one that starts several simulations runs 
 | `make datasheet-table RUN=FOLDER` | every generated table of this README and the datasheet, from a whole sign-off run (default `build/signoff/sikbias`) and the report of `make yield` (`YIELD=FILE`, default `build/yield/yield.txt`); `COMMIT=HASH` names the run's commit (default the checked-out one) |
 | `make plots RUN=FOLDER` | the datasheet's curves from the same run, into `doc/plots/`; installs Debian's gnuplot-nox when gnuplot is missing |
 | `make layout-plot` | the pictures of the drawn cells, `doc/plots/array_core.png` and `doc/plots/servo_amp.png` |
-| `make crossings` | the loop, macro, zbl, startup and toggle benches at the six crossings of process against passives, into `build/crossings/crossings.md` |
+| `make crossings` | the loop, macro, zbl, startup and toggle benches at the six crossings of process against passives, into `build/crossings/crossings.md`; it fails when a run stops before its end, after listing it there |
 | `make mismatch-beta` | the mismatch bench with a base-current draw, 30 samples at tt and slow, into `build/mismatch_beta.txt` |
 | `make trim-mismatch` | the whole trim with 30 mismatch samples at slow and fast |
 | `make yield` | 1000 parts drawn on the model with the sigmas of 30 mismatch samples at tt, each trimmed by the production search, into `build/yield/yield.txt` |

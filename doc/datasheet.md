@@ -320,6 +320,7 @@ These cases are unmet on the design as it stands, and each stays in `signoff/pen
 | Mean of units 0 and 1 against ten times ISENSE, low mode (`mean_against_sense_low`) | row of the run, which moves with the draw set | within 3.2% | unmet after three recorded attempts |
 | Whole trim with 30 mismatch samples at fast (`make trim-mismatch`) | 0.959 to 1.039 mA in high mode and 0.964 to 1.036 mA in low mode (`signoff sim -j 7 signoff/sikbias.toml trim --corner fast --samples 30` on commit 1fd4c68) | 0.96 to 1.04 mA | unmet after three recorded attempts |
 | Servo crossover within a narrow band (the plan's) | the crossover moves with the ballast drop over the corners and crossings | | three recorded attempts, with every margin row met |
+| Every macro transient of `make crossings` to its end | cold runs at ss with bcs passives and 3.0 V stop with "timestep too small" at a MODE fall or late in the 1 ms supply ramp, naming a self-heating HBT whose state has not moved (design notes, "Clamp copy stack at a mode edge") | every run to its end | seven recorded attempts; the runs that stop give no figure, and the others are in the design notes |
 
 The mode edges, the hot settling and the cold servo margin that the review of the drawn core found unmet at the crossings are mended, and each has a row of the run (`edge_peak_cold_fast`, `edge_dip_cold_fast`, `settle_mode_hot_slow`, `servo_pm_cold_fast`). The loop and zbl benches now take their operating point from the settled state of a supply ramp, so they measure at ff with 85 C and 3.0 V too, and the macro benches simulate the drawn servo_amp from its extraction.
 
