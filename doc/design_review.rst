@@ -399,7 +399,8 @@ and 37.
      - The clamp is released at a set rate as well, so that no edge of the series
        switch or the clamp is abrupt, whatever state the other edge left. Built:
        the clamp gate falls through a 0.15 uA release sink when MODE returns
-       (design notes, "Mode re-toggle").
+       (design notes, "Mode re-toggle"). The three re-toggle rows stay in the
+       pending list, because one of their four runs stops at a MODE fall (case 39).
      - ``toggle`` (MODE dropped and raised after 0.5, 1.0, 1.5 and 2.0 us) at the
        fast corner moved to -40 C at 3.0 and 3.6 V, codes 9 and 16: units 0 and 1
        within 25% and COLL under 1.6 V

@@ -368,7 +368,7 @@ The re-toggle bench (`benches/toggle.sp`, bench `toggle`) ramps the supply as th
 
 On the built design (commit e66fda1, whose devices are those of the final commit ab4b279, `signoff sim -j 3 signoff/sikbias.toml toggle --corner fast --at temp=-40 --at vdd=3.0,3.6 --at code=9,16 --samples 0`), units 0 and 1 stay within +17.1% and -17.1% at code 9 and within +20.1% and -18.2% at code 16, the largest at 3.6 V, and COLL peaks at 1.19 V. At tt and at slow, each moved to -40 C at both supply ends, the bench read at most +17.4% and -14.0% (`signoff sim -j 3 signoff/sikbias.toml toggle --corner tt,slow --samples 0` on commit e66fda1).
 
-**Stalled op-amp clamp HBT in the re-toggle bench.** The same run at tt moved to -40 C, 3.0 V and code 9 stopped at 26.0 us, at the second drop of MODE, with "timestep too small" in servo_amp's clamp HBT Q1, the stall of design review case 39. No row runs the bench there, and the other seven runs of that command went through. servo_amp was not changed there. With MN11 on the clamp node (section "Clamp copy stack at a mode edge", attempt 3) the same case runs to its end, with units 0 and 1 within +17.7% and -12.6% and COLL at 1.19 V (`signoff sim -j 1 signoff/sikbias.toml toggle --corner tt --at temp=-40 --at vdd=3.0 --at code=9 --samples 0` on commit 2d6216f).
+**Stalled op-amp clamp HBT in the re-toggle bench.** The same run at tt moved to -40 C, 3.0 V and code 9 stopped at 26.0 us, at the second drop of MODE, with "timestep too small" in servo_amp's clamp HBT Q1, the stall of design review case 39. No row runs the bench there, and the other seven runs of that command went through. servo_amp was not changed there. The attempts on that stop, none of which is built, are in the section "Clamp copy stack at a mode edge"; the re-toggle rows stay listed in the pending list, as their run at fast moved to -40 C, 3.6 V and code 16 stops at the fourth MODE drop.
 
 ## Macro supply current
 
