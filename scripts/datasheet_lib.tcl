@@ -5,6 +5,9 @@ package require csv
 namespace eval datasheet {
     variable powerCorners {tt slow fast}
 
+    # Rows that gave no value in the run and stand in the pending list, set by acceptUnmeasured
+    variable unmeasured {}
+
     # Rows of the README's key-parameter table, with their short names
     variable keyRows {
         trim_27c "Unit current at 27 C after trim, high mode"
@@ -275,6 +278,32 @@ proc datasheet::margin {row value} {
     return [tcl::mathfunc::min {*}$margins]
 }
 
+# A row with no value in the run may stand in the tables only where the pending list holds it,
+# as NAME:spec:ROW; it is then shown as not measured, and any other missing row is an error
+proc datasheet::acceptUnmeasured {order values pendingFile} {
+    variable unmeasured
+    set unmeasured {}
+    set keys {}
+    if {[file exists $pendingFile]} {
+        foreach line [split [datasheet::slurp $pendingFile] \n] {
+            if {[regexp {^\S+:spec:(\S+)} $line -> row]} {lappend keys $row}
+        }
+    }
+    set missing {}
+    foreach name $order {
+        if {[dict exists $values $name]} continue
+        if {$name in $keys} {
+            lappend unmeasured $name
+        } else {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "no values in the run for [join $missing {, }]"
+    }
+    return $unmeasured
+}
+
 proc datasheet::entries {values name} {
     if {![dict exists $values $name]} {
         error "no values in the run for $name"
@@ -324,6 +353,12 @@ proc datasheet::electricalTable {rows order values} {
     set missing {}
     foreach name $order {
         set row [dict get $rows $name]
+        if {$name in $datasheet::unmeasured} {
+            set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+            set bench [lindex [split [dict get $row figure] .] 0]
+            lappend table "| `$name` | [dict get $row about] | | not measured in every run, see `signoff/pending` | | $unit | [datasheet::limit $row] | | $bench |"
+            continue
+        }
         if {![dict exists $values $name]} {
             lappend missing $name
             continue
@@ -366,6 +401,11 @@ proc datasheet::resultsTable {rows names values} {
     set table [list "| Row | Parameter | Limit | Worst | Where | Margin | Bench |" "|---|---|---|---|---|---|---|"]
     foreach name $names {
         set row [dict get $rows $name]
+        if {$name in $datasheet::unmeasured} {
+            set bench [lindex [split [dict get $row figure] .] 0]
+            lappend table "| `$name` | [dict get $row about] | [datasheet::limit $row] | not measured in every run | | | $bench |"
+            continue
+        }
         set entries [datasheet::entries $values $name]
         lassign [datasheet::worst $row $entries] where value
         set unit [datasheet::unitText $row]
@@ -401,6 +441,11 @@ proc datasheet::verdict {rows order values commit} {
     foreach name $order {
         set row [dict get $rows $name]
         if {[datasheet::limit $row] eq "none"} {
+            continue
+        }
+        if {$name in $datasheet::unmeasured} {
+            incr gating
+            lappend open "`$name` not measured in every run"
             continue
         }
         set entries [datasheet::entries $values $name]

@@ -3,7 +3,7 @@
 
 source [file join [file dirname [info script]] datasheet_lib.tcl]
 
-set usage "usage: datasheet_table.tcl RUN ?-datasheet FILE? ?-readme FILE? ?-yield FILE? ?-commit HASH? ?-keys {ROW LABEL ...}? ?-config FILE ...?"
+set usage "usage: datasheet_table.tcl RUN ?-datasheet FILE? ?-readme FILE? ?-yield FILE? ?-commit HASH? ?-keys {ROW LABEL ...}? ?-config FILE ...? ?-pending FILE?"
 
 proc main {arguments} {
     set root [file normalize [file join [file dirname [info script]] ..]]
@@ -11,7 +11,8 @@ proc main {arguments} {
         error $::usage
     }
     set run [file normalize [lindex $arguments 0]]
-    set options [dict create -datasheet "" -readme "" -yield "" -commit "" -keys $datasheet::keyRows -config {}]
+    set options [dict create -datasheet "" -readme "" -yield "" -commit "" -keys $datasheet::keyRows -config {} \
+        -pending [file join $root signoff pending]]
     foreach {key value} [lrange $arguments 1 end] {
         if {![dict exists $options $key]} {
             error "unknown option $key; $::usage"
@@ -31,6 +32,7 @@ proc main {arguments} {
     lassign [datasheet::readRows $configs] rows order
     set corners [datasheet::readCorners $configs]
     set values [datasheet::readValues $run]
+    datasheet::acceptUnmeasured $order $values [dict get $options -pending]
     set electrical [datasheet::electricalTable $rows $order $values]
 
     # Print the electrical table alone when no document is named

@@ -45,6 +45,9 @@ check "lone value of a stretch row" {
 # Runs that can't be read
 checkError "garbled value fails" {table datasheet_run_garbled} "*gives 'n/a' for unit_error*"
 checkError "row without values fails" {table datasheet_run_missing_row} "*no values in the run for impedance_stretch*"
+check "row without values stands as not measured where the pending list holds it" {
+    lindex [split [table datasheet_run_missing_row -pending [file join $::cases pending_impedance_stretch]] \n] 3
+} {| `impedance_stretch` | Base-line impedance | | not measured in every run, see `signoff/pending` | | ohm | at most 10 ohm | | zbl |}
 checkError "wrong header fails" {table datasheet_run_header} "*does not begin with*"
 checkError "missing run fails" {table no_such_run} "*missing*values.csv*"
 

@@ -3,7 +3,7 @@
 sikbias is a trimmed PTAT bias macro for the ten-unit npn13G2 driver stage of a 1.92 to 1.98 GHz handset radio on IHP SG13G2. It sets a collector current of 1.00 mA per unit at 27 C, proportional to absolute temperature from -40 to 85 C, and is trimmed once in production through the ISENSE pin. The MODE pin turns eight of the ten units fully on or off, so every unit that is on keeps its current density and its fT. A delta-Vbe reference with a 5-bit trim ladder sets IREF, a replica of two units carries 200 x IREF, and a servo op-amp with a super source follower drives the shared base line so that every unit that is on carries the replica's current. The [datasheet](doc/datasheet.md) describes the design, its application circuit and every figure.
 
 <!-- verdict: begin -->
-The verdict is written here by `make datasheet-table` from a whole sign-off run.
+In the sign-off run on commit b55ea76, 47 of the 52 rows that gate the sign-off are met. Open: `toggle_peak` not measured in every run; `toggle_dip` not measured in every run; `toggle_coll` not measured in every run; `mean_against_sense_low` at -3.44% (fast, 3sigma of 30 samples, limit within 3.2%); `rf_low_conductance` at 1.32 mS (slow, limit at most 1 mS). The 2 stretch rows, which gate nothing, are met.
 <!-- verdict: end -->
 
 Open items that are not rows of the run are listed in `signoff/pending` and in the datasheet's "Open cases".
@@ -53,19 +53,89 @@ The tables below are written by `make datasheet-table` from `spec/values.csv` of
 ### Rows of the specification
 
 <!-- specification results: begin -->
-Written by `make datasheet-table` from a whole sign-off run.
+| Row | Parameter | Limit | Worst | Where | Margin | Bench |
+|---|---|---|---|---|---|---|
+| `function_typical` | Whole macro at the middle trim code (16): mean current of the units that are on, error against 1.00 mA * T / 300 K | within 4% | +0.0257% | tt | 3.97% | macro |
+| `function_corners` | Whole macro at the middle trim code (16): mean current of the units that are on, within reach of the trim | within 25% | +10.9% | fast | 14.1% | macro |
+| `startup` | Mean unit current after supply ramps of 1 us, 10 us and 1 ms from zero, error against 1.00 mA * T / 300 K | within 25% | +10.9% | fast | 14.1% | startup |
+| `trim_27c` | Mean current of the units that are on, after trim at 27 C and 3.3 V, at 27 C and the corner's supply | 0.96 to 1.04 mA | 0.992 mA | slow temp=27 | 0.0318 mA | trim |
+| `trim_temperature` | The same mean at -40 C and 85 C, error against 1.00 mA * T / 300 K | within 10% | -1.28% | slow temp=85 | 8.71% | trim |
+| `untrimmed_error` | Mean unit current error before trim, at the middle code (16), against 1.00 mA, reported (stretch) | none | -9.31 to +11.3% | slow temp=27 |  | trim |
+| `ptat_tracking` | Trimmed mean current divided by its 27 C value, error against T / 300.15 K (stretch) | within 3% | -0.472% | slow temp=85 | 2.53% | trim |
+| `unit_sigma` | Standard deviation of the ten unit currents over their mean, high mode, mean over 30 mismatch samples | at most 4% | +0.905% | fast, mean of 30 samples | 3.10% | mismatch |
+| `mode_match` | Mean unit current in low mode against high mode | within 3% | +0.0402% | fast | 2.96% | macro |
+| `baseline_z` | Base-line impedance magnitude, DC to 5 MHz, high mode | at most 30 ohm | 5.41 ohm | slow | 24.6 ohm | zbl |
+| `baseline_z_stretch` | Base-line impedance magnitude, DC to 5 MHz, high mode (stretch) | at most 10 ohm | 5.41 ohm | slow | 4.59 ohm | zbl |
+| `servo_pm` | Servo loop phase margin, each mode, with the array as load | at least 50 deg | 67.1 deg | fast | 17.1 deg | loop |
+| `settle_ramp` | Unit current within 2% of final, after the end of a 10 us supply ramp | at most 5 us | 2.50 us | slow | 2.50 us | macro |
+| `settle_mode` | Unit current within 2% of final, after a mode change in either direction | at most 2 us | 1.58 us | slow | 0.420 us | macro |
+| `supply_current` | Macro supply current with the replica, without the array, high mode | at most 5 mA | 2.92 mA | tt | 2.08 mA | macro |
+| `model_agreement` | Largest difference of the model from the transistors in per-unit current, over all 32 trim codes and both modes | at most 2% | +0.386% | fast | 1.61% | model |
 <!-- specification results: end -->
 
 ### Rows of the project's own
 
 <!-- own results: begin -->
-Written by `make datasheet-table` from a whole sign-off run.
+| Row | Parameter | Limit | Worst | Where | Margin | Bench |
+|---|---|---|---|---|---|---|
+| `off_units` | Current of each unit that is off, low mode | at most 1 uA | 0.000110 uA | fast | 1.000 uA | macro |
+| `vce_mode_edges` | Peak collector voltage of the units that stay on, through both mode edges | at most 1.6 V | 1.19 V | slow | 0.411 V | macro |
+| `choke_function_typical` | Whole macro at code 16 with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench): mean current of the units that are on, error against 1.00 mA * T / 300 K | within 4% | +0.0290% | tt rchoke=0.2 | 3.97% | macro |
+| `choke_function_corners` | Whole macro at code 16 with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench): mean current of the units that are on, within reach of the trim | within 25% | +10.9% | fast rchoke=0.2 | 14.1% | macro |
+| `choke_mode_match` | Mean unit current in low mode against high mode, with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench) | within 3% | +0.00151% | fast rchoke=0.2 | 3.00% | macro |
+| `choke_shift` | Mean unit current with the choke at 0.2 ohm against 8.2 ohm DC resistance, each mode | within 1% | +0.0528% | fast | 0.947% | choke |
+| `edge_peak` | Largest current of units 0 and 1 through each mode edge, against the value that unit settles to | within 25% | +8.85% | fast | 16.1% | macro |
+| `edge_dip` | Least current of units 0 and 1 through each mode edge, against the value that unit settles to | within 25% | -12.3% | fast | 12.7% | macro |
+| `edge_dip_cold_fast` | Least current of units 0 and 1 through each mode edge, against the value that unit settles to, process ff with bcs passives at -40 C, both supply ends | within 25% | -18.5% | fast temp=-40 vdd=3.6 | 6.45% | macro |
+| `edge_peak_cold_fast` | Largest current of units 0 and 1 through each mode edge, against the value that unit settles to, process ff with bcs passives at -40 C, both supply ends | within 25% | +16.6% | fast temp=-40 vdd=3.0 | 8.37% | macro |
+| `toggle_peak` | Largest current of units 0 and 1 through a MODE drop of 0.5, 1.0, 1.5 and 2.0 us, against the value that unit settles to, process ff with bcs passives at -40 C, both supply ends | within 25% | not measured in every run | | | toggle |
+| `toggle_dip` | Least current of units 0 and 1 through a MODE drop of 0.5, 1.0, 1.5 and 2.0 us, against the value that unit settles to, process ff with bcs passives at -40 C, both supply ends | within 25% | not measured in every run | | | toggle |
+| `toggle_coll` | Peak collector voltage through every MODE drop of the re-toggle bench, process ff with bcs passives at -40 C, both supply ends | at most 1.6 V | not measured in every run | | | toggle |
+| `supply_current_high` | Macro supply current from VDD in high mode at code 16, replica included and array excluded | at most 3.0 mA | 2.92 mA | tt | 0.0849 mA | macro |
+| `supply_current_low` | Macro supply current from VDD in low mode at code 16, replica included and array excluded | at most 2.7 mA | 2.65 mA | tt | 0.0487 mA | macro |
+| `settle_mode_mismatch` | Unit current within 2% of final after a mode change in either direction, 10 mismatch samples | at most 2 us | 1.74 us | slow sample 3 | 0.262 us | macro |
+| `settle_mode_hot_slow` | Unit current within 2% of final after a mode change in either direction, process ss with wcs passives at 85 C, both supply ends | at most 2 us | 1.36 us | slow temp=85 vdd=3.0 | 0.644 us | macro |
+| `servo_pm_cold_fast` | Servo loop phase margin, each mode, with the array as load, process ff with bcs passives at -40 C, both supply ends | at least 50 deg | 57.2 deg | fast temp=-40 vdd=3.6 | 7.18 deg | loop |
+| `x_startup` | Peak voltage at X, the replica's feed node, through every start-up ramp | at most 1.6 V | 1.42 V | tt | 0.183 V | startup |
+| `x_startup_hot_wcs` | Peak voltage at X through every start-up ramp, process ss with wcs passives at 85 C, both supply ends, at the code that the trim picks there (22) and at the top code | at most 1.6 V | 1.53 V | slow code=31 temp=85 vdd=3.6 | 0.0690 V | startup |
+| `startup_unit_peak` | Largest mean unit current through every start-up ramp | at most 2 mA | 1.59 mA | fast | 0.414 mA | startup |
+| `startup_unit_peak_cold_fast` | Largest mean unit current through every start-up ramp, process ff with bcs passives at -40 C | at most 2 mA | 1.16 mA | fast temp=-40 | 0.840 mA | startup |
+| `vcc_idle` | Current drawn from VCC while VDD is still at zero | at most 1 uA | 0.205 uA | slow | 0.795 uA | startup |
+| `sequence_unit_peak` | Largest current of any unit when VCC arrives late, leaves and returns while VDD is up | at most 2 mA | 1.58 mA | fast | 0.419 mA | sequence |
+| `sequence_vcc_peak` | Largest current drawn from VCC in the same sequence | at most 25 mA | 15.8 mA | fast | 9.19 mA | sequence |
+| `sequence_recovery` | Mean unit current after VCC returns, error against 1.00 mA * T / 300 K | within 25% | +10.9% | fast | 14.1% | sequence |
+| `trim_code_inside` | Code chosen by the trim, never an end of the range | 1 to 30 | 22 | slow temp=27 | 8 | trim |
+| `trim_search_matches_sweep` | Code picked by the production search less the code picked by the sweep of all 32 codes | within 0 | 0 | tt temp=27 | 0 | trim |
+| `trim_readings` | Readings of ISENSE taken by the production search | at most 6 | 5 | tt temp=27 | 1 | trim |
+| `loop_reference` | Reference current at the loop bench's operating point, error against 10 uA * T / 300 K | within 25% | +11.1% | fast | 13.9% | loop |
+| `zbl_reference` | Reference current at the base-line bench's operating point, error against 10 uA * T / 300 K | within 25% | +11.1% | fast | 13.9% | zbl |
+| `trim_27c_low` | Mean current of units 0 and 1 in low mode, after trim at 27 C and 3.3 V, at 27 C and the corner's supply | 0.96 to 1.04 mA | 0.992 mA | slow temp=27 | 0.0319 mA | trim |
+| `trim_mismatch` | Mean current of the units that are on after the whole trim procedure, high mode, mean and three sigma over 30 mismatch samples | 0.96 to 1.04 mA | 0.974 mA | tt temp=27, 3sigma of 30 samples | 0.0138 mA | trim |
+| `trim_mismatch_low` | Mean current of units 0 and 1 in low mode after the whole trim procedure, mean and three sigma over 30 mismatch samples | 0.96 to 1.04 mA | 0.967 mA | tt temp=27, 3sigma of 30 samples | 0.00694 mA | trim |
+| `supply_current_mismatch` | VDD current of the trimmed part in high mode, in the trim's verification transient at 27 C and 3.3 V, mean and three sigma over 30 mismatch samples | at most 5 mA | 2.96 mA | tt temp=27, 3sigma of 30 samples | 2.04 mA | trim |
+| `mean_against_sense` | Mean unit current against ten times the sense current, high mode, mean and three sigma over 30 mismatch samples | within 3.2% | -2.29% | fast, 3sigma of 30 samples | 0.909% | mismatch |
+| `mean_against_sense_low` | Mean current of units 0 and 1 against ten times the sense current, low mode, mean and three sigma over 30 mismatch samples | within 3.2% | -3.44% | fast, 3sigma of 30 samples | missed by 0.245% | mismatch |
+| `rf_low_conductance` | RFIN conductance in low mode at 1.92, 1.95 and 1.98 GHz, where off units must burn no RF | at most 1 mS | 1.32 mS | slow | missed by 0.324 mS | rf |
+| `rf_reference` | Reference current at the RF bench's operating point in each mode, error against 10 uA * T / 300 K | within 25% | +11.1% | fast | 13.9% | rf |
 <!-- own results: end -->
 
 ### Key parameters
 
 <!-- key parameters: begin -->
-Written by `make datasheet-table` from a whole sign-off run.
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 3.0 | 3.3 | 3.6 | V |
+| Collector supply VCC, through the choke | | 1.2 | | V |
+| Temperature | -40 | 27 | 85 | C |
+| Unit current at 27 C after trim, high mode | 0.992 | 1.00 | 1.00 | mA |
+| Unit current at 27 C after trim, low mode | 0.992 | 1.00 | 1.00 | mA |
+| Unit current after trim at -40 and 85 C, error against 1.00 mA x T / 300 K | -1.28 | -0.379 to 0.162 | 0.162 | % |
+| Unit-to-unit sigma, mean of 30 mismatch samples | 0.732 | 0.732 | 0.905 | % |
+| Low mode against high mode | 0.00361 | 0.0109 | 0.0402 | % |
+| Base-line impedance, DC to 5 MHz | 3.58 | 3.95 | 5.41 | ohm |
+| Servo phase margin | 67.1 | 72.0 to 72.3 | 73.2 | deg |
+| Settling after a mode change | 0.784 | 1.07 to 1.08 | 1.58 | us |
+| VDD current, high mode, tt | | 2.92 | | mA |
 <!-- key parameters: end -->
 
 ![Unit current against temperature](doc/plots/temperature.png)

@@ -126,52 +126,59 @@ The tables between markers are written by `make datasheet-table RUN=FOLDER` (`sc
 <!-- electrical table: begin -->
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| `function_typical` | Whole macro at the middle trim code (16): mean current of the units that are on, error against 1.00 mA * T / 300 K | 0.0156 (tt) | 0.0156 to 0.0265 | 0.0265 (tt) | % | within 4% | schematic | macro |
-| `function_corners` | Whole macro at the middle trim code (16): mean current of the units that are on, within reach of the trim | -9.09 (slow) | 0.0156 to 0.0265 | 10.9 (fast) | % | within 25% | schematic | macro |
-| `startup` | Mean unit current after supply ramps of 1 us, 10 us and 1 ms from zero, error against 1.00 mA * T / 300 K | -9.09 (slow) | 0.0156 | 10.9 (fast) | % | within 25% | schematic | startup |
+| `function_typical` | Whole macro at the middle trim code (16): mean current of the units that are on, error against 1.00 mA * T / 300 K | 0.0148 (tt) | 0.0148 to 0.0257 | 0.0257 (tt) | % | within 4% | schematic | macro |
+| `function_corners` | Whole macro at the middle trim code (16): mean current of the units that are on, within reach of the trim | -9.09 (slow) | 0.0148 to 0.0257 | 10.9 (fast) | % | within 25% | schematic | macro |
+| `startup` | Mean unit current after supply ramps of 1 us, 10 us and 1 ms from zero, error against 1.00 mA * T / 300 K | -9.09 (slow) | 0.0148 | 10.9 (fast) | % | within 25% | schematic | startup |
 | `trim_27c` | Mean current of the units that are on, after trim at 27 C and 3.3 V, at 27 C and the corner's supply | 0.992 (slow temp=27) | 1.00 | 1.00 (tt temp=27) | mA | 0.96 to 1.04 mA | schematic | trim |
-| `trim_temperature` | The same mean at -40 C and 85 C, error against 1.00 mA * T / 300 K | -1.28 (slow temp=85) | -0.379 to 0.163 | 0.163 (tt temp=-40) | % | within 10% | schematic | trim |
-| `untrimmed_error` | Mean unit current error before trim, at the middle code (16), against 1.00 mA, reported | -9.31 (slow temp=27) | 0.0160 | 11.3 (fast temp=27) | % | none | schematic | trim |
-| `ptat_tracking` | Trimmed mean current divided by its 27 C value, error against T / 300.15 K (stretch, gates nothing) | -0.470 (slow temp=85) | -0.394 to 0.147 | 0.229 (slow temp=-40) | % | within 3% | schematic | trim |
+| `trim_temperature` | The same mean at -40 C and 85 C, error against 1.00 mA * T / 300 K | -1.28 (slow temp=85) | -0.379 to 0.162 | 0.162 (tt temp=-40) | % | within 10% | schematic | trim |
+| `untrimmed_error` | Mean unit current error before trim, at the middle code (16), against 1.00 mA, reported | -9.31 (slow temp=27) | 0.0150 | 11.3 (fast temp=27) | % | none | schematic | trim |
+| `ptat_tracking` | Trimmed mean current divided by its 27 C value, error against T / 300.15 K (stretch, gates nothing) | -0.472 (slow temp=85) | -0.394 to 0.147 | 0.230 (slow temp=-40) | % | within 3% | schematic | trim |
 | `unit_sigma` | Standard deviation of the ten unit currents over their mean, high mode, mean over 30 mismatch samples | 0.732 (tt, mean of 30 samples) | 0.732 | 0.905 (fast, mean of 30 samples) | % | at most 4% | schematic | mismatch |
-| `mode_match` | Mean unit current in low mode against high mode | 0.00361 (slow) | 0.0109 | 0.0404 (fast) | % | within 3% | schematic | macro |
-| `baseline_z` | Base-line impedance magnitude, DC to 5 MHz, high mode | 2.80 (fast) | 3.21 | 4.06 (slow) | ohm | at most 30 ohm | schematic | zbl |
-| `baseline_z_stretch` | Base-line impedance magnitude, DC to 5 MHz, high mode (stretch, gates nothing) | 2.80 (fast) | 3.21 | 4.06 (slow) | ohm | at most 10 ohm | schematic | zbl |
-| `servo_pm` | Servo loop phase margin, each mode, with the array as load | 68.3 (fast) | 73.6 to 74.1 | 74.9 (slow) | deg | at least 50 deg | schematic | loop |
-| `settle_ramp` | Unit current within 2% of final, after the end of a 10 us supply ramp | 0 (fast) | 0.420 | 2.25 (slow) | us | at most 5 us | schematic | macro |
-| `settle_mode` | Unit current within 2% of final, after a mode change in either direction | 0.946 (fast) | 1.28 to 1.29 | 1.87 (slow) | us | at most 2 us | schematic | macro |
-| `supply_current` | Macro supply current with the replica, without the array, high mode |  | 4.95 |  | mA | at most 5 mA | schematic | macro |
-| `model_agreement` | Largest difference of the model from the transistors in per-unit current, over all 32 trim codes and both modes | 0.242 (slow) | 0.243 | 0.372 (fast) | % | at most 2% | model | model |
+| `mode_match` | Mean unit current in low mode against high mode | 0.00361 (slow) | 0.0109 | 0.0402 (fast) | % | within 3% | schematic | macro |
+| `baseline_z` | Base-line impedance magnitude, DC to 5 MHz, high mode | 3.58 (fast) | 3.95 | 5.41 (slow) | ohm | at most 30 ohm | schematic | zbl |
+| `baseline_z_stretch` | Base-line impedance magnitude, DC to 5 MHz, high mode (stretch, gates nothing) | 3.58 (fast) | 3.95 | 5.41 (slow) | ohm | at most 10 ohm | schematic | zbl |
+| `servo_pm` | Servo loop phase margin, each mode, with the array as load | 67.1 (fast) | 72.0 to 72.3 | 73.2 (slow) | deg | at least 50 deg | schematic | loop |
+| `settle_ramp` | Unit current within 2% of final, after the end of a 10 us supply ramp | 0 (fast) | 0.581 | 2.50 (slow) | us | at most 5 us | schematic | macro |
+| `settle_mode` | Unit current within 2% of final, after a mode change in either direction | 0.784 (fast) | 1.07 to 1.08 | 1.58 (slow) | us | at most 2 us | schematic | macro |
+| `supply_current` | Macro supply current with the replica, without the array, high mode |  | 2.92 |  | mA | at most 5 mA | schematic | macro |
+| `model_agreement` | Largest difference of the model from the transistors in per-unit current, over all 32 trim codes and both modes | 0.242 (tt) | 0.242 | 0.386 (fast) | % | at most 2% | model | model |
 | `off_units` | Current of each unit that is off, low mode | 0.0000865 (tt) | 0.0000865 | 0.000110 (fast) | uA | at most 1 uA | schematic | macro |
 | `vce_mode_edges` | Peak collector voltage of the units that stay on, through both mode edges | 1.18 (fast) | 1.18 | 1.19 (slow) | V | at most 1.6 V | schematic | macro |
-| `choke_function_typical` | Whole macro at code 16 with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench): mean current of the units that are on, error against 1.00 mA * T / 300 K | 0.0294 (tt rchoke=0.2) | 0.0294 to 0.0298 | 0.0298 (tt rchoke=0.2) | % | within 4% | schematic | macro |
-| `choke_function_corners` | Whole macro at code 16 with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench): mean current of the units that are on, within reach of the trim | -9.09 (slow rchoke=0.2) | 0.0294 to 0.0298 | 10.9 (fast rchoke=0.2) | % | within 25% | schematic | macro |
-| `choke_mode_match` | Mean unit current in low mode against high mode, with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench) | 0.000113 (slow rchoke=0.2) | 0.000400 | 0.00159 (fast rchoke=0.2) | % | within 3% | schematic | macro |
-| `choke_shift` | Mean unit current with the choke at 0.2 ohm against 8.2 ohm DC resistance, each mode | 0.00102 (slow) | 0.00330 to 0.0138 | 0.0530 (fast) | % | within 1% | schematic | macro |
-| `edge_peak` | Largest current of units 0 and 1 through each mode edge, against the value that unit settles to | 4.12 (slow) | 4.36 to 5.87 | 7.13 (fast) | % | within 25% | schematic | macro |
-| `edge_dip` | Least current of units 0 and 1 through each mode edge, against the value that unit settles to | -8.97 (fast) | -6.81 to -4.92 | -4.15 (fast) | % | within 25% | schematic | macro |
-| `edge_dip_cold_fast` | Least current of units 0 and 1 through each mode edge, against the value that unit settles to, process ff with bcs passives at -40 C, both supply ends | -15.0 (fast temp=-40 vdd=3.6) |  | -5.69 (fast temp=-40 vdd=3.0) | % | within 25% | schematic | macro |
-| `edge_peak_cold_fast` | Largest current of units 0 and 1 through each mode edge, against the value that unit settles to, process ff with bcs passives at -40 C, both supply ends | 9.76 (fast temp=-40 vdd=3.0) |  | 14.1 (fast temp=-40 vdd=3.6) | % | within 25% | schematic | macro |
-| `settle_mode_hot_slow` | Unit current within 2% of final after a mode change in either direction, process ss with wcs passives at 85 C, both supply ends | 1.09 (slow temp=85 vdd=3.0) |  | 1.62 (slow temp=85 vdd=3.6) | us | at most 2 us | schematic | macro |
-| `servo_pm_cold_fast` | Servo loop phase margin, each mode, with the array as load, process ff with bcs passives at -40 C, both supply ends | 55.6 (fast temp=-40 vdd=3.0) |  | 56.9 (fast temp=-40 vdd=3.6) | deg | at least 50 deg | schematic | loop |
-| `x_startup` | Peak voltage at X, the replica's feed node, through every start-up ramp | 1.21 (fast) | 1.21 to 1.42 | 1.42 (tt) | V | at most 1.6 V | schematic | startup |
-| `x_startup_hot_wcs` | Peak voltage at X through every start-up ramp, process ss with wcs passives at 85 C, both supply ends, at the code that the trim picks there (22) and at the top code | 1.21 (slow code=22 temp=85 vdd=3.0) |  | 1.53 (slow code=31 temp=85 vdd=3.6) | V | at most 1.6 V | schematic | startup |
-| `startup_unit_peak` | Largest mean unit current through every start-up ramp | 0.707 (slow) | 1.00 to 1.07 | 1.56 (fast) | mA | at most 2 mA | schematic | startup |
-| `startup_unit_peak_cold_fast` | Largest mean unit current through every start-up ramp, process ff with bcs passives at -40 C | 0.866 (fast temp=-40) |  | 1.11 (fast temp=-40) | mA | at most 2 mA | schematic | startup |
-| `vcc_idle` | Current drawn from VCC while VDD is still at zero | 0.0640 (fast) | 0.121 to 0.126 | 0.206 (slow) | uA | at most 1 uA | schematic | startup |
-| `sequence_unit_peak` | Largest current of any unit when VCC arrives late, leaves and returns while VDD is up | 0.709 (slow) | 1.01 | 1.55 (fast) | mA | at most 2 mA | schematic | sequence |
-| `sequence_vcc_peak` | Largest current drawn from VCC in the same sequence | 7.09 (slow) | 10.1 | 15.5 (fast) | mA | at most 25 mA | schematic | sequence |
-| `sequence_recovery` | Mean unit current after VCC returns, error against 1.00 mA * T / 300 K | -9.09 (slow) | 0.0156 | 10.9 (fast) | % | within 25% | schematic | sequence |
+| `choke_function_typical` | Whole macro at code 16 with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench): mean current of the units that are on, error against 1.00 mA * T / 300 K | 0.0287 (tt rchoke=0.2) | 0.0287 to 0.0290 | 0.0290 (tt rchoke=0.2) | % | within 4% | schematic | macro |
+| `choke_function_corners` | Whole macro at code 16 with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench): mean current of the units that are on, within reach of the trim | -9.09 (slow rchoke=0.2) | 0.0287 to 0.0290 | 10.9 (fast rchoke=0.2) | % | within 25% | schematic | macro |
+| `choke_mode_match` | Mean unit current in low mode against high mode, with the choke's DC resistance at 0.2 ohm (8.2 ohm is the default of every bench) | 0.0000991 (slow rchoke=0.2) | 0.000300 | 0.00151 (fast rchoke=0.2) | % | within 3% | schematic | macro |
+| `choke_shift` | Mean unit current with the choke at 0.2 ohm against 8.2 ohm DC resistance, each mode | 0.00101 (slow) | 0.00330 to 0.0139 | 0.0528 (fast) | % | within 1% | schematic | choke |
+| `edge_peak` | Largest current of units 0 and 1 through each mode edge, against the value that unit settles to | 5.08 (tt) | 5.08 to 7.25 | 8.85 (fast) | % | within 25% | schematic | macro |
+| `edge_dip` | Least current of units 0 and 1 through each mode edge, against the value that unit settles to | -12.3 (fast) | -9.36 to -6.75 | -5.43 (fast) | % | within 25% | schematic | macro |
+| `edge_dip_cold_fast` | Least current of units 0 and 1 through each mode edge, against the value that unit settles to, process ff with bcs passives at -40 C, both supply ends | -18.5 (fast temp=-40 vdd=3.6) |  | -4.66 (fast temp=-40 vdd=3.6) | % | within 25% | schematic | macro |
+| `edge_peak_cold_fast` | Largest current of units 0 and 1 through each mode edge, against the value that unit settles to, process ff with bcs passives at -40 C, both supply ends | 10.5 (fast temp=-40 vdd=3.0) |  | 16.6 (fast temp=-40 vdd=3.0) | % | within 25% | schematic | macro |
+| `toggle_peak` | Largest current of units 0 and 1 through a MODE drop of 0.5, 1.0, 1.5 and 2.0 us, against the value that unit settles to, process ff with bcs passives at -40 C, both supply ends | | not measured in every run, see `signoff/pending` | | % | within 25% | | toggle |
+| `toggle_dip` | Least current of units 0 and 1 through a MODE drop of 0.5, 1.0, 1.5 and 2.0 us, against the value that unit settles to, process ff with bcs passives at -40 C, both supply ends | | not measured in every run, see `signoff/pending` | | % | within 25% | | toggle |
+| `toggle_coll` | Peak collector voltage through every MODE drop of the re-toggle bench, process ff with bcs passives at -40 C, both supply ends | | not measured in every run, see `signoff/pending` | | V | at most 1.6 V | | toggle |
+| `supply_current_high` | Macro supply current from VDD in high mode at code 16, replica included and array excluded |  | 2.92 |  | mA | at most 3.0 mA | schematic | macro |
+| `supply_current_low` | Macro supply current from VDD in low mode at code 16, replica included and array excluded |  | 2.65 |  | mA | at most 2.7 mA | schematic | macro |
+| `settle_mode_mismatch` | Unit current within 2% of final after a mode change in either direction, 10 mismatch samples | 1.41 (slow sample 1) |  | 1.74 (slow sample 3) | us | at most 2 us | schematic | macro |
+| `settle_mode_hot_slow` | Unit current within 2% of final after a mode change in either direction, process ss with wcs passives at 85 C, both supply ends | 0.926 (slow temp=85 vdd=3.6) |  | 1.36 (slow temp=85 vdd=3.0) | us | at most 2 us | schematic | macro |
+| `servo_pm_cold_fast` | Servo loop phase margin, each mode, with the array as load, process ff with bcs passives at -40 C, both supply ends | 57.2 (fast temp=-40 vdd=3.6) |  | 58.4 (fast temp=-40 vdd=3.6) | deg | at least 50 deg | schematic | loop |
+| `x_startup` | Peak voltage at X, the replica's feed node, through every start-up ramp | 1.22 (fast) | 1.26 to 1.42 | 1.42 (tt) | V | at most 1.6 V | schematic | startup |
+| `x_startup_hot_wcs` | Peak voltage at X through every start-up ramp, process ss with wcs passives at 85 C, both supply ends, at the code that the trim picks there (22) and at the top code | 1.25 (slow code=22 temp=85 vdd=3.0) |  | 1.53 (slow code=31 temp=85 vdd=3.6) | V | at most 1.6 V | schematic | startup |
+| `startup_unit_peak` | Largest mean unit current through every start-up ramp | 0.738 (slow) | 1.08 to 1.09 | 1.59 (fast) | mA | at most 2 mA | schematic | startup |
+| `startup_unit_peak_cold_fast` | Largest mean unit current through every start-up ramp, process ff with bcs passives at -40 C | 1.05 (fast temp=-40) |  | 1.16 (fast temp=-40) | mA | at most 2 mA | schematic | startup |
+| `vcc_idle` | Current drawn from VCC while VDD is still at zero | 0.0638 (fast) | 0.121 to 0.126 | 0.205 (slow) | uA | at most 1 uA | schematic | startup |
+| `sequence_unit_peak` | Largest current of any unit when VCC arrives late, leaves and returns while VDD is up | 0.713 (slow) | 1.03 | 1.58 (fast) | mA | at most 2 mA | schematic | sequence |
+| `sequence_vcc_peak` | Largest current drawn from VCC in the same sequence | 7.13 (slow) | 10.3 | 15.8 (fast) | mA | at most 25 mA | schematic | sequence |
+| `sequence_recovery` | Mean unit current after VCC returns, error against 1.00 mA * T / 300 K | -9.09 (slow) | 0.0148 | 10.9 (fast) | % | within 25% | schematic | sequence |
 | `trim_code_inside` | Code chosen by the trim, never an end of the range | 9 (fast temp=27) | 16 | 22 (slow temp=27) |  | 1 to 30 | schematic | trim |
 | `trim_search_matches_sweep` | Code picked by the production search less the code picked by the sweep of all 32 codes | 0 (tt temp=27) | 0 | 0 (fast temp=27) |  | within 0 | schematic | trim |
 | `trim_readings` | Readings of ISENSE taken by the production search | 5 (tt temp=27) | 5 | 5 (fast temp=27) |  | at most 6 | schematic | trim |
 | `loop_reference` | Reference current at the loop bench's operating point, error against 10 uA * T / 300 K | -9.00 (slow) | 0.131 | 11.1 (fast) | % | within 25% | schematic | loop |
 | `zbl_reference` | Reference current at the base-line bench's operating point, error against 10 uA * T / 300 K | -9.00 (slow) | 0.131 | 11.1 (fast) | % | within 25% | schematic | zbl |
 | `trim_27c_low` | Mean current of units 0 and 1 in low mode, after trim at 27 C and 3.3 V, at 27 C and the corner's supply | 0.992 (slow temp=27) | 1.00 | 1.00 (tt temp=27) | mA | 0.96 to 1.04 mA | schematic | trim |
-| `trim_mismatch` | Mean current of the units that are on after the whole trim procedure, high mode, mean and three sigma over 30 mismatch samples | 0.973 (tt temp=27, 3sigma of 30 samples) | 0.973 to 1.02 | 1.02 (tt temp=27, 3sigma of 30 samples) | mA | 0.96 to 1.04 mA | schematic | trim |
+| `trim_mismatch` | Mean current of the units that are on after the whole trim procedure, high mode, mean and three sigma over 30 mismatch samples | 0.974 (tt temp=27, 3sigma of 30 samples) | 0.974 to 1.03 | 1.03 (tt temp=27, 3sigma of 30 samples) | mA | 0.96 to 1.04 mA | schematic | trim |
 | `trim_mismatch_low` | Mean current of units 0 and 1 in low mode after the whole trim procedure, mean and three sigma over 30 mismatch samples | 0.967 (tt temp=27, 3sigma of 30 samples) | 0.967 to 1.03 | 1.03 (tt temp=27, 3sigma of 30 samples) | mA | 0.96 to 1.04 mA | schematic | trim |
-| `mean_against_sense` | Mean unit current against ten times the sense current, high mode, mean and three sigma over 30 mismatch samples | -2.97 (slow, 3sigma of 30 samples) | -2.16 to 1.92 | 2.46 (slow, 3sigma of 30 samples) | % | within 3.2% | schematic | mismatch |
-| `mean_against_sense_low` | Mean current of units 0 and 1 against ten times the sense current, low mode, mean and three sigma over 30 mismatch samples | -3.50 (fast, 3sigma of 30 samples) | -2.97 to 2.51 | 2.96 (fast, 3sigma of 30 samples) | % | within 3.2% | schematic | mismatch |
+| `supply_current_mismatch` | VDD current of the trimmed part in high mode, in the trim's verification transient at 27 C and 3.3 V, mean and three sigma over 30 mismatch samples | 2.85 (tt temp=27, 3sigma of 30 samples) | 2.85 to 2.96 | 2.96 (tt temp=27, 3sigma of 30 samples) | mA | at most 5 mA | schematic | trim |
+| `mean_against_sense` | Mean unit current against ten times the sense current, high mode, mean and three sigma over 30 mismatch samples | -2.29 (fast, 3sigma of 30 samples) | -1.89 to 1.91 | 2.21 (fast, 3sigma of 30 samples) | % | within 3.2% | schematic | mismatch |
+| `mean_against_sense_low` | Mean current of units 0 and 1 against ten times the sense current, low mode, mean and three sigma over 30 mismatch samples | -3.44 (fast, 3sigma of 30 samples) | -2.98 to 2.61 | 3.15 (fast, 3sigma of 30 samples) | % | within 3.2% | schematic | mismatch |
 | `rf_low_conductance` | RFIN conductance in low mode at 1.92, 1.95 and 1.98 GHz, where off units must burn no RF | 0.960 (fast) | 1.08 to 1.20 | 1.32 (slow) | mS | at most 1 mS | schematic | rf |
 | `rf_reference` | Reference current at the RF bench's operating point in each mode, error against 10 uA * T / 300 K | -9.00 (slow) | 0.131 | 11.1 (fast) | % | within 25% | schematic | rf |
 <!-- electrical table: end -->
@@ -183,7 +190,11 @@ Rows that stay unmet are listed under "Open cases".
 The macro's own DC power counts against the efficiency that the mode switch gains, so it is given beside the stage's. The macro bench reads, at code 16 after a supply ramp, the macro's VDD current (`idd_high_ma`, `idd_low_ma`) and the VCC current that the array draws through the choke (`icc_high_ma`, `icc_low_ma`) in each mode. Power is each current times the corner's VDD or VCC. The saving of the mode switch is one less the total DC power in low mode over that in high mode.
 
 <!-- power table: begin -->
-Written by `make datasheet-table` from a whole sign-off run whose macro bench prints the four currents.
+| Corner | VDD, VCC | Macro, high mode | Macro, low mode | Stage, high mode | Stage, low mode | Total, high and low mode | Saved by the mode switch | Stage alone saves | Macro share, low mode |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.3 V, 1.2 V | 9.62 mW (2.92 mA) | 8.75 mW (2.65 mA) | 12.0 mW (10.0 mA) | 2.40 mW (2.00 mA) | 21.6 and 11.1 mW | 48.4% | 80.0% | 78.5% |
+| slow | 3.0 V, 1.2 V | 6.18 mW (2.06 mA) | 5.62 mW (1.87 mA) | 8.47 mW (7.06 mA) | 1.69 mW (1.41 mA) | 14.7 and 7.32 mW | 50.1% | 80.0% | 76.8% |
+| fast | 3.6 V, 1.2 V | 13.9 mW (3.85 mA) | 12.6 mW (3.50 mA) | 15.9 mW (13.2 mA) | 3.18 mW (2.65 mA) | 29.7 and 15.8 mW | 46.9% | 80.0% | 79.9% |
 <!-- power table: end -->
 
 ## Current before and after trim
@@ -219,7 +230,16 @@ In the CI run on commit f7fd311 the search took five readings at every corner an
 The rf bench drives RFIN from a 50 ohm source through a 10 pF block, loads COLL with the choke and a 10 pF block into the 50 ohm next stage, and reports the RFIN admittance and the transducer gain from that source to that load at 1.92, 1.95 and 1.98 GHz, at trim code 16. RFIN has no input match, so the gain includes the mismatch loss of the input. The table is written from the rf bench's logs, each cell the range over the three frequencies.
 
 <!-- rf table: begin -->
-Written by `make datasheet-table` from a whole sign-off run.
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| RFIN conductance, high mode | 1.75 to 2.02 mS | 2.09 to 2.39 mS | 1.40 to 1.63 mS |
+| RFIN capacitance, high mode | 2.43 pF | 2.52 pF | 2.32 to 2.33 pF |
+| RFIN conductance, low mode | 1.08 to 1.20 mS | 1.20 to 1.32 mS | 0.960 to 1.07 mS |
+| RFIN capacitance, low mode | 1.18 pF | 1.22 pF | 1.13 pF |
+| Transducer gain, high mode | 18.4 to 18.6 dB | 17.7 to 17.9 dB | 19.1 to 19.3 dB |
+| Transducer gain, low mode | 11.1 to 11.2 dB | 10.2 to 10.3 dB | 12.0 to 12.1 dB |
+| Lowest RFIN conductance from 0.1 to 10 GHz, high mode | -1.75 mS | -1.88 mS | -1.63 mS |
+| The same, low mode | -0.404 mS | -0.413 mS | -0.399 mS |
 <!-- rf table: end -->
 
 The low-mode conductance is judged by the row `rf_low_conductance` against the project's own limit of 1 mS (see "Open cases"). The gain between modes follows the number of units on (20 log 5 = 14 dB) only in part, because the input match and the collector load move with the mode as well. The RFIN conductance is negative below the band, near 0.7 GHz, so a source whose real admittance there lies under the magnitude of the lowest conductance in the table can make the stage oscillate. You must keep the source conductance above that at those frequencies.
@@ -229,7 +249,12 @@ The low-mode conductance is judged by the row `rf_low_conductance` against the p
 The base line BL is the follower's output, shared by every unit switch. The zbl bench injects an AC current into BL, or into the base of unit 0 (BASE0), in high mode at code 16, and reads the impedance from 1 Hz to 5 MHz. The table is written from the zbl bench's logs. The limit on BL is 30 ohm, and 10 ohm as a stretch goal.
 
 <!-- base line table: begin -->
-Written by `make datasheet-table` from a whole sign-off run.
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| BL, largest from DC to 5 MHz | 3.95 ohm | 5.41 ohm | 3.58 ohm |
+| BL at 5 MHz | 3.95 ohm | 5.41 ohm | 3.58 ohm |
+| BASE0, least from DC to 5 MHz | 16.9 kOhm | 18.8 kOhm | 18.3 kOhm |
+| BASE0, largest from DC to 5 MHz | 18.4 kOhm | 21.3 kOhm | 20.0 kOhm |
 <!-- base line table: end -->
 
 The servo loop holds BL near zero ohm at low frequency. Above the loop's crossover the super source follower takes over, whose local loop divides the follower's own output impedance, so the impedance rises steadily to its value at 5 MHz. The base node sees the 68 kOhm ballast in parallel with the unit's own input resistance, and it falls above 1 MHz with the unit's input capacitance.
@@ -279,7 +304,27 @@ The project's own limit is 3.2%. The high mode met it, and the low mode missed i
 `make yield` draws 1000 parts on the model with the sigmas of 30 schematic mismatch samples at tt (the reference as the trim sees it through the sense copy, the feed copy against the sense copy, the replica, each unit about its own sample's mean, and the op-amp offset), trims each part by the production search, and judges its trimmed mean in both modes within 4% at 27 C and within 10% of the PTAT target at -40 and 85 C. The yield comes from the model at tt only, not from transistor runs, and it does not cover the fast corner, where the transistor runs show the widest spread. The report below is the one that `make yield` writes into `build/yield/yield.txt`, with the commit it ran on, set here by `make datasheet-table`.
 
 <!-- yield: begin -->
-Written by `make datasheet-table` from the report of `make yield`.
+```
+Trimmed yield on the model, 1000 parts
+run: make yield on commit 7065f24
+parameters: build/yield/runs/spec/model/tt/model_params.txt
+sigmas from 30 mismatch samples of the block characterisation:
+  reference  3.134%
+  copy       0.1854%
+  offset_mv  0.5946 mV
+  unit       0.7445%
+  replica    0.6322%
+parts rejected by the trim: 0
+most readings a part: 5
+error of the trimmed mean, mean and three sigma:
+  -40_high         -2.74% to +2.59% (worst part +2.61%)
+  -40_low          -3.08% to +2.88% (worst part -3.40%)
+  27_high          -2.69% to +2.50% (worst part -2.56%)
+  27_low           -3.04% to +2.80% (worst part -3.45%)
+  85_high          -2.96% to +2.15% (worst part -2.87%)
+  85_low           -3.32% to +2.46% (worst part -3.76%)
+yield = 100.0% (1000 of 1000 within 4% at 27 C and 10% at -40 and 85 C, both modes)
+```
 <!-- yield: end -->
 
 ## Simulating the macro
@@ -320,13 +365,14 @@ These cases are unmet on the design as it stands, and each stays in `signoff/pen
 | Mean of units 0 and 1 against ten times ISENSE, low mode (`mean_against_sense_low`) | row of the run, which moves with the draw set | within 3.2% | unmet after three recorded attempts |
 | Whole trim with 30 mismatch samples at fast (`make trim-mismatch`) | 0.959 to 1.039 mA in high mode and 0.964 to 1.036 mA in low mode (`signoff sim -j 7 signoff/sikbias.toml trim --corner fast --samples 30` on commit 1fd4c68) | 0.96 to 1.04 mA | unmet after three recorded attempts |
 | Servo crossover within a narrow band (the plan's) | the crossover moves with the ballast drop over the corners and crossings | | three recorded attempts, with every margin row met |
+| Re-toggle rows (`toggle_peak`, `toggle_dip`, `toggle_coll`) | three of four runs within +17.2% and -17.5% and COLL at 1.19 V; the run at fast moved to -40 C, 3.6 V, code 16 stops at its fourth MODE drop | within 25%, COLL under 1.6 V | not measured in every run, for the stop below |
 | Every macro transient of `make crossings` to its end | cold runs at ss with bcs passives and 3.0 V stop with "timestep too small" at a MODE fall or late in the 1 ms supply ramp, naming a self-heating HBT whose state has not moved (design notes, "Clamp copy stack at a mode edge") | every run to its end | seven recorded attempts; the runs that stop give no figure, and the others are in the design notes |
 
 The mode edges, the hot settling and the cold servo margin that the review of the drawn core found unmet at the crossings are mended, and each has a row of the run (`edge_peak_cold_fast`, `edge_dip_cold_fast`, `settle_mode_hot_slow`, `servo_pm_cold_fast`). The loop and zbl benches now take their operating point from the settled state of a supply ramp, so they measure at ff with 85 C and 3.0 V too, and the macro benches simulate the drawn servo_amp from its extraction.
 
 ## Curves
 
-`make plots RUN=FOLDER` draws every curve below with gnuplot (`scripts/plots.tcl`) from the folder of a whole sign-off run, and installs Debian's gnuplot-nox first when gnuplot is missing. `tclsh scripts/plots.tcl FOLDER CURVE ...` draws only the curves that you name (temperature, trim, impedance, loop, startup, mode_step, mismatch). The pictures here were drawn from the CI run on commit 1fd4c68 and are redrawn from each new CI run. `make layout-plot` draws the layouts, each with a scale bar.
+`make plots RUN=FOLDER` draws every curve below with gnuplot (`scripts/plots.tcl`) from the folder of a whole sign-off run, and installs Debian's gnuplot-nox first when gnuplot is missing. `tclsh scripts/plots.tcl FOLDER CURVE ...` draws only the curves that you name (temperature, trim, impedance, loop, startup, mode_step, mismatch). The pictures here were drawn from the CI run on commit b55ea76 (`bash .ci/run` in a clean clone with an empty HOME) and are redrawn from each new CI run. `make layout-plot` draws the layouts, each with a scale bar.
 
 Mean unit current against temperature in both modes at every corner, before trim (code 16) and after trim (the code that the corner's trim chose). The lines are the model with the parameters that the model bench characterised at that corner, and the dots are the transistor runs of the trim bench.
 

@@ -533,7 +533,7 @@ Wall times at tt on a machine shared with other work, one ngspice thread a run (
 
 A Newton op from the nodesets at tt passes through dynamic gmin stepping, because of the NaN at the first iteration, and takes about 35 s, and every `ac` solves its op again, so the loop bench solves six ops and the zbl bench three. One mismatch sample of the trim (search, verification and the units, no sweep) took 157 s (sample 1 of `signoff sim -j 1 signoff/sikbias.toml trim --corner tt --at temp=27 --samples 2`, commit c7e1939), against 53 s a sample (1576 s for 30) in the CI run on commit d8e8b65. Thirty samples then add about 3100 s of simulation, the AC benches about 1800 s over the three corners, and the nine nominal trim runs about 1600 s (five ramps each, and a sweep 200 s longer in the three at 27 C), so a whole CI run on 8 cores would take about 13 minutes more than the 26.9 minutes on commit f7fd311, past the 30 minutes it must stay within. This is an estimate from the times above; no whole CI run was made.
 
-That sample also read a supply current of 5.025 mA in high mode and 5.017 mA in low mode after trim to code 15, against the specification's 5 mA. At tt and code 16 without mismatch the trim bench reads 4.947 mA in high mode and 4.939 mA in low mode (`idd_ma`, `idd_low_ma`, `signoff sim signoff/sikbias.toml trim --corner tt --at temp=27 --samples 0`, commit c7e1939). The row `supply_current_mismatch` was not run at 30 samples and stands in the pending list.
+That sample also read a supply current of 5.025 mA in high mode and 5.017 mA in low mode after trim to code 15, against the specification's 5 mA. At tt and code 16 without mismatch the trim bench reads 4.947 mA in high mode and 4.939 mA in low mode (`idd_ma`, `idd_low_ma`, `signoff sim signoff/sikbias.toml trim --corner tt --at temp=27 --samples 0`, commit c7e1939). With the cut follower sink (section "Macro supply current"), the row `supply_current_mismatch` reads 2.854 to 2.964 mA (mean and three sigma of 30 trimmed samples at tt) against 5 mA, and the nominal part 2.915 mA in high mode and 2.651 mA in low mode (`supply_current_high`, `supply_current_low`), in the CI run on commit b55ea76.
 
 ### Figures with the extracted op-amp
 
@@ -607,21 +607,42 @@ The two thresholds are the same, because the inverters are the same. The few uA 
 
 ## Bench run times
 
-Wall time of each run of each bench at each corner in the last whole CI run (`bash .ci/run` in a clean clone with an empty HOME on commit d8e8b65, `signoff run` on 8 cores, one ngspice thread a run), from the times of each run's first and last file. The macro bench runs at the default choke of 8.2 ohm, at 0.2 ohm for the choke rows, and once more at the fast corner moved to -40 C and 3.0 V. The startup bench runs once a corner, four more times at the slow corner moved to 85 C (two supplies, two codes) and once more at the fast corner moved to -40 C. The trim bench runs three temperatures a corner, and 30 mismatch samples at tt that run the production search alone.
+Wall time of each run of each bench at each corner in the last whole CI run (`bash .ci/run` in a clean clone with an empty HOME on commit b55ea76, `signoff run` on 8 cores, one ngspice thread a run), from the times of each run's first and last file. The table is written by `tclsh scripts/bench_times.tcl RUN` from that run's folder (`build/signoff/sikbias`); a corner's runs include its moved corners, mismatch samples and, for the trim, its three temperatures.
 
-| Bench | tt | slow | fast |
-|---|---|---|---|
-| macro, 8.2 ohm and 0.2 ohm | 79 s and 108 s | 84 s and 111 s | 87 s and 142 s |
-| macro, fast at -40 C and 3.0 V | | | 119 s |
-| startup | 129 s | 126 s | 146 s |
-| startup, moved corners (each run) | | 152 to 185 s | 134 s |
-| trim, 27 C with the sweep, -40 C, 85 C | 161, 59, 56 s | 179, 88, 102 s | 185, 96, 96 s |
-| trim, 30 mismatch samples (summed) | 1576 s | | |
-| mismatch, 30 samples (summed) | 568 s | 628 s | 600 s |
-| model | 172 s | 173 s | 168 s |
-| loop | 33 s | 34 s | 35 s |
-| zbl | 15 s | 12 s | 14 s |
-| sequence | 29 s | 30 s | 30 s |
-| rf | 21 s | 30 s | 27 s |
+| Bench | Corner | Runs | Each run | Summed |
+|---|---|---|---|---|
+| choke | fast | 1 | 104 s | 104 s |
+| choke | slow | 1 | 98 s | 98 s |
+| choke | tt | 1 | 115 s | 115 s |
+| loop | fast | 3 | 67 to 351 s | 495 s |
+| loop | slow | 1 | 81 s | 81 s |
+| loop | tt | 1 | 350 s | 350 s |
+| macro | fast | 4 | 55 to 88 s | 270 s |
+| macro | slow | 14 | 55 to 78 s | 875 s |
+| macro | tt | 2 | 51 to 99 s | 150 s |
+| mismatch | fast | 30 | 24 to 32 s | 839 s |
+| mismatch | slow | 30 | 23 to 29 s | 764 s |
+| mismatch | tt | 30 | 22 to 29 s | 743 s |
+| model | fast | 1 | 241 s | 241 s |
+| model | slow | 1 | 233 s | 233 s |
+| model | tt | 1 | 234 s | 234 s |
+| rf | fast | 1 | 277 s | 277 s |
+| rf | slow | 1 | 67 s | 67 s |
+| rf | tt | 1 | 281 s | 281 s |
+| sequence | fast | 1 | 42 s | 42 s |
+| sequence | slow | 1 | 46 s | 46 s |
+| sequence | tt | 1 | 55 s | 55 s |
+| startup | fast | 2 | 170 to 208 s | 378 s |
+| startup | slow | 5 | 160 to 217 s | 1007 s |
+| startup | tt | 1 | 162 s | 162 s |
+| toggle | fast | 4 | 79 to 84 s | 329 s |
+| trim | fast | 3 | 168 to 510 s | 854 s |
+| trim | slow | 3 | 148 to 390 s | 692 s |
+| trim | tt | 33 | 103 to 367 s | 4002 s |
+| zbl | fast | 1 | 191 s | 191 s |
+| zbl | slow | 1 | 38 s | 38 s |
+| zbl | tt | 1 | 190 s | 190 s |
 
-The spec check of `signoff/sikbias.toml` took 914 s and its two planted faults 127 s. The whole CI run took 1068 s (17.8 minutes) of wall time. The run with the super source follower in its final place (commit 1fd4c68), with one other simulation on the machine, took 1197 s (20.0 minutes), with 1049 s in the spec check and 118 s in the planted faults. The final run (`bash .ci/run` in a clean clone with an empty HOME, commit 4935386, nothing else on the machine) gave the same values.csv to the last digit and took 1095 s (18.3 minutes), with 926 s in the spec check and 142 s in the planted faults. The 30 trim samples took 1576 s, against 4142 s in the run on commit 1a02fbd, before the production search. Earlier whole runs took 21.8 minutes (commit 1a02fbd), 19.7 minutes (commit 684999a) and 17.2 minutes (commit f2d919f). Outside CI, `make trim-mismatch` at fast alone took about 15 minutes with eight runs at once, `make mismatch-beta` 7 minutes with three, `make crossings` 1.6 minutes with four and `make rf-drive` 35 minutes.
+The spec check of `signoff/sikbias.toml` took 1948 s and its two planted faults 146 s, and the whole CI run took 2305 s (38.4 minutes), over the 30 minutes that it must stay within. The runs add up to about 14,200 s of simulation on 8 cores. Against the run on commit 4935386 (1095 s), the new rows and benches added the 30 trimmed samples of `supply_current_mismatch` at tt (about 3,200 s), ten macro samples at slow for `settle_mode_mismatch` (about 700 s), the re-toggle bench (329 s) and the choke bench (317 s), and the settled-state operating points made the loop, zbl, rf and trim benches longer: a Newton op from the state's nodesets passes through gmin stepping, and the loop bench takes 350 s at tt and fast against 81 s at slow. This stays in `signoff/pending` (`ci_wall_time`); the next step is to solve each AC bench's op once for all its `ac` runs, and to share the trim's ramp between its readings and the sweep at each temperature. The earlier CI run on commit 8529bd4 took 1188 s because every command bench stopped at its first ramp (a clone in a folder with capitals, see below).
+
+**State file in a folder with capitals.** That CI run failed: every loop, zbl, rf and trim run stopped with "cannot read .../loop_high.ic". ngspice lowercases the words of a control line, and `mktemp` had given the clone a folder with capitals, so `wrnodev` wrote its state into a folder that did not exist. The ramp deck now gives `wrnodev` the file's name alone, as ngspice runs in the run's folder, and refuses a name with capitals (`tests/settle_test.tcl`). Every earlier run had used folders in lower case.
