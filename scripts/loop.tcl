@@ -6,19 +6,7 @@ source [file join [file dirname [info script]] settle_lib.tcl]
 # Bench around the macro, ramped from zero supply in run 1 and held at DC in run 2
 proc fixture {bench mode ramp} {
     return "
-* Supplies
-vdd vdd 0 [settle::level vdd $ramp]
-vcc vcc 0 [settle::level vcc $ramp 0 $settle::supplyTime]
-
-* Mode and trim code 16
-vmode mode_drive 0 [settle::level $mode*vdd $ramp]
-rmode mode_drive mode 1k
-vtrim trim_high 0 [settle::level vdd $ramp]
-rtrim4 trim_high trim4 1k
-rtrim3 0 trim3 1k
-rtrim2 0 trim2 1k
-rtrim1 0 trim1 1k
-rtrim0 0 trim0 1k
+[settle::pinDrive $mode $ramp]
 
 * Choke, next stage, RF termination and sense pin
 [dict get $bench loads]

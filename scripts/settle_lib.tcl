@@ -106,6 +106,24 @@ proc settle::withoutHeaderParameters {text header} {
     return [join $lines \n]
 }
 
+# Supplies, MODE and the trim pins at code 16, as the AC benches drive them, ramped in run 1
+# (ramp 1) and held at DC in run 2 (ramp 0); mode is 1 for high mode, 0 for low
+proc settle::pinDrive {mode ramp} {
+    return "* Supplies
+vdd vdd 0 [settle::level vdd $ramp]
+vcc vcc 0 [settle::level vcc $ramp 0 $settle::supplyTime]
+
+* Mode and trim code 16
+vmode mode_drive 0 [settle::level $mode*vdd $ramp]
+rmode mode_drive mode 1k
+vtrim trim_high 0 [settle::level vdd $ramp]
+rtrim4 trim_high trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k"
+}
+
 # Control section of run 1: the ramp, its own measures, and the state at its end
 # ngspice lowercases the words of a control line, so wrnodev gets the file's name alone, which
 # lands in the run's folder (ngspice runs there); a folder path with capitals went elsewhere.
