@@ -418,16 +418,50 @@ On the built design, settle_mode is at most 1.08 us at tt, 1.58 us at slow (3.0 
 
 ## Crossings after the power and switch changes
 
-The macro, loop and zbl benches ran at the six crossings of `signoff/crossings/sikbias_crossings.toml` on commit ab4b279, each group at its temperature and both supply ends (`signoff sim -j 3 signoff/crossings/sikbias_crossings.toml macro --corner ss_wcs_cold,ss_bcs_cold,ff_wcs_cold --at temp=-40 --at vdd=3.0,3.6 --at rchoke=8.2 --samples 0`, the same for the hot group at 85 C, and `loop zbl` alike). The loop and zbl benches were not run at ff with bcs or wcs passives, 85 C, 3.0 V, where they find no operating point (pending list). The startup bench was not run. Every judged row meets its limit where it was measured.
+`JOBS=6 make crossings`, started on commit 1634956, whose circuits and decks are those of the CI run on commit b55ea76 (its hot group read the loop script of commit 7be7e43, which writes the same decks), ran the loop, macro, zbl, startup and toggle benches at the six crossings of `signoff/crossings/sikbias_crossings.toml`, each group at its temperature and both supply ends. The table and the list of stopped runs under it are `build/crossings/crossings.md` as the script wrote it; the script then failed, because two cold runs stopped (pending list, `crossings_cold_mode_edge`). The loop and zbl benches now measure at ff with bcs and with wcs passives, 85 C, 3.0 V, from the settled state. A row whose corners are tt alone is printed but not judged.
 
-| Figure | ss, wcs, -40 C | ff, bcs, 85 C | ss, bcs, -40 C | ss, bcs, 85 C | ff, wcs, -40 C | ff, wcs, 85 C |
-|---|---|---|---|---|---|---|
-| settle_mode | 1.49 to 1.58 us | 0.77 to 0.81 us | 1.01 to 1.17 us | 0.82 to 0.88 us | 1.34 to 1.48 us | 0.89 to 1.26 us |
-| edges, units 0 and 1 | +7.97%, -10.0% | +8.86%, -12.2% | +15.9%, -17.5% | +7.94%, -11.4% | +8.55%, -10.9% | +3.51%, -7.90% |
-| VDD current, high mode | 2.05 to 2.06 mA | 3.83 to 3.84 mA | 2.50 to 2.51 mA | 3.82 to 3.83 mA | 2.07 mA | 3.17 to 3.18 mA |
-| VDD current, low mode | 1.87 to 1.88 mA | 3.49 to 3.50 mA | 2.28 to 2.29 mA | 3.48 to 3.49 mA | 1.88 mA | 2.86 to 2.87 mA |
-| base-line impedance | 4.90 to 5.61 ohm | 3.75 ohm (3.6 V) | 4.73 to 5.29 ohm | 3.79 to 4.19 ohm | 4.71 to 4.84 ohm | 4.08 ohm (3.6 V) |
-| servo margin, least of both modes | 75.1 deg | 69.2 deg (3.6 V) | 56.9 deg | 69.7 deg | 75.0 deg | 83.7 deg (3.6 V) |
+| Row | Limit | ss_wcs_cold | ff_bcs_hot | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|---|
+| function_typical | min -4 max 4 %, tt alone | -9.093 to -8.975 | 10.75 to 10.92 | 11.18 to 11.34 | 10.66 to 10.85 | -9.028 to -8.903 | -9.686 to -9.581 |
+| function_corners | min -25 max 25 % | -9.093 to -8.975 | 10.75 to 10.92 | 11.18 to 11.34 | 10.66 to 10.85 | -9.028 to -8.903 | -9.686 to -9.581 |
+| startup | min -25 max 25 % | -9.093 to -8.979 | 10.75 to 10.87 | 11.18 to 11.33 | 10.66 to 10.81 | -9.028 to -8.907 | -9.686 to -9.593 |
+| mode_match | min -3 max 3 % | 0.003611 to 0.003691 | 0.04021 to 0.04049 | 0.008604 to 0.008753 | 0.03365 to 0.03378 | 0.004175 to 0.004226 | 0.01316 to 0.01318 |
+| baseline_z | max 30 ohm | 4.715 to 5.407 | | 4.289 to 4.798 | | 4.536 to 4.657 | |
+| baseline_z_stretch | max 10 ohm | 4.715 to 5.407 | | 4.289 to 4.798 | | 4.536 to 4.657 | |
+| servo_pm | min 50 deg | 72.62 to 73.19 | | 57.05 to 58.55 | | 72.67 to 72.95 | |
+| settle_ramp | max 5 us | 1.193 to 2.499 | 0 to 0.6199 | 1.169 to 2.507 | 0.09998 to 1.312 | 0.5125 to 1.65 | 0 to 1.054 |
+| settle_mode | max 2 us | 1.485 to 1.58 | 0.784 to 0.8072 | 1.006 to 1.166 | 0.8197 to 0.8786 | 1.352 to 1.475 | 0.8909 to 1.252 |
+| supply_current | max 5 mA, tt alone | 2.06 to 2.071 | 3.837 to 3.85 | 2.503 to 2.515 | 3.82 to 3.833 | 2.072 to 2.084 | 3.174 to 3.185 |
+| off_units | max 1 uA | 8.675e-05 to 8.675e-05 | 0.0001097 to 0.0001097 | 8.656e-05 to 8.657e-05 | 0.0001097 to 0.0001097 | 8.675e-05 to 8.675e-05 | 0.0001099 to 0.0001099 |
+| vce_mode_edges | max 1.6 V | 1.189 to 1.189 | 1.179 to 1.179 | 1.187 to 1.187 | 1.179 to 1.179 | 1.189 to 1.189 | 1.183 to 1.183 |
+| choke_function_typical | min -4 max 4 %, tt alone | -9.089 to -8.975 | 10.8 to 10.93 | 11.19 to 11.35 | 10.71 to 10.86 | -9.023 to -8.902 | -9.671 to -9.577 |
+| choke_function_corners | min -25 max 25 % | -9.089 to -8.975 | 10.8 to 10.93 | 11.19 to 11.35 | 10.71 to 10.86 | -9.023 to -8.902 | -9.671 to -9.577 |
+| choke_mode_match | min -3 max 3 % | 9.9e-05 to 9.913e-05 | 0.001511 to 0.001513 | 0.0002663 to 0.0002775 | 0.00121 to 0.001211 | 0.0001272 to 0.0001274 | 0.0004634 to 0.0005567 |
+| edge_peak | min -25 max 25 % | 5.475 to 7.98 | 6.24 to 8.853 | 9.452 to 15.85 | 5.812 to 7.963 | 6.04 to 8.566 | 2.225 to 3.501 |
+| edge_dip | min -25 max 25 % | -10.02 to -7.214 | -12.32 to -5.428 | -17.49 to -4.29 | -11.49 to -5.409 | -10.95 to -7.244 | -7.921 to -3.178 |
+| edge_dip_cold_fast | min -25 max 25 % | -10.02 to -7.214 | -12.32 to -5.428 | -17.49 to -4.29 | -11.49 to -5.409 | -10.95 to -7.244 | -7.921 to -3.178 |
+| edge_peak_cold_fast | min -25 max 25 % | 5.475 to 7.98 | 6.24 to 8.853 | 9.452 to 15.85 | 5.812 to 7.963 | 6.04 to 8.566 | 2.225 to 3.501 |
+| supply_current_high | max 3.0 mA, tt alone | 2.06 to 2.071 | 3.837 to 3.85 | 2.503 to 2.515 | 3.82 to 3.833 | 2.072 to 2.084 | 3.174 to 3.185 |
+| supply_current_low | max 2.7 mA, tt alone | 1.874 to 1.885 | 3.493 to 3.505 | 2.283 to 2.295 | 3.481 to 3.493 | 1.882 to 1.894 | 2.867 to 2.878 |
+| settle_mode_hot_slow | max 2 us | 1.485 to 1.58 | 0.784 to 0.8072 | 1.006 to 1.166 | 0.8197 to 0.8786 | 1.352 to 1.475 | 0.8909 to 1.252 |
+| servo_pm_cold_fast | min 50 deg | 72.62 to 73.19 | | 57.05 to 58.55 | | 72.67 to 72.95 | |
+| x_startup | max 1.6 V | 1.319 to 1.433 | 1.221 to 1.398 | 1.297 to 1.356 | 1.243 to 1.39 | 1.291 to 1.438 | 1.222 to 1.475 |
+| startup_unit_peak | max 2 mA | 0.7384 to 0.8269 | 1.322 to 1.586 | 1.051 to 1.175 | 1.321 to 1.579 | 0.7305 to 0.8168 | 1.078 to 1.12 |
+| startup_unit_peak_cold_fast | max 2 mA | 0.7384 to 0.8269 | 1.322 to 1.586 | 1.051 to 1.175 | 1.321 to 1.579 | 0.7305 to 0.8168 | 1.078 to 1.12 |
+| vcc_idle | max 1 uA | 0.2004 to 0.2054 | 0.06381 to 0.0689 | 0.05268 to 0.05738 | 0.06212 to 0.06694 | 0.2034 to 0.2084 | 0.2214 to 0.226 |
+| loop_reference | min -25 max 25 % | -9.004 to -8.889 | | 11.28 to 11.44 | | -8.94 to -8.817 | |
+| zbl_reference | min -25 max 25 % | -9.004 to -8.889 | | 11.28 to 11.44 | | -8.94 to -8.817 | |
+| toggle_peak | min -25 max 25 % | | 7.156 to 14.92 | | 6.717 to 13.38 | | 2.538 to 5.469 |
+| toggle_dip | min -25 max 25 % | | -12.29 to -10.02 | | -11.48 to -9.441 | | -8.015 to -6.391 |
+| toggle_coll | max 1.6 V | | 1.179 to 1.181 | | 1.179 to 1.181 | | 1.183 to 1.185 |
+| x_startup_hot_wcs | max 1.6 V | | 1.226 to 1.448 | | 1.249 to 1.438 | | 1.227 to 1.545 |
+| loop crossover, no row | MHz | 0.888 to 0.908 | 1.28 to 1.35 | 2.1 to 2.17 | 1.24 to 1.33 | 0.912 to 0.926 | 0.406 to 0.411 |
+| mode delay, both edges, no row | us | 0.0781 to 1.18 | 0.0534 to 0.509 | 0.0798 to 0.819 | 0.0513 to 0.561 | 0.0818 to 1.06 | 0.0584 to 0.799 |
+
+Runs that stopped before their end, whose figures are not in the table:
+
+- startup ss_bcs_cold_code_31_temp_-40.0_vdd_3.0: doAnalyses: TRAN:  Timestep too small; time = 0.00053525, timestep = 1.25e-19: trouble with xdut.xamp.xq1:npn13g2_nx_vbic-instance q.xdut.xamp.xq1.qnpn13g2
+- toggle ss_bcs_cold_code_9_temp_-40.0_vdd_3.0: doAnalyses: TRAN:  Timestep too small; time = 2.60279e-05, timestep = 1.25e-20: trouble with xdut.xamp.xq1:npn13g2_nx_vbic-instance q.xdut.xamp.xq1.qnpn13g2
 
 ## Replica collector at start-up, hot with wcs resistors
 
