@@ -463,6 +463,8 @@ Runs that stopped before their end, whose figures are not in the table:
 - startup ss_bcs_cold_code_31_temp_-40.0_vdd_3.0: doAnalyses: TRAN:  Timestep too small; time = 0.00053525, timestep = 1.25e-19: trouble with xdut.xamp.xq1:npn13g2_nx_vbic-instance q.xdut.xamp.xq1.qnpn13g2
 - toggle ss_bcs_cold_code_9_temp_-40.0_vdd_3.0: doAnalyses: TRAN:  Timestep too small; time = 2.60279e-05, timestep = 1.25e-20: trouble with xdut.xamp.xq1:npn13g2_nx_vbic-instance q.xdut.xamp.xq1.qnpn13g2
 
+The cold columns of the re-toggle rows, and `x_startup_hot_wcs` there, are empty because signoff gives a row no value in a group where one of its runs stopped. No judged figure that was measured misses its limit (`crossings: 0 missed figures`).
+
 ## Replica collector at start-up, hot with wcs resistors
 
 **X above 1.6 V at ss, wcs and 85 C.** The review of the repairs (design review, case 26) ran a copy of the startup deck with the extracted core at ss with wcs passives, 85 C and code 22, with a 1 us ramp and VCC already up. X peaked at 1.638 V (3.0 V) and 1.642 V (3.6 V) for about 55 ns. At that corner the reference starts about 2 us after the ramp, and IFEED arrives within 0.3 us, long before the op-amp has slewed the gate up to turn the replica on. Until then all of IFEED flows through R_X into the buffer, so X sits at XREF + IFEED x R_X, which is 0.39 V hot with wcs resistors. On top of that the buffer let XREF overshoot to 1.40 V while it took up IFEED. Once the buffer had settled X still sat at 1.577 V for about 0.9 us at code 22, so a faster buffer alone would leave almost no margin, and none at the codes that the trim can pick with mismatch.
