@@ -47,7 +47,7 @@ C {lab_pin.sym} 1620 -530 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1580 -500 0 0 {name=l22 lab=CB}
 C {lab_pin.sym} 1620 -470 0 1 {name=l23 lab=CB}
 C {lab_pin.sym} 1620 -500 0 1 {name=l24 lab=VDD}
-T {Cascode gate about one PMOS Vgs below VDD at 2.5 uA, so MN1 keeps 0.12 V or more across it, the least at slow, 85 C, 3.0 V} 1200 -600 0 0 0.2 0.2 {}
+T {Cascode gate about one PMOS Vgs below VDD at 2.5 uA, so MN1 keeps 0.12 V or more across it at code 16, the least at slow, 85 C, 3.0 V. A higher code raises BL and leaves MN1 less} 1200 -600 0 0 0.2 0.2 {}
 T {Reference, 10 uA from IBIAS} -40 100 0 0 0.3 0.3 {}
 T {Four repeated devices, so the sink and the feed share an average of four mismatch draws} -40 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MN2_1 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

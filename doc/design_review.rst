@@ -45,7 +45,7 @@ holds the DC current to 30 ohm at every corner, and the mode-edge dip at the fas
 corner moved to -40 C and 3.0 V passes 25% from 20 ohm, so the datasheet gives 0.2
 to 12 ohm. This is a limit of use, stated in the datasheet, and not a new case.
 
-The super source follower that meets the base-line stretch goal was run at the fast
+The super source follower that was built for the base-line stretch goal was run at the fast
 corner moved to -40 C and the slow corner moved to 85 C, at both supply ends, with the
 loop, zbl and macro benches, and at the first of the two with the startup, sequence
 and rf benches (design notes, "Base-line impedance stretch goal"). It raised the margin of case 30 by 4 degrees, which still misses at
@@ -478,3 +478,9 @@ and 37.
        target that installs gnuplot-nox, and figures print in the units their
        names say. Built (design notes, "Datasheet and its curves").
      - script tests of the table writer; the run named in the README
+   * - 42
+     - At slow, 85 C, 3.0 V, MN1 loses headroom under its cascode as the code
+       rises, so BL misses the 10 ohm stretch goal at the trimmed code.
+     - minor
+     - Stated in the datasheet.
+     - ``zbl`` at code 16 only

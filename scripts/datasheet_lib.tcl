@@ -28,6 +28,11 @@ namespace eval datasheet {
         "BASE0, least from DC to 5 MHz" zbl z_base_min_kohm kOhm
         "BASE0, largest from DC to 5 MHz" zbl z_base_max_kohm kOhm
     }
+    # Stretch rows with a condition outside the sign-off corners where they miss, and what the verdict says of it
+    variable stretchNotes {
+        baseline_z_stretch "`baseline_z_stretch` is read at code 16 alone, and it fails at the slow process moved to 85 C and 3.0 V at the code that the trim picks there (the datasheet's \"Base line and base node\")."
+    }
+
     variable rfFigures {
         "RFIN conductance, high mode" rf g_high_ms mS
         "RFIN capacitance, high mode" rf c_high_pf pF
@@ -431,13 +436,22 @@ proc datasheet::resultsTable {rows names values} {
     return $table
 }
 
-# One paragraph: how many rows are met, and each open row with its worst figure
-proc datasheet::verdict {rows order values commit} {
+# One paragraph: how many rows are met, each open row with its worst figure, and the stretch rows
+proc datasheet::verdict {rows order values commit {notes {}}} {
+    if {[llength $notes] % 2 != 0} {
+        error "the stretch notes are no list of rows and sentences"
+    }
+    foreach {name note} $notes {
+        if {![dict exists $rows $name] || ![dict get $rows $name stretch]} {
+            error "the stretch note on $name names no stretch row of the configuration"
+        }
+    }
     set gating 0
     set met 0
     set open {}
     set stretchOpen {}
     set stretchCount 0
+    set stretchCorners {}
     foreach name $order {
         set row [dict get $rows $name]
         if {[datasheet::limit $row] eq "none"} {
@@ -455,6 +469,10 @@ proc datasheet::verdict {rows order values commit} {
         if {[dict get $row stretch]} {
             incr stretchCount
             if {!$ok} {lappend stretchOpen $figure}
+            foreach entry $entries {
+                set corner [lindex [lindex $entry 0] 0]
+                if {$corner ni $stretchCorners} {lappend stretchCorners $corner}
+            }
             continue
         }
         incr gating
@@ -471,11 +489,26 @@ proc datasheet::verdict {rows order values commit} {
         append text ". Open: [join $open {; }]."
     }
     if {[llength $stretchOpen] == 0} {
-        append text " The $stretchCount stretch rows, which gate nothing, are met."
+        if {$stretchCount == 1} {
+            append text " The stretch row, which gates nothing, is met at [datasheet::series $stretchCorners]."
+        } else {
+            append text " The $stretchCount stretch rows, which gate nothing, are met at [datasheet::series $stretchCorners]."
+        }
     } else {
         append text " Stretch rows missed: [join $stretchOpen {; }]."
     }
+    foreach {name note} $notes {
+        append text " $note"
+    }
     return [list $text]
+}
+
+# Words joined as "a, b and c"
+proc datasheet::series {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
 # README's key parameters: the corners, then chosen rows as least, typical and greatest

@@ -3,7 +3,7 @@
 
 source [file join [file dirname [info script]] datasheet_lib.tcl]
 
-set usage "usage: datasheet_table.tcl RUN ?-datasheet FILE? ?-readme FILE? ?-yield FILE? ?-commit HASH? ?-keys {ROW LABEL ...}? ?-config FILE ...? ?-pending FILE?"
+set usage "usage: datasheet_table.tcl RUN ?-datasheet FILE? ?-readme FILE? ?-yield FILE? ?-commit HASH? ?-keys {ROW LABEL ...}? ?-stretch {ROW SENTENCE ...}? ?-config FILE ...? ?-pending FILE?"
 
 proc main {arguments} {
     set root [file normalize [file join [file dirname [info script]] ..]]
@@ -11,7 +11,8 @@ proc main {arguments} {
         error $::usage
     }
     set run [file normalize [lindex $arguments 0]]
-    set options [dict create -datasheet "" -readme "" -yield "" -commit "" -keys $datasheet::keyRows -config {} \
+    set options [dict create -datasheet "" -readme "" -yield "" -commit "" -keys $datasheet::keyRows \
+        -stretch $datasheet::stretchNotes -config {} \
         -pending [file join $root signoff pending]]
     foreach {key value} [lrange $arguments 1 end] {
         if {![dict exists $options $key]} {
@@ -70,7 +71,7 @@ proc main {arguments} {
             }
         }
         dict set blocks $readmeFile [list \
-            "verdict" [datasheet::verdict $rows $order $values [dict get $options -commit]] \
+            "verdict" [datasheet::verdict $rows $order $values [dict get $options -commit] [dict get $options -stretch]] \
             "key parameters" [datasheet::keyTable $rows $values $corners [dict get $options -keys]] \
             "specification results" [datasheet::resultsTable $rows $specification $values] \
             "own results" [datasheet::resultsTable $rows $own $values]]

@@ -23,8 +23,15 @@ proc documents {run} {
     set readme [scratch readme_markers.md]
     exec tclsh $::tableScript [file join $::cases $run] -config $::tableRows -config $::ownRows \
         -datasheet $datasheet -readme $readme -yield [file join $::cases yield_report.txt] \
-        -commit 0123abc -keys $::keys 2>@1
+        -commit 0123abc -keys $::keys -stretch {} 2>@1
     return [list [readCase ../../build/tests/datasheet_markers.md] [readCase ../../build/tests/readme_markers.md]]
+}
+
+proc verdictOf {run args} {
+    set readme [scratch readme_markers.md]
+    exec tclsh $::tableScript [file join $::cases $run] -config $::tableRows -config $::ownRows \
+        -readme $readme -commit 0123abc -keys $::keys {*}$args 2>@1
+    return [lineOf [readCase ../../build/tests/readme_markers.md] "In the sign-off run*"]
 }
 
 proc lineOf {text pattern} {
@@ -115,6 +122,15 @@ check "yield report in the datasheet" {
 check "verdict names the open rows" {
     lineOf [lindex [documents datasheet_run_good] 1] "In the sign-off run*"
 } {In the sign-off run on commit 0123abc, 2 of the 3 rows that gate the sign-off are met. Open: `unit_error` at +10.9% (fast, limit within 4%). Stretch rows missed: `impedance_stretch` at 19.3 ohm (tt, limit at most 10 ohm).}
+check "verdict gives the corners of met stretch rows and their notes" {
+    verdictOf datasheet_run_stretch_met -stretch {impedance_stretch "It misses at code 31."}
+} {In the sign-off run on commit 0123abc, 2 of the 3 rows that gate the sign-off are met. Open: `unit_error` at +10.9% (fast, limit within 4%). The stretch row, which gates nothing, is met at tt, slow and fast. It misses at code 31.}
+checkError "stretch note on a row that gates fails" {
+    verdictOf datasheet_run_stretch_met -stretch {unit_error "It misses."}
+} "*stretch note on unit_error names no stretch row*"
+checkError "default stretch note fails on a configuration without its row" {
+    verdictOf datasheet_run_stretch_met
+} "*stretch note on baseline_z_stretch names no stretch row*"
 check "specification results" {
     lineOf [lindex [documents datasheet_run_good] 1] "| `unit_error` |*"
 } {| `unit_error` | Unit current error | within 4% | +10.9% | fast | missed by 6.90% | macro |}
@@ -139,6 +155,6 @@ checkError "datasheet without markers fails" {
 } "*no single pair of markers 'electrical table'*"
 checkError "README without markers fails" {
     exec tclsh $::tableScript [file join $::cases datasheet_run_good] -config $::tableRows -config $::ownRows \
-        -readme [scratch datasheet_markers.md] -commit 0123abc -keys $::keys 2>@1
+        -readme [scratch datasheet_markers.md] -commit 0123abc -keys $::keys -stretch {} 2>@1
 } "*no single pair of markers 'verdict'*"
 checkError "unknown option fails" {table datasheet_run_good -chart x} "*unknown option -chart*"

@@ -246,7 +246,7 @@ The low-mode conductance is judged by the row `rf_low_conductance` against the p
 
 ## Base line and base node
 
-The base line BL is the follower's output, shared by every unit switch. The zbl bench injects an AC current into BL, or into the base of unit 0 (BASE0), in high mode at code 16, and reads the impedance from 1 Hz to 5 MHz. The table is written from the zbl bench's logs. The limit on BL is 30 ohm, and 10 ohm as a stretch goal.
+The base line BL is the follower's output, shared by every unit switch. The zbl bench injects an AC current into BL, or into the base of unit 0 (BASE0), in high mode at code 16, and reads the impedance from 1 Hz to 5 MHz. The table is written from the zbl bench's logs. The limit on BL is 30 ohm, and 10 ohm as a stretch goal. At the slow process moved to 85 C and 3.0 V, the impedance at 5 MHz rises with the trim code, because the follower's MN1 loses its drain headroom under the cascode MN10, so at the code that the trim picks there the part misses the 10 ohm stretch goal and still meets the 30 ohm limit.
 
 <!-- base line table: begin -->
 | Figure | tt | slow | fast |

@@ -386,7 +386,7 @@ Every attempt on the base line ran on copies of the zbl run deck at fast moved t
 | 6 | as 5, with the cascode MN10 on MN1 (built) | 4.6 ohm, 5.6 ohm at slow | edges +15.5% and -18.6%, settle_mode 1.06 and 0.91 us |
 | 7 | as 6, cascode gate raised by 0.29 V (MP8 10/1 um at 1 uA, commit 2dfea4a) | 4.3 ohm at slow moved to 85 C and 3.0 V (8.1 ohm with 6) | the re-toggle bench at fast moved to -40 C and 3.0 V (codes 9 and 16) and the macro bench at ff with wcs passives, -40 C, 3.0 V stopped at a MODE fall (see below); taken out again (commit ab4b279) |
 
-**Late settling from MN1's drain.** In attempt 5 units 0 and 1 rose by 4.4% about 2.8 us after MODE fell. D steps by 0.35 V between the modes, as MP2's share changes, and MN1's drain-induced shift moved its Vgs by 10 mV, which the servo loop removed over the next microsecond. The cascode MN10 holds MN1's drain, so MN1's Vgs no longer follows MODE, and it also halved the base-line impedance, which MN1's output conductance had been limiting. **Cascode headroom.** With the cascode gate one 2/1 um PMOS Vgs at 2.5 uA below VDD, MN1 keeps only 0.12 V at slow moved to 85 C and 3.0 V, and the base line reads 8.1 ohm there, the greatest anywhere. A 10/1 um PMOS at 1 uA raised the gate by 0.29 V and the base line to 4.3 ohm (attempt 7), but it was taken out again. **Stall at a MODE edge, cold, 3.0 V.** With attempt 7, three runs stopped about 0.5 ns into a MODE fall with "timestep too small" in servo_amp's clamp HBT Q1, the stall of design review case 39: the re-toggle bench at fast moved to -40 C and 3.0 V at codes 9 and 16, and the choke rerun of the macro bench at ff with wcs passives, -40 C, 3.0 V. The same runs had gone through with the lower cascode gate. On copies of the failing run decks (`ngspice -b`), a vntol of 10 uV or a largest step of 10 ns still stopped at the same instant; 0.15 pF from the cascode gate to VDD let two of the three through but not code 16; the lower cascode gate let all three through, and so did the unit switch's MN10 at 4/2 um for code 9. The stall lies in the op-amp's clamp stack, which this change does not touch, so the lower gate is built and case 39 stays open.
+**Late settling from MN1's drain.** In attempt 5 units 0 and 1 rose by 4.4% about 2.8 us after MODE fell. D steps by 0.35 V between the modes, as MP2's share changes, and MN1's drain-induced shift moved its Vgs by 10 mV, which the servo loop removed over the next microsecond. The cascode MN10 holds MN1's drain, so MN1's Vgs no longer follows MODE, and it also halved the base-line impedance, which MN1's output conductance had been limiting. **Cascode headroom.** With the cascode gate one 2/1 um PMOS Vgs at 2.5 uA below VDD, MN1 keeps only 0.12 V at slow moved to 85 C and 3.0 V, and the base line reads 8.1 ohm there, the greatest of the zbl runs at code 16. A 10/1 um PMOS at 1 uA raised the gate by 0.29 V and the base line to 4.3 ohm (attempt 7), but it was taken out again. **Stall at a MODE edge, cold, 3.0 V.** With attempt 7, three runs stopped about 0.5 ns into a MODE fall with "timestep too small" in servo_amp's clamp HBT Q1, the stall of design review case 39: the re-toggle bench at fast moved to -40 C and 3.0 V at codes 9 and 16, and the choke rerun of the macro bench at ff with wcs passives, -40 C, 3.0 V. The same runs had gone through with the lower cascode gate. On copies of the failing run decks (`ngspice -b`), a vntol of 10 uV or a largest step of 10 ns still stopped at the same instant; 0.15 pF from the cascode gate to VDD let two of the three through but not code 16; the lower cascode gate let all three through, and so did the unit switch's MN10 at 4/2 um for code 9. The stall lies in the op-amp's clamp stack, which this change does not touch, so the lower gate is built and case 39 stays open.
 
 On the built design (commit e66fda1, the devices of commit ab4b279), with `signoff sim -j 3 signoff/sikbias.toml macro --corner tt,slow,fast --at rchoke=8.2 --samples 0` (which also runs each corner at -40 and 85 C and both supply ends), the macro's own currents at code 16 are:
 
