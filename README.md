@@ -3,7 +3,7 @@
 sikbias is a trimmed PTAT bias macro for the ten-unit npn13G2 driver stage of a 1.92 to 1.98 GHz handset radio on IHP SG13G2. It sets a collector current of 1.00 mA per unit at 27 C, proportional to absolute temperature from -40 to 85 C, and is trimmed once in production through the ISENSE pin. The MODE pin turns eight of the ten units fully on or off, so every unit that is on keeps its current density and its fT. A delta-Vbe reference with a 5-bit trim ladder sets IREF, a replica of two units carries 200 x IREF, and a servo op-amp with a super source follower drives the shared base line so that every unit that is on carries the replica's current. The [datasheet](doc/datasheet.md) describes the design, its application circuit and every figure.
 
 <!-- verdict: begin -->
-In the sign-off run on commit b55ea76, 47 of the 52 rows that gate the sign-off are met. Open: `toggle_peak` not measured in every run; `toggle_dip` not measured in every run; `toggle_coll` not measured in every run; `mean_against_sense_low` at -3.44% (fast, 3sigma of 30 samples, limit within 3.2%); `rf_low_conductance` at 1.32 mS (slow, limit at most 1 mS). The 2 stretch rows, which gate nothing, are met.
+In the sign-off run on commit fea8466, 47 of the 52 rows that gate the sign-off are met. Open: `toggle_peak` not measured in every run; `toggle_dip` not measured in every run; `toggle_coll` not measured in every run; `mean_against_sense_low` at -3.44% (fast, 3sigma of 30 samples, limit within 3.2%); `rf_low_conductance` at 1.32 mS (slow, limit at most 1 mS). The 2 stretch rows, which gate nothing, are met at tt, slow and fast. `baseline_z_stretch` is read at code 16 alone, and it fails at the slow process moved to 85 C and 3.0 V at the code that the trim picks there (the datasheet's "Base line and base node").
 <!-- verdict: end -->
 
 Open items that are not rows of the run are listed in `signoff/pending` and in the datasheet's "Open cases".

@@ -372,7 +372,7 @@ The mode edges, the hot settling and the cold servo margin that the review of th
 
 ## Curves
 
-`make plots RUN=FOLDER` draws every curve below with gnuplot (`scripts/plots.tcl`) from the folder of a whole sign-off run, and installs Debian's gnuplot-nox first when gnuplot is missing. `tclsh scripts/plots.tcl FOLDER CURVE ...` draws only the curves that you name (temperature, trim, impedance, loop, startup, mode_step, mismatch). The pictures here were drawn from the CI run on commit b55ea76 (`bash .ci/run` in a clean clone with an empty HOME) and are redrawn from each new CI run. `make layout-plot` draws the layouts, each with a scale bar.
+`make plots RUN=FOLDER` draws every curve below with gnuplot (`scripts/plots.tcl`) from the folder of a whole sign-off run, and installs Debian's gnuplot-nox first when gnuplot is missing. `tclsh scripts/plots.tcl FOLDER CURVE ...` draws only the curves that you name (temperature, trim, impedance, loop, startup, mode_step, mismatch). The pictures here were drawn from the CI run on commit fea8466 (`bash .ci/run` in a clean clone with an empty HOME) and are redrawn from each new CI run. `make layout-plot` draws the layouts, each with a scale bar.
 
 Mean unit current against temperature in both modes at every corner, before trim (code 16) and after trim (the code that the corner's trim chose). The lines are the model with the parameters that the model bench characterised at that corner, and the dots are the transistor runs of the trim bench.
 
