@@ -32,7 +32,6 @@ namespace eval datasheet {
     variable stretchNotes {
         baseline_z_stretch "`baseline_z_stretch` is read at code 16 alone, and it fails at the slow process moved to 85 C and 3.0 V at the code that the trim picks there (the datasheet's \"Base line and base node\")."
     }
-
     variable rfFigures {
         "RFIN conductance, high mode" rf g_high_ms mS
         "RFIN capacitance, high mode" rf c_high_pf pF
@@ -470,7 +469,7 @@ proc datasheet::verdict {rows order values commit {notes {}}} {
             incr stretchCount
             if {!$ok} {lappend stretchOpen $figure}
             foreach entry $entries {
-                set corner [lindex [lindex $entry 0] 0]
+                set corner [lindex $entry 0 0]
                 if {$corner ni $stretchCorners} {lappend stretchCorners $corner}
             }
             continue
